@@ -1,0 +1,109 @@
+import os
+import pathlib
+import re
+
+import klayout.db as db
+import pytest
+
+from conftest import region
+from rangetrim.cells import MIM_PAIR
+from rangetrim.draw import layer, ports
+from rangetrim.primitives import MimPair
+from rangetrim.spice import corners, header, run
+from rangetrim.tech import RuleError
+
+
+@pytest.mark.parametrize("field, past, inside, message", [
+    ("gap", 0.835, 0.84, r"capm\.2a"),
+    ("unit", 5.395, 5.4, "dummy ties"),
+    ("rows", 0, 1, "rows must be 1 or more"),
+    ("cols", 0, 4, "cols must be 1 or more"),
+])
+def test_limits(field, past, inside, message):
+    MimPair(**{field: inside})
+    with pytest.raises(RuleError, match=message):
+        MimPair(**{field: past})
+
+
+def test_capm_1_comes_before_the_tie_limit():
+    with pytest.raises(RuleError, match=r"capm\.1"):
+        MimPair(unit=0.995)
+    # a unit that capm.1 allows is still too small for the ties beside the exit wire
+    with pytest.raises(RuleError, match="dummy ties"):
+        MimPair(unit=1.0)
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ({"cols": 6}, "multiple of 4"),
+    ({"unit": "11"}, "must be a number"),
+    ({"unit": None}, "unit is missing"),
+    ({"rows": 2.0}, "whole number"),
+])
+def test_garbled_parameters(arguments, message):
+    with pytest.raises(RuleError, match=message):
+        MimPair(**arguments)
+
+
+def test_columns_share_one_centroid():
+    pattern = MimPair(cols=8).pattern()
+    for net in ("C1", "C2"):
+        spots = [c for c, n in enumerate(pattern) if n == net]
+        assert sum(spots) / len(spots) == pytest.approx((len(pattern) - 1) / 2)
+
+
+def _kit_parameter(name):
+    path = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice"
+    found = re.search(rf"^\.param {name} = \{{([-+0-9.e]+)\+", path.read_text(), re.M)
+    assert found, f"{name} is not in {path}"
+    return float(found[1])
+
+
+def _drawn_units(cell, net):
+    """capm shapes whose via3 reach the met4 of net's pin."""
+    pin = next(box for metal, box in ports(cell)[net] if metal == "met4")
+    metal = region(cell, "met4").interacting(db.Region(pin))
+    vias = db.Region(cell.begin_shapes_rec(layer(cell.layout(), "via3"))) & metal
+    return db.Region(cell.begin_shapes_rec(layer(cell.layout(), "capm"))).interacting(vias)
+
+
+def test_drawn_capacitance_from_area_and_perimeter(layout):
+    cell = MIM_PAIR.draw(layout)
+    ca = _kit_parameter("sw_cap_mim_ca") * 1e12
+    dw = _kit_parameter("sw_cap_mim_dw") * 1e6
+    drawn = {}
+    for net in ("C1", "C2"):
+        units = _drawn_units(cell, net)
+        area, perimeter = units.area() * 1e-6, units.perimeter() * 1e-3
+        # (w + dw)(l + dw) = area + dw perimeter / 2 + dw^2 for each unit
+        drawn[net] = ca * (area + dw * perimeter / 2 + units.count() * dw * dw)
+        assert units.count() == MIM_PAIR.rows * MIM_PAIR.cols // 2
+    assert drawn["C1"] == pytest.approx(drawn["C2"], rel=1e-9)
+    assert drawn["C1"] == pytest.approx(2.0, rel=0.002)
+    assert MIM_PAIR.capacitance() * 1e12 == pytest.approx(drawn["C1"], rel=1e-6)
+
+
+RAMP = """* rt_mim_pair, C1 charged at 1 V/us
+{header}
+{netlist}
+xdut c1 0 0 rt_mim_pair
+vramp c1 0 pwl(0 0 1u 1)
+.control
+tran 10n 1u
+meas tran current avg i(vramp) from=0.2u to=0.8u
+setplot new
+let c = -tran1.current / 1e6
+write result.raw c
+.endc
+.end
+"""
+
+
+def test_drawn_capacitance_against_the_kit_model(layout, tmp_path):
+    cell = MIM_PAIR.draw(layout)
+    ca = _kit_parameter("sw_cap_mim_ca") * 1e12
+    dw = _kit_parameter("sw_cap_mim_dw") * 1e6
+    units = _drawn_units(cell, "C1")
+    drawn = ca * (units.area() * 1e-6 + dw * units.perimeter() * 1e-3 / 2 + units.count() * dw * dw)
+    deck = RAMP.format(header=header(corners()["tt"]), netlist=MIM_PAIR.spice())
+    simulated = run(deck, tmp_path, ["c"])["c"] * 1e12
+    assert simulated == pytest.approx(drawn, rel=0.005)

@@ -1,0 +1,42 @@
+# rangetrim
+
+rangetrim is a Python library of typed layout primitives for the SKY130 1.8 V devices, and of the
+tiles built from them. Every primitive is a frozen dataclass that checks its parameters against the
+kit's design rules when it is made, and writes its SPICE netlist, its layout (klayout.db) and its LEF
+abstract. The first tile, rt_dac8, is an 8-bit bit-serial charge-redistribution DAC with a two-stage
+Miller buffer, which stimulates a biopotential front end from stored test vectors.
+
+## Setting up and running
+
+On a fresh machine, from the project's root:
+
+    make views    # installs the Python packages, then writes build/gds, build/spice and build/lef
+    make test     # installs the Python packages, then runs the tests
+
+Both need Python 3.11, `pip` and the machine tools below. `make signoff` builds the views and runs
+`signoff run signoff/dac8.toml`; `.ci/run` does all of it, as CI runs it.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| Python 3.11 with numpy, scipy, spicelib, klayout and pytest | the library, the sizing code and the tests (installed by `make`) |
+| ngspice | sizing runs and the tests that simulate |
+| the sky130A kit under `$PDK_ROOT` | device models and rules |
+| `signoff` | the project's sign-off: DRC in Magic and KLayout, LVS in netgen, extraction in Magic, LEF, benches and the specification |
+
+Only a run of `signoff run signoff/dac8.toml` whose last line is `SIGNOFF PASS` is signed off. A last
+line of `SIGNOFF OPEN` means that everything that failed is on signoff/pending, the list of what is
+not built or not met yet.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| rangetrim/ | the package: tech.py (layers and rules), draw.py, lef.py, primitives/, cells.py, sizing/, spice.py |
+| views/ | the committed SPICE netlists and LEF abstracts, which signoff compares with the rebuilt ones |
+| signoff/ | dac8.toml, the locked specification dac8.limits.toml, and pending |
+| tests/ | pytest files, with cases/ for inputs the project writes and fixtures/ for files from elsewhere |
+| doc/ | the sizing tables, the cells and the design review |
+
+After a change to a generator, `make refresh` copies the rebuilt netlists and abstracts into views/.
