@@ -66,20 +66,21 @@ def _drawn_units(cell, net):
     return db.Region(cell.begin_shapes_rec(layer(cell.layout(), "capm"))).interacting(vias)
 
 
-def test_drawn_capacitance_from_area_and_perimeter(layout):
-    cell = MIM_PAIR.draw(layout)
+def _drawn_capacitance(cell, net):
+    """pF from the drawn area and perimeter: (w + dw)(l + dw) is area + dw perimeter / 2 + dw^2 a unit."""
     ca = _kit_parameter("sw_cap_mim_ca") * 1e12
     dw = _kit_parameter("sw_cap_mim_dw") * 1e6
-    drawn = {}
-    for net in ("C1", "C2"):
-        units = _drawn_units(cell, net)
-        area, perimeter = units.area() * 1e-6, units.perimeter() * 1e-3
-        # (w + dw)(l + dw) = area + dw perimeter / 2 + dw^2 for each unit
-        drawn[net] = ca * (area + dw * perimeter / 2 + units.count() * dw * dw)
-        assert units.count() == MIM_PAIR.rows * MIM_PAIR.cols // 2
-    assert drawn["C1"] == pytest.approx(drawn["C2"], rel=1e-9)
-    assert drawn["C1"] == pytest.approx(2.0, rel=0.002)
-    assert MIM_PAIR.capacitance() * 1e12 == pytest.approx(drawn["C1"], rel=1e-6)
+    units = _drawn_units(cell, net)
+    return ca * (units.area() * 1e-6 + dw * units.perimeter() * 1e-3 / 2 + units.count() * dw * dw), units.count()
+
+
+def test_drawn_capacitance_from_area_and_perimeter(layout):
+    cell = MIM_PAIR.draw(layout)
+    (c1, n1), (c2, n2) = (_drawn_capacitance(cell, net) for net in ("C1", "C2"))
+    assert n1 == n2 == MIM_PAIR.rows * MIM_PAIR.cols // 2
+    assert c1 == pytest.approx(c2, rel=1e-9)
+    assert c1 == pytest.approx(2.0, rel=0.002)
+    assert MIM_PAIR.capacitance() * 1e12 == pytest.approx(c1, rel=1e-6)
 
 
 RAMP = """* rt_mim_pair, C1 charged at 1 V/us
@@ -99,11 +100,7 @@ write result.raw c
 
 
 def test_drawn_capacitance_against_the_kit_model(layout, tmp_path):
-    cell = MIM_PAIR.draw(layout)
-    ca = _kit_parameter("sw_cap_mim_ca") * 1e12
-    dw = _kit_parameter("sw_cap_mim_dw") * 1e6
-    units = _drawn_units(cell, "C1")
-    drawn = ca * (units.area() * 1e-6 + dw * units.perimeter() * 1e-3 / 2 + units.count() * dw * dw)
+    drawn, _ = _drawn_capacitance(MIM_PAIR.draw(layout), "C1")
     deck = RAMP.format(header=header(corners()["tt"]), netlist=MIM_PAIR.spice())
     simulated = run(deck, tmp_path, ["c"])["c"] * 1e12
     assert simulated == pytest.approx(drawn, rel=0.005)

@@ -54,3 +54,14 @@ def test_drawn_gates_match_the_netlist(layout, kind, fingers):
     assert len(lines) == fingers
     assert all(f"sky130_fd_pr__{kind}_01v8 w=0.84 l=0.18" in line for line in lines)
     assert region(cell, "nwell").is_empty() == (kind == "nfet")
+
+
+@pytest.mark.parametrize("w", [0.42, 0.5, 1.0])
+def test_column_strips_take_a_via_at_any_width(layout, w):
+    mos = Mos("nfet", w, fingers=2)
+    columns, gate = mos.draw_into(layout.create_cell("probe"))
+    for x0, y0, x1, y1 in [*columns, gate]:
+        assert (x1 - x0) * (y1 - y0) >= 0.083 - 1e-9
+        assert min(x1 - x0, y1 - y0) >= 0.15 + 2 * 0.055 - 1e-9
+    for x0, y0, x1, y1 in columns:
+        assert y1 - y0 >= 0.15 + 2 * 0.085 - 1e-9

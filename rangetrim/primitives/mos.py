@@ -114,6 +114,11 @@ class Mos(Primitive):
         placed = cuts(cell, "mcon", x - half, low, x + half, high)
         bottom = min(y for _, y in placed) - rule("m1.5")
         top = max(y for _, y in placed) + rule("ct.1") + rule("m1.5")
+        # long enough for the met1 area and for a via1 with via.5a at both ends
+        shortfall = max(rule("via.1a") + 2 * rule("via.5a"), rule("m1.6") / STRIP) - (top - bottom)
+        if shortfall > 0:
+            grow = up(shortfall / 2)
+            bottom, top = bottom - grow, top + grow
         strip = (round(x - STRIP / 2, 3), round(bottom, 3), round(x + STRIP / 2, 3), round(top, 3))
         rect(cell, "met1", *strip)
         return strip

@@ -1,0 +1,98 @@
+Design review
+=============
+
+Each finding of the review of the plan keeps its number (DR1 to DR9). Findings made while the
+cells were built are numbered B1 onwards. A row names the test or run that covers it once the part
+it concerns is built, and says "not built yet" before that.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - id
+     - severity
+     - failing case
+     - fix, or the reason for none
+     - test or run
+   * - DR1
+     - serious
+     - DIN, SYNC and CONV change on the falling CLK edge that also ends P1, so SS stays open in
+       the last P2 of code 128, and SL and SR pulse for about 100 ps at the end of a word.
+     - The inputs pass a latch transparent while P2 is high, the SS enable a latch transparent
+       while P1 is high, and the offset step and the read of C2 happen in the P1 of clock N+1.
+     - Not built yet (the logic and the dac bench).
+   * - DR2
+     - serious
+     - The offset array, about 6 % of C2, was left out of the C2 budget, which puts the carry DNL
+       at -4.9 to -9.5 LSB over the ratio codes.
+     - C2 is drawn about 8 % below the effective C1, so the whole node spans -2 % to +2 %, and
+       the sizing code prints the C2 node at ratio codes 0 and 31.
+     - Not built yet (the trim arrays and the tile).
+   * - DR3
+     - serious
+     - The input pair's gate charge follows each share and acts as 1 to 1.9 % of extra C2 that
+       depends on the follower's speed and temperature.
+     - The buffer input is parked on VREFL (SP) during the conversion and joined to C2 (SD) once,
+       at the start of the hold.
+     - Not built yet (the read switches and the dac bench).
+   * - DR4
+     - serious
+     - Settling was budgeted with a single pole, which leaves a 60 deg follower 1.2 LSB from final
+       250 ns after a large step at the hot corners.
+     - Loop unity-gain frequency of 5 MHz or more at 125 C, Cc of 0.9 pF or less, and the second
+       pole near 20 MHz or cancelled by the nulling resistor.
+     - Not built yet (the buffer and its loop bench).
+   * - DR5
+     - serious
+     - The CI on 2 cores runs past 75 minutes with 90 s dac runs.
+     - CI is budgeted at 100 core-minutes, the dac bench at 60 s a run, and the 10-bit figures,
+       the noise and the FFT run without Monte Carlo at few corners.
+     - .ci/run prints the wall time of each stage. The timed dac run is not built yet.
+   * - DR6
+     - serious
+     - Under the sharing capacitor fault the ratio estimate falls outside the trim range, where
+       raising crashes the run and wrapping measures the wrong codes.
+     - A code outside the range is clamped to the end code and compared with its one neighbour,
+       and the bench prints trim_at_end.
+     - Not built yet (the calibration).
+   * - DR7
+     - moderate
+     - Doubling the tail mirror adds only 4 uA, so that fault still passes the supply row.
+     - The fault draws the tail mirror output four times as wide, about 38 uA in all.
+     - Not built yet (the buffer and its faults).
+   * - DR8
+     - moderate
+     - With offset probes close to the optimum, a calibration that keeps the worst code can pass.
+     - The offset probes are at codes -8 and +8, 4 LSB each side.
+     - Not built yet (the offset calibration).
+   * - DR9
+     - moderate
+     - The kT/C hand check used 37 uV, the value for 4 pF, where 2 pF at 125 C gives 52 uV.
+     - 52 uV is used, which leaves 58 uV for the buffer within LSB/2 of the 10-bit mode.
+     - Not built yet (the noise bench).
+   * - B1
+     - minor
+     - In the first draw of rt_mim_pair, whose met4 covered each unit whole and was not
+       committed, C1 had 4.8 fF more wiring capacitance to VSS than C2 in Magic's extraction,
+       because the C1 columns of the C1 C2 C2 C1 pattern face the dummy columns.
+     - The met4 of every unit is held back 1 um from the edges that face other units, which
+       leaves 2.2 fF (0.11 % of 2 pF). The rest is well inside the ratio trim's range of 2 %.
+     - The pex check of ``signoff run signoff/dac8.toml``, with figures in the cells document.
+   * - B2
+     - minor
+     - rt_switch has 3.16 fF of wiring between A and B, mostly the parallel A and B buses. For SS,
+       which joins C1 and C2, this coupling shifts the sharing ratio by about 0.08 %.
+     - None. The shift is a ratio error, which the ratio trim takes, and it is small against the
+       trim range of 2 %.
+     - The pex check of ``signoff run signoff/dac8.toml``, with figures in the cells document.
+   * - B3
+     - minor
+     - rt_mim_pair has no substrate tap of its own, so its extraction puts about 2.5 fF of each
+       plate on an untied substrate, which signoff grounds.
+     - None in the cell, because the tile's guard rings tie the substrate to VSS.
+     - Not built yet (the tile's extraction).
+
+The review also found that the switches' on-resistance at ss and 125 C is about 1.9 kOhm um.
+The sizing table gives 1876 ohm um for a 1 um nfet_01v8 at the top of the window, and
+``tests/test_switch.py`` compares the table's resistance with an operating point of the whole
+rt_switch netlist at ss_hot within 10 %.
