@@ -15,7 +15,7 @@ from rangetrim.tech import RuleError
 
 @pytest.mark.parametrize("field, past, inside, message", [
     ("gap", 0.835, 0.84, r"capm\.2a"),
-    ("unit", 5.395, 5.4, "dummy ties"),
+    ("unit", 3.395, 3.4, "top-plate vias beside the exit wire"),
     ("rows", 0, 1, "rows must be 1 or more"),
     ("cols", 0, 4, "cols must be 1 or more"),
 ])
@@ -28,8 +28,8 @@ def test_limits(field, past, inside, message):
 def test_capm_1_comes_before_the_tie_limit():
     with pytest.raises(RuleError, match=r"capm\.1"):
         MimPair(unit=0.995)
-    # a unit that capm.1 allows is still too small for the ties beside the exit wire
-    with pytest.raises(RuleError, match="dummy ties"):
+    # a unit that capm.1 allows is still too small for the vias beside the exit wire
+    with pytest.raises(RuleError, match="top-plate vias"):
         MimPair(unit=1.0)
 
 

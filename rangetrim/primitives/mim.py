@@ -1,10 +1,10 @@
 from dataclasses import dataclass
 
+import klayout.db as db
+
 from ..draw import cuts, pin, rect
 from ..tech import DEVICES, RuleError, at_least, count, rule, up
 from .base import Primitive
-
-import klayout.db as db
 
 VIA_SPACE = 0.6
 INSET = 0.3
@@ -18,7 +18,7 @@ SHY = 1.0
 
 @dataclass(frozen=True)
 class MimPair(Primitive):
-    """Two equal capacitors of cap_mim_m3_1 units in columns A B B A, inside a ring of dummy units on VSS."""
+    """Two equal capacitors of cap_mim_m3_1 units in columns C1 C2 C2 C1, inside a ring of dummy units on VSS."""
 
     unit: float = 11.03
     rows: int = 4
@@ -34,9 +34,11 @@ class MimPair(Primitive):
         count(owner, "cols", self.cols)
         if self.cols % 4:
             raise RuleError(f"MimPair: cols = {self.cols} must be a multiple of 4 for a common centroid")
-        least = up(EXIT + 2 * rule("m4.5ab") + 2 * (2 * INSET + rule("via3.1")) + 2 * SHY)
+        beside_exit = EXIT + 2 * rule("m4.5ab") + 2 * (2 * INSET + rule("via3.1"))
+        under_strip = 2 * SHY + 2 * INSET + rule("via3.1")
+        least = up(max(beside_exit, under_strip))
         if self.unit < least - 1e-9:
-            raise RuleError(f"MimPair: unit = {self.unit} um leaves no room for the dummy ties beside "
+            raise RuleError(f"MimPair: unit = {self.unit} um leaves no room for the top-plate vias beside "
                             f"the exit wire, which need {least:g} um")
 
     @property
@@ -47,7 +49,7 @@ class MimPair(Primitive):
         return ["C1", "C2", "VSS"]
 
     def pattern(self):
-        """Net of each active column: A B ... mirrored, so that both centroids meet in the middle."""
+        """Net of each active column: C1 C2 ... mirrored, so that both centroids meet in the middle."""
         half = ["C1" if j % 2 == 0 else "C2" for j in range(self.cols // 2)]
         return half + half[::-1]
 
