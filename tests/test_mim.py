@@ -25,7 +25,7 @@ def test_limits(field, past, inside, message):
         MimPair(**{field: past})
 
 
-def test_capm_1_comes_before_the_tie_limit():
+def test_capm_1_comes_before_the_via_limit():
     with pytest.raises(RuleError, match=r"capm\.1"):
         MimPair(unit=0.995)
     # a unit that capm.1 allows is still too small for the vias beside the exit wire

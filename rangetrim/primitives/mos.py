@@ -93,8 +93,10 @@ class Mos(Primitive):
         placed = cuts(cell, "mcon", li0, y0, li1, y1)
         m0 = min(x for x, _ in placed) - rule("m1.5")
         m1 = max(x for x, _ in placed) + rule("ct.1") + rule("m1.5")
-        if m1 - m0 < 0.32:
-            grow = up((0.32 - (m1 - m0)) / 2)
+        height = rule("licon.1") + 2 * rule("m1.5")
+        shortfall = max(rule("via.1a") + 2 * rule("via.5a"), rule("m1.6") / height) - (m1 - m0)
+        if shortfall > 0:
+            grow = up(shortfall / 2)
             m0, m1 = m0 - grow, m1 + grow
         gate = (round(m0, 3), round(y0 - rule("m1.5"), 3), round(m1, 3), round(y1 + rule("m1.5"), 3))
         rect(cell, "met1", *gate)

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from ..draw import new_layout, pin, rect
-from ..tech import DBU, at_least, nm, number, rule
+from ..tech import DBU, GRID, at_least, nm, number, rule
 from .base import Primitive
 from .mos import Mos
 from .ring import GuardRing
@@ -120,7 +120,7 @@ class Switch(Primitive):
 
     def _stub(self, cell, x, via_bottom, bus_bottom, down):
         """via1 from a met1 terminal, a met2 run to the bus, and via2 onto it."""
-        x = round(round(x / 0.005) * 0.005, 3)
+        x = round(round(x / GRID) * GRID, 3)
         half = rule("via.1a") / 2
         via_bottom = round(via_bottom, 3)
         rect(cell, "via", x - half, via_bottom, x + half, via_bottom + rule("via.1a"))
