@@ -1,7 +1,7 @@
 PYTHON ?= python3
 BUILD ?= build
 
-.PHONY: views test signoff sizing tables window refresh clean
+.PHONY: views test signoff sizing tables window rings convert refresh clean
 
 $(BUILD)/.installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
@@ -17,9 +17,10 @@ signoff: views
 	signoff run signoff/dac8.toml
 
 # the switch and buffer sizing tables, from ngspice runs and the gm/id tables at every corner
-sizing: $(BUILD)/.installed
+sizing: views
 	$(PYTHON) -m rangetrim.sizing.switch doc/switch_sizing.rst
 	$(PYTHON) -m rangetrim.sizing.buffer doc/buffer_sizing.rst
+	$(PYTHON) -m rangetrim.sizing.dac doc/dac_sizing.rst
 
 # gm/id tables of nfet_01v8 and pfet_01v8, from ngspice sweeps at every process and temperature
 tables: $(BUILD)/.installed
@@ -28,6 +29,15 @@ tables: $(BUILD)/.installed
 # the follower's input window on the extracted buffer, at tt, sf_cold and fs_hot
 window: views
 	$(PYTHON) -m rangetrim.benches.window doc/buffer_window.rst
+
+# codes 0, 1, 127, 128 and 255 at tt on the extracted tile
+convert: views
+	$(PYTHON) -m rangetrim.benches.convert doc/dac_conversion.rst
+
+# guard-ring continuity of the built cells that hold devices
+RINGS ?= rt_switch rt_buffer rt_dac8
+rings: views
+	$(PYTHON) -m rangetrim.rings $(RINGS:%=$(BUILD)/gds/%.gds)
 
 # copies the built netlists and abstracts over the committed ones
 refresh: views

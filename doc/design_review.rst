@@ -20,21 +20,31 @@ it concerns is built, and says "not built yet" before that.
        the last P2 of code 128, and SL and SR pulse for about 100 ps at the end of a word.
      - The inputs pass a latch transparent while P2 is high, the SS enable a latch transparent
        while P1 is high, and the offset step and the read of C2 happen in the P1 of clock N+1.
-     - Not built yet (the logic and the dac bench).
+     - ``tests/test_control.py`` runs rt_control at transistor level at ss_cold and ff_hot over
+       codes 64 and 128, with DIN, SYNC and CONV changing exactly on the falling CLK edge, and finds
+       no overlap of P1 and P2, no SH, SL or SR pulse outside P1 and no SS pulse outside P2, and SS
+       closed in the P2 of the eighth clock. The dac bench is not built yet.
    * - DR2
      - serious
      - The offset array, about 6 % of C2, was left out of the C2 budget, which puts the carry DNL
        at -4.9 to -9.5 LSB over the ratio codes.
      - C2 is drawn about 8 % below the effective C1, so the whole node spans -2 % to +2 %, and
-       the sizing code prints the C2 node at ratio codes 0 and 31.
-     - Not built yet (the trim arrays and the tile).
+       the sizing code prints the C2 node at ratio codes 0 and 31. On the extracted tile the
+       wiring and switches of C2 outweigh those of C1 by about 2.3 % of C1, so C2 is drawn 10.4 %
+       below C1 (B8).
+     - The capacitor budget document (``make sizing``) gives the C2 node from the ratio bench on the
+       extracted rt_dac8 at every corner, 1.67 % or more below C1 at ratio code 0 and 2.02 % or
+       more above it at code 31. ``tests/test_dac_sizing.py`` checks the bracket and compares the
+       bench at tt with the drawn capacitors. trim_at_end waits for the dac bench.
    * - DR3
      - serious
      - The input pair's gate charge follows each share and acts as 1 to 1.9 % of extra C2 that
        depends on the follower's speed and temperature.
      - The buffer input is parked on VREFL (SP) during the conversion and joined to C2 (SD) once,
        at the start of the hold.
-     - Not built yet (the read switches and the dac bench).
+     - ``tests/test_control.py`` checks that SD is closed through the hold and that SP and SD are
+       never closed together (0.7 ns apart at ss_cold and ff_hot). model_error_lsb waits for the
+       dac bench.
    * - DR4
      - serious
      - Settling was budgeted with a single pole, which leaves a 60 deg follower 1.2 LSB from final
@@ -51,7 +61,11 @@ it concerns is built, and says "not built yet" before that.
      - The CI on 2 cores runs past 75 minutes with 90 s dac runs.
      - CI is budgeted at 100 core-minutes, the dac bench at 60 s a run, and the 10-bit figures,
        the noise and the FFT run without Monte Carlo at few corners.
-     - .ci/run prints the wall time of each stage. The timed dac run is not built yet.
+     - .ci/run prints the wall time of each stage. The conversion run (``make convert``) timed one
+       extracted run of the tile: five frames of 1 us took 277 s on one core, about 55 s a frame, so
+       the 45 conversions planned for a 60 s dac run are about 40 times too slow at transistor
+       level. The dac bench is not built yet, and its list of transistor-level frames must be cut
+       to fit.
    * - DR6
      - serious
      - Under the sharing capacitor fault the ratio estimate falls outside the trim range, where
@@ -94,7 +108,7 @@ it concerns is built, and says "not built yet" before that.
      - rt_mim_pair has no substrate tap of its own, so its extraction puts about 2.5 fF of each
        plate on an untied substrate, which signoff grounds.
      - None in the cell, because the tile's guard rings tie the substrate to VSS.
-     - Not built yet (the tile's extraction).
+     - The lvs and pex checks of rt_dac8 in ``signoff run signoff/dac8.toml``.
    * - B4
      - moderate
      - ngspice leaves out tc1 and tc2 of the res_xhigh_po body, because the kit writes its value as
@@ -123,6 +137,46 @@ it concerns is built, and says "not built yet" before that.
        ss_hot. Slewing a full 160 mV step at 3.4 V/us takes under 50 ns of the 250 ns settling
        budget.
      - The slew and loop benches in ``signoff run signoff/dac8.toml`` (stretch rows).
+   * - B7
+     - moderate
+     - The first ratio array switched each bit with two rt_switch cells, which put about 7 fF of
+       fixed capacitance on every bit's node. The steps were far from binary, and the step from
+       ratio code 15 to 16 was -19.5 fF.
+     - Each bit is switched by one NMOS diffusion (VSS, ENB, T, EN, C2) of 0.42/0.15 um, which puts
+       about 1.3 fF on T, and the unit counts are 1, 2, 4, 9 and 18, chosen from the extracted
+       levels. Every step at tt lies between 1.5 and 4.6 fF. At ff_cold the largest step is 5.4 fF
+       (0.27 %), above the 0.25 % planned for the calibration and under the 0.4 % that 0.5 LSB at
+       8 bits allows. At ss_hot the step from 15 to 16 is 0.24 fF.
+     - ``tests/test_trim.py`` runs the extracted ratio array over its 32 codes at tt.
+   * - B8
+     - moderate
+     - On the extracted tile the C2 node carries about 2.3 % of C1 more wiring and switch
+       capacitance than C1 (the long C2 bus of channel B, the offset array's C2 bar, and SS, SR, SD
+       and five trim switches).
+     - C2 is drawn with units of 10.43 um against 11.03 um for C1.
+     - The capacitor budget document and ``tests/test_dac_sizing.py``.
+   * - B9
+     - minor
+     - The NMOS ratio switches leak 22 to 29 pA each at ff_hot, so C2 loses 113 to 145 pA in the
+       hold, above the 25 pA for each off switch in the review. Over a 1 us frame this moves C2 by
+       0.07 mV (0.12 LSB).
+     - None yet. It was seen in a probe of the ratio array outside the repository, and no committed
+       test or bench measures hold droop.
+     - Not covered yet.
+   * - B10
+     - moderate
+     - In the first draw of the control, SP and SD were handed over by one NAND and one inverter,
+       and the two were both half closed for about 0.1 ns at the start of the hold, which shorts
+       C2 to VREFL through two switches.
+     - Each of SP and SD waits for the other's open state through two slow inverters.
+     - ``tests/test_control.py`` (0.7 ns between SP and SD at ss_cold and ff_hot).
+   * - B11
+     - minor
+     - The tile is 267 x 180 um (48,200 um2), over the 20,000 um2 of the area stretch row, and
+       rt_control alone is 11,400 um2 against a logic budget of 1,000 um2. Every gate has its own
+       two guard rings, and the control has 76 gates and one routing channel.
+     - None yet. The row is a stretch row.
+     - The area figure of ``signoff run signoff/dac8.toml``.
 
 The review also found that the switches' on-resistance at ss and 125 C is about 1.9 kOhm um.
 The sizing table gives 1876 ohm um for a 1 um nfet_01v8 at the top of the window, and

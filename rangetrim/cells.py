@@ -1,10 +1,13 @@
 """The signed-off cells of the library, at the sizes that the tile uses."""
 
-from .primitives import InputPair, MimPair, Mirror, RcCompensation, Switch
+from .primitives import Inverter, InputPair, Latch, MimPair, Mirror, Nand2, RcCompensation, Switch, SwitchBank, TrimArray
 from .tiles.buffer import Buffer
+from .tiles.control import Control
+from .tiles.dac8 import Dac8
 
-# C1 = C2 = 2 pF: eight units of 11.03 um, (11.03 + 0.15)^2 x 2 fF/um2 = 250 fF each
-MIM_PAIR = MimPair(unit=11.03, rows=4, cols=4, cell="rt_mim_pair")
+# C1 is eight units of 11.03 um, (11.03 + 0.15)^2 x 2 fF/um2 = 250 fF each, so 2.000 pF; C2 is drawn about
+# 10 % smaller, for the trim arrays and the wiring on its node (doc/dac_sizing.rst)
+MIM_PAIR = MimPair(unit=11.03, unit2=10.43, rows=4, cols=4, cell="rt_mim_pair")
 
 # 2 um of NMOS and PMOS, from doc/switch_sizing.rst
 SWITCH = Switch(w=2.0, wp=2.0, l=0.15, cell="rt_switch")
@@ -21,4 +24,23 @@ BUFFER = Buffer(
     cell="rt_buffer",
 )
 
-CELLS = [MIM_PAIR, SWITCH, BUFFER]
+# the slow inverters set the non-overlap time of P1 and P2
+CONTROL = Control(inverter=Inverter(), slow=Inverter(l=1.0, cell="rt_inv_slow"), nand=Nand2(), latch=Latch(),
+                  cell="rt_control")
+
+# B is the capacitor side of every switch, with the dummies
+DAC_SWITCHES = SwitchBank(SWITCH, (("SH", "VREFH", "C1", "SHE", "SHB"), ("SL", "VREFL", "C1", "SLE", "SLB"),
+                                   ("SS", "C1", "C2", "SSE", "SSB"), ("SR", "VREFL", "C2", "SRE", "SRB"),
+                                   ("SP", "VREFL", "BI", "SPE", "SPB"), ("SD", "BI", "C2", "SDE", "SDB")),
+                          cell="rt_dac_switches")
+
+# unit of 2.6 fF, the least that capm.1 allows; the offset unit is 2 pF / 512, a step of 0.5 LSB at 8 bits
+# the ratio counts keep every extracted code step between 1.5 and 4.6 fF at tt (choose_counts in trim.py)
+RATIO = TrimArray("ratio", 1.0, units=(1, 2, 4, 9, 18), cell="rt_ratio_trim")
+OFFSET = TrimArray("offset", 1.245, cell="rt_offset_trim")
+
+DAC8 = Dac8(caps=MIM_PAIR, switches=DAC_SWITCHES, ratio=RATIO, offset=OFFSET, buffer=BUFFER, control=CONTROL,
+            cell="rt_dac8")
+
+CELLS = [MIM_PAIR, SWITCH, BUFFER, CONTROL.inverter, CONTROL.slow, CONTROL.nand, CONTROL.latch, RATIO.switch,
+         OFFSET.switch, DAC_SWITCHES, RATIO, OFFSET, CONTROL, DAC8]

@@ -109,20 +109,24 @@ def bench(deck, folder, names, minutes=5):
     return values
 
 
-def run(deck, folder, names, minutes=5):
-    """Runs deck in folder; the deck must 'write result.raw' the names. Returns {name: value of the first point}."""
+def _raw(deck, folder, minutes):
     folder = pathlib.Path(folder)
     raw = folder / "result.raw"
     raw.unlink(missing_ok=True)
     _ngspice(deck, folder, minutes)
     if not raw.is_file():
         raise SimulationError(f"ngspice wrote no result.raw in {folder}: see ngspice.out")
-    data = RawRead(str(raw))
+    return RawRead(str(raw))
+
+
+def run(deck, folder, names, minutes=5):
+    """Runs deck in folder; the deck must 'write result.raw' the names. Returns {name: value of the first point}."""
+    data = _raw(deck, folder, minutes)
     present = set(data.get_trace_names())
     values = {}
     for name in names:
         if name not in present:
-            raise SimulationError(f"ngspice left {name} out of {raw}")
+            raise SimulationError(f"ngspice left {name} out of the results in {folder}")
         values[name] = float(data.get_trace(name).get_wave(0)[0])
     return values
 
@@ -134,3 +138,47 @@ def commit():
                               text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "unknown"
+
+
+def waves(deck, folder, names, minutes=5):
+    """Runs a transient deck that must 'write result.raw' the names; returns {'time': [...], name: [...]}."""
+    data = _raw(deck, folder, minutes)
+    present = {name.lower(): name for name in data.get_trace_names()}
+    found = {}
+    for name in ["time", *names]:
+        if name.lower() not in present:
+            raise SimulationError(f"ngspice left {name} out of the results in {folder}")
+        found[name] = [abs(value) if name == "time" else float(value)
+                       for value in data.get_trace(present[name.lower()]).get_wave(0)]
+    return found
+
+
+def parse_sim(text, bench, corner, figures, error=SimulationError):
+    """{figure: value} from the line 'BENCH CORNER: name=value, ...' that signoff sim prints; every figure a number."""
+    lines = [line for line in text.splitlines() if line.startswith(f"{bench} {corner}: ")]
+    if len(lines) != 1:
+        raise error(f"signoff sim printed {len(lines)} result lines for {corner}, not one")
+    values = {}
+    for item in lines[0].split(": ", 1)[1].split(", "):
+        found = re.fullmatch(r"(\w+)=([-+0-9.eE]+|nan|inf)", item.strip())
+        if found is None:
+            raise error(f"cannot read {item!r} in the result line for {corner}")
+        values[found[1]] = float(found[2])
+    missing = [name for name in figures if name not in values]
+    if missing:
+        raise error(f"the result line for {corner} has no {', '.join(missing)}")
+    bad = [name for name in figures if values[name] != values[name] or abs(values[name]) == float("inf")]
+    if bad:
+        raise error(f"the result line for {corner} has no number for {', '.join(bad)}")
+    return {name: values[name] for name in figures}
+
+
+def signoff_sim(bench, corner, figures, error=SimulationError, config="signoff/dac8.toml"):
+    """Runs one bench at one corner on the extracted netlists through signoff sim."""
+    if shutil.which("signoff") is None:
+        raise error("signoff is not installed")
+    done = subprocess.run(["signoff", "sim", config, bench, "--corner", corner], cwd=ROOT, capture_output=True,
+                          text=True)
+    if done.returncode != 0:
+        raise error(f"signoff sim failed at {corner}:\n{done.stdout}{done.stderr}")
+    return parse_sim(done.stdout, bench, corner, figures, error)

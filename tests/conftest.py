@@ -26,3 +26,27 @@ def assert_tracks_are_pins(cell, tracks):
     # nothing else on met2, so a strap can land anywhere along a track
     assert (region(cell, "met2") ^ db.Region([b for net in tracks for m, b in found[net] if m == "met2"])).is_empty()
     return found
+
+
+RAMP = """* {title}, charged at 1 V/us
+{header}
+{netlist}
+{instance}
+vramp top 0 pwl(0 0 1u 1)
+.control
+tran 10n 1u
+meas tran current avg i(vramp) from=0.2u to=0.8u
+setplot new
+let c = -tran1.current / 1e6
+write result.raw c
+.endc
+.end
+"""
+
+
+def ramp_capacitance(folder, title, netlist, instance):
+    """Capacitance in F from node top to ground at tt, from the current of a 1 V/us ramp."""
+    from rangetrim.spice import corners, header, run
+
+    deck = RAMP.format(title=title, header=header(corners()["tt"]), netlist=netlist, instance=instance)
+    return run(deck, folder, ["c"])["c"]

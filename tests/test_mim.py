@@ -1,15 +1,11 @@
-import os
-import pathlib
-import re
-
 import klayout.db as db
 import pytest
 
-from conftest import region
+from conftest import ramp_capacitance, region
 from rangetrim.cells import MIM_PAIR
 from rangetrim.draw import layer, ports
 from rangetrim.primitives import MimPair
-from rangetrim.spice import corners, header, run
+from rangetrim.sizing.dac import mim_values
 from rangetrim.tech import RuleError
 
 
@@ -23,6 +19,18 @@ def test_limits(field, past, inside, message):
     MimPair(**{field: inside})
     with pytest.raises(RuleError, match=message):
         MimPair(**{field: past})
+
+
+@pytest.mark.parametrize("unit2, message", [
+    (11.04, "at most unit"),
+    (10.425, "even number of grid steps"),
+    (2.79, "room for the top-plate vias"),
+])
+def test_smaller_c2_limits(unit2, message):
+    MimPair(unit=11.03, unit2=11.03)
+    MimPair(unit=11.03, unit2=2.8)
+    with pytest.raises(RuleError, match=message):
+        MimPair(unit=11.03, unit2=unit2)
 
 
 def test_capm_1_comes_before_the_via_limit():
@@ -51,13 +59,6 @@ def test_columns_share_one_centroid():
         assert sum(spots) / len(spots) == pytest.approx((len(pattern) - 1) / 2)
 
 
-def _kit_parameter(name):
-    path = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice"
-    found = re.search(rf"^\.param {name} = \{{([-+0-9.e]+)\+", path.read_text(), re.M)
-    assert found, f"{name} is not in {path}"
-    return float(found[1])
-
-
 def _drawn_units(cell, net):
     """capm shapes whose via3 reach the met4 of net's pin."""
     pin = next(box for metal, box in ports(cell)[net] if metal == "met4")
@@ -68,8 +69,8 @@ def _drawn_units(cell, net):
 
 def _drawn_capacitance(cell, net):
     """pF from the drawn area and perimeter: (w + dw)(l + dw) is area + dw perimeter / 2 + dw^2 a unit."""
-    ca = _kit_parameter("sw_cap_mim_ca") * 1e12
-    dw = _kit_parameter("sw_cap_mim_dw") * 1e6
+    ca, dw = mim_values("nom")
+    ca *= 1e12
     units = _drawn_units(cell, net)
     return ca * (units.area() * 1e-6 + dw * units.perimeter() * 1e-3 / 2 + units.count() * dw * dw), units.count()
 
@@ -78,29 +79,14 @@ def test_drawn_capacitance_from_area_and_perimeter(layout):
     cell = MIM_PAIR.draw(layout)
     (c1, n1), (c2, n2) = (_drawn_capacitance(cell, net) for net in ("C1", "C2"))
     assert n1 == n2 == MIM_PAIR.rows * MIM_PAIR.cols // 2
-    assert c1 == pytest.approx(c2, rel=1e-9)
     assert c1 == pytest.approx(2.0, rel=0.002)
+    # C2 is drawn smaller, for the trim arrays on its node: (10.43 + 0.15)^2 / (11.03 + 0.15)^2
+    assert c2 / c1 == pytest.approx((10.58 / 11.18) ** 2, rel=1e-6)
     assert MIM_PAIR.capacitance() * 1e12 == pytest.approx(c1, rel=1e-6)
-
-
-RAMP = """* rt_mim_pair, C1 charged at 1 V/us
-{header}
-{netlist}
-xdut c1 0 0 rt_mim_pair
-vramp c1 0 pwl(0 0 1u 1)
-.control
-tran 10n 1u
-meas tran current avg i(vramp) from=0.2u to=0.8u
-setplot new
-let c = -tran1.current / 1e6
-write result.raw c
-.endc
-.end
-"""
+    assert MIM_PAIR.capacitance(net="C2") * 1e12 == pytest.approx(c2, rel=1e-6)
 
 
 def test_drawn_capacitance_against_the_kit_model(layout, tmp_path):
     drawn, _ = _drawn_capacitance(MIM_PAIR.draw(layout), "C1")
-    deck = RAMP.format(header=header(corners()["tt"]), netlist=MIM_PAIR.spice())
-    simulated = run(deck, tmp_path, ["c"])["c"] * 1e12
+    simulated = ramp_capacitance(tmp_path, "rt_mim_pair, C1", MIM_PAIR.spice(), "xdut top 0 0 rt_mim_pair") * 1e12
     assert simulated == pytest.approx(drawn, rel=0.005)

@@ -2,12 +2,9 @@
 
 import argparse
 import pathlib
-import re
-import shutil
-import subprocess
 import textwrap
 
-from ..spice import ROOT, commit
+from ..spice import ROOT, commit, parse_sim, signoff_sim
 
 CORNERS = ("tt", "sf_cold", "fs_hot")
 FIGURES = ("offset_mv", "error_020_mv", "error_025_mv", "error_041_mv", "error_042_mv", "error_045_mv")
@@ -20,32 +17,11 @@ class WindowError(RuntimeError):
 
 def parse(text, corner):
     """{figure: value} from the line 'window CORNER: name=value, ...' that signoff sim prints."""
-    lines = [line for line in text.splitlines() if line.startswith(f"window {corner}: ")]
-    if len(lines) != 1:
-        raise WindowError(f"signoff sim printed {len(lines)} result lines for {corner}, not one")
-    values = {}
-    for item in lines[0].split(": ", 1)[1].split(", "):
-        found = re.fullmatch(r"(\w+)=([-+0-9.eE]+|nan|inf)", item.strip())
-        if found is None:
-            raise WindowError(f"cannot read {item!r} in the result line for {corner}")
-        values[found[1]] = float(found[2])
-    missing = [name for name in FIGURES if name not in values]
-    if missing:
-        raise WindowError(f"the result line for {corner} has no {', '.join(missing)}")
-    bad = [name for name in FIGURES if values[name] != values[name] or abs(values[name]) == float("inf")]
-    if bad:
-        raise WindowError(f"the result line for {corner} has no number for {', '.join(bad)}")
-    return {name: values[name] for name in FIGURES}
+    return parse_sim(text, "window", corner, FIGURES, WindowError)
 
 
 def measure(corner):
-    if shutil.which("signoff") is None:
-        raise WindowError("signoff is not installed")
-    done = subprocess.run(["signoff", "sim", CONFIG, "window", "--corner", corner], cwd=ROOT,
-                          capture_output=True, text=True)
-    if done.returncode != 0:
-        raise WindowError(f"signoff sim failed at {corner}:\n{done.stdout}{done.stderr}")
-    return parse(done.stdout, corner)
+    return signoff_sim("window", corner, FIGURES, WindowError, CONFIG)
 
 
 def report(rows):

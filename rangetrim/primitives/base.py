@@ -38,3 +38,17 @@ class Primitive:
     def lef(self):
         layout = new_layout()
         return write_lef(self.draw(layout), self.ports())
+
+
+class Assembly(Primitive):
+    """A primitive made of blocks, whose blocks() gives (tag, block, {block port: net})."""
+
+    def blocks(self):
+        raise NotImplementedError
+
+    def devices(self, prefix, nets):
+        lines = []
+        for tag, block, mapping in self.blocks():
+            inner = {port: nets.get(net, prefix + net) for port, net in mapping.items()}
+            lines += block.devices(prefix + tag, inner)
+        return lines

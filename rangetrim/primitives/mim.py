@@ -18,13 +18,22 @@ SHY = 1.0
 
 @dataclass(frozen=True)
 class MimPair(Primitive):
-    """Two equal capacitors of cap_mim_m3_1 units in columns C1 C2 C2 C1, inside a ring of dummy units on VSS."""
+    """Two capacitors of cap_mim_m3_1 units in columns C1 C2 C2 C1, inside a ring of dummy units on VSS.
+
+    C2's units may be drawn smaller (unit2), centred in the same slots, so that its node can carry trim arrays.
+    """
 
     unit: float = 11.03
+    unit2: float = None
     rows: int = 4
     cols: int = 4
     gap: float = 1.2
     cell: str = "rt_mim_pair"
+
+    def __post_init__(self):
+        if self.unit2 is None:
+            object.__setattr__(self, "unit2", self.unit)
+        super().__post_init__()
 
     def check(self):
         owner = "MimPair"
@@ -32,6 +41,13 @@ class MimPair(Primitive):
         at_least(owner, "gap", self.gap, "capm.2a")
         count(owner, "rows", self.rows)
         count(owner, "cols", self.cols)
+        if self.unit2 != self.unit:
+            at_least(owner, "unit2", self.unit2, "capm.1")
+            if self.unit2 > self.unit or round((self.unit - self.unit2) / 2 / 0.005, 6) % 1:
+                raise RuleError(f"MimPair: unit2 = {self.unit2} um must be at most unit and differ from it by an "
+                                f"even number of grid steps")
+            if self.unit2 - 2 * SHY - 2 * INSET < rule("via3.1") - 1e-9:
+                raise RuleError(f"MimPair: unit2 = {self.unit2} um leaves no room for the top-plate vias")
         if self.cols % 4:
             raise RuleError(f"MimPair: cols = {self.cols} must be a multiple of 4 for a common centroid")
         beside_exit = EXIT + 2 * rule("m4.5ab") + 2 * (2 * INSET + rule("via3.1"))
@@ -53,6 +69,9 @@ class MimPair(Primitive):
         half = ["C1" if j % 2 == 0 else "C2" for j in range(self.cols // 2)]
         return half + half[::-1]
 
+    def side(self, net):
+        return self.unit2 if net == "C2" else self.unit
+
     def units(self):
         """(row, col, net) over the whole grid, the dummy ring included, rows and cols from -1."""
         nets = self.pattern()
@@ -66,12 +85,12 @@ class MimPair(Primitive):
         lines = []
         for r, c, net in self.units():
             tag = "D" if net == "VSS" else net
-            lines.append(f"X{prefix}{tag}_{r + 1}_{c + 1} {nets[net]} {nets['VSS']} {model} w={self.unit:g} l={self.unit:g}")
+            lines.append(f"X{prefix}{tag}_{r + 1}_{c + 1} {nets[net]} {nets['VSS']} {model} w={self.side(net):g} l={self.side(net):g}")
         return lines
 
-    def capacitance(self, ca=2e-15, dw=0.15):
-        """Capacitance of C1 (equal to C2) in F, from the kit's area formula with ca in F/um2 and dw in um."""
-        side = self.unit + dw
+    def capacitance(self, ca=2e-15, dw=0.15, net="C1"):
+        """Capacitance of one node in F, from the kit's area formula with ca in F/um2 and dw in um."""
+        side = self.side(net) + dw
         return self.rows * self.cols // 2 * ca * side * side
 
     def origin(self, r, c):
@@ -89,9 +108,12 @@ class MimPair(Primitive):
         centres = {}
         for r, c, net in self.units():
             x, y = self.origin(r, c)
-            rect(cell, "capm", x, y, x + u, y + u)
+            inset, side = round((u - self.side(net)) / 2, 3), self.side(net)
+            x, y = round(x + inset, 3), round(y + inset, 3)
+            rect(cell, "capm", x, y, x + side, y + side)
             if net != "VSS":
-                cuts(cell, "via3", x + SHY + INSET, y + INSET, x + u - SHY - INSET, y + u - INSET, space=VIA_SPACE)
+                cuts(cell, "via3", x + SHY + INSET, y + INSET, x + side - SHY - INSET, y + side - INSET,
+                     space=VIA_SPACE)
                 centres.setdefault(net, set()).add(c)
             else:
                 self._dummy(cell, r, c)
@@ -100,8 +122,9 @@ class MimPair(Primitive):
         low, high = -MARGIN, height + MARGIN
         for c, net in enumerate(self.pattern()):
             x, y = self.origin(0, c)
-            top = self.origin(self.rows - 1, c)[1] + u
-            rect(cell, "met4", x + SHY, y, x + u - SHY, top)
+            inset = round((u - self.side(net)) / 2, 3)
+            top = self.origin(self.rows - 1, c)[1] + u - inset
+            rect(cell, "met4", x + inset + SHY, y + inset, x + u - inset - SHY, top)
             middle = round(x + u / 2, 3)
             if net == "C1":
                 rect(cell, "met4", middle - EXIT / 2, top - 0.5, middle + EXIT / 2, high)

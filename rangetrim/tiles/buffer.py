@@ -3,7 +3,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from ..draw import layer, pin, ports, rect
-from ..primitives.base import Primitive
+from ..primitives.base import Assembly
 from ..tech import DBU, GRID, RuleError, nm, rule
 
 BLOCK_GAP = 1.0
@@ -19,7 +19,7 @@ CUT_SIZES = {"via2": "via2.1a", "via3": "via3.1"}
 
 
 @dataclass(frozen=True)
-class Buffer(Primitive):
+class Buffer(Assembly):
     """Two-stage Miller OTA: PMOS input pair, NMOS mirror load, NMOS driver with a PMOS source, RC compensation."""
 
     pair: object
@@ -59,13 +59,6 @@ class Buffer(Primitive):
         found.append(("P", self.pair, {"INP": "INP", "INN": "INN", "DP": "X", "DN": "N1", "CS": "CS"}))
         found.append(("C", self.compensation, {"A": "X", "B": "OUT", "VSS": "VSS"}))
         return found
-
-    def devices(self, prefix, nets):
-        lines = []
-        for tag, block, mapping in self.blocks():
-            inner = {port: nets.get(net, prefix + net) for port, net in mapping.items()}
-            lines += block.devices(prefix + tag, inner)
-        return lines
 
     # layout
 

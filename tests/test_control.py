@@ -1,0 +1,190 @@
+import math
+
+import pytest
+
+from rangetrim.benches import logic
+from rangetrim.benches.logic import CLOCKS, PERIOD, LogicError, bits, gap, inputs, intervals, judge
+
+NS = 1e-9
+STEP = 0.1 * NS
+CODES = [64, 128]
+
+
+def ideal(codes, otrim=0b100101, width=8, gap_ns=1.0):
+    """Waveforms of a correct control block, sampled every 0.1 ns."""
+    count = 2 + CLOCKS * len(codes)
+    time = [i * STEP for i in range(int(count * PERIOD / STEP))]
+    spans = {name: [] for name in logic.PROBES}
+    g = gap_ns * NS
+    for k in range(count):
+        start = k * PERIOD
+        spans["P1"].append((start + g, start + PERIOD / 2 - g))
+        spans["P2"].append((start + PERIOD / 2 + g, start + PERIOD - g))
+    hold = []
+    for index, code in enumerate(codes):
+        first = 1 + index * CLOCKS
+        word = bits(code, width)
+        for k in range(width):
+            p1, p2 = spans["P1"][first + k], spans["P2"][first + k]
+            spans["SHE" if word[k] else "SLE"].append(p1)
+            spans["SSE"].append(p2)
+        spans["SRE"].append(spans["P1"][first])
+        hold.append(((first + width) * PERIOD + 2 * g, (first + CLOCKS) * PERIOD + 2 * g))
+    spans["SDE"] = hold
+    spans["SPE"] = [(0.0, hold[0][0] - g)] + [(a[1] + g, b[0] - g) for a, b in zip(hold, hold[1:])]
+    sign = (otrim >> 5) & 1
+    for k in range(5):
+        moves = (otrim >> k) & 1
+        spans[f"OEN{k}"] = [(0.0, time[-1] + 1)] if sign and not moves else (hold if sign ^ moves else [])
+        if sign and moves:
+            spans[f"OEN{k}"] = [(0.0, hold[0][0])] + [(a[1], b[0]) for a, b in zip(hold, hold[1:])]
+    return waves_of(time, spans)
+
+
+def waves_of(time, spans):
+    wave = {"time": time}
+    for name, pieces in spans.items():
+        wave[name] = [1.8 if any(a <= t < b for a, b in pieces) else 0.0 for t in time]
+    return wave
+
+
+def test_a_correct_frame_passes():
+    findings, figures = judge(ideal(CODES), CODES)
+    assert findings == []
+    assert figures["nonoverlap_ns"] == pytest.approx(2.0, abs=0.15)
+
+
+def test_overlap_of_one_sample_fails():
+    wave = ideal(CODES)
+    t = 3 * PERIOD + PERIOD / 2
+    index = next(i for i, x in enumerate(wave["time"]) if x >= t)
+    # P1 held on to one sample past the rise of P2
+    for i in range(index - 10, index + 12):
+        wave["P1"][i] = 1.8
+    findings, figures = judge(wave, CODES)
+    assert figures["nonoverlap_ns"] < 0
+    assert any("overlap" in f for f in findings)
+
+
+def test_nonoverlap_just_above_zero_passes():
+    findings, figures = judge(ideal(CODES, gap_ns=0.1), CODES)
+    assert findings == []
+    assert 0 < figures["nonoverlap_ns"] < 0.4
+
+
+def test_share_left_open_in_the_last_bit_fails():
+    wave = ideal(CODES)
+    first = 1 + CLOCKS
+    t0, t1 = (first + 7) * PERIOD + PERIOD / 2, (first + 8) * PERIOD
+    wave["SSE"] = [0.0 if t0 <= t < t1 else v for t, v in zip(wave["time"], wave["SSE"])]
+    findings, _ = judge(wave, CODES)
+    assert findings == ["code 128, clock 8: SS open, not closed"]
+
+
+@pytest.mark.parametrize("name", ["SLE", "SRE"])
+def test_a_pulse_in_p2_fails(name):
+    wave = ideal(CODES)
+    t0 = 8 * PERIOD + PERIOD / 2 + 2 * NS
+    wave[name] = [1.8 if t0 <= t < t0 + 0.3 * NS else v for t, v in zip(wave["time"], wave[name])]
+    findings, _ = judge(wave, CODES)
+    assert any(f.startswith(f"{name[:2]} closed outside P1") for f in findings)
+
+
+def test_park_and_read_closed_together_fails():
+    wave = ideal(CODES)
+    wave["SPE"] = [1.8 if v > 0.9 or abs(t - 9 * PERIOD) < 3 * NS else 0.0
+                   for t, v in zip(wave["time"], wave["SPE"])]
+    findings, figures = judge(wave, CODES)
+    assert figures["park_read_ns"] < 0
+    assert any("SP and SD" in f for f in findings)
+
+
+def test_offset_bit_on_the_wrong_plate_fails():
+    wave = ideal(CODES, otrim=0b100101)
+    findings, _ = judge(wave, CODES, otrim=0b000101)
+    assert any("offset bit 0" in f for f in findings)
+
+
+@pytest.mark.parametrize("first, second, sign", [([(0, 1)], [(2, 3)], 1), ([(2, 3)], [(0, 1)], 1),
+                                                 ([(0, 2)], [(1, 3)], -1)])
+def test_gap_both_orders(first, second, sign):
+    found = min(gap(first, second), gap(second, first))
+    assert math.copysign(1, found) == sign
+
+
+@pytest.mark.parametrize("time, values", [([], []), ([0, 1], [0]), ([0, 1, 1], [0, 0, 0]), ([0, 1], [0, math.nan])])
+def test_garbled_waveforms_fail(time, values):
+    with pytest.raises(LogicError):
+        intervals(time, values)
+
+
+def test_missing_probe_fails():
+    wave = ideal(CODES)
+    del wave["SSE"]
+    with pytest.raises(KeyError):
+        judge(wave, CODES)
+
+
+def test_inputs_change_on_the_falling_edge():
+    clocks = inputs([1])
+    assert clocks[1] == (1, 1, 1) and clocks[2] == (0, 0, 1) and clocks[9] == (0, 0, 0)
+    source = logic.pwl([clock[0] for clock in clocks])
+    assert f"{PERIOD / 2:.6e} 0" in source and f"{PERIOD / 2 + logic.EDGE:.6e} 1.8" in source
+
+
+def test_code_out_of_range_fails():
+    with pytest.raises(LogicError):
+        bits(256)
+
+
+SLOW_DECK = """* three slow inverters in a row, the middle one timed
+{header}
+{cell}
+X1 a b vdd 0 rt_inv_slow
+X2 b c vdd 0 rt_inv_slow
+X3 c d vdd 0 rt_inv_slow
+VDD vdd 0 1.8
+VA a 0 pulse(0 1.8 1n 0.1n 0.1n 20n 40n)
+.control
+tran 0.01n 40n 0 0.02n
+meas tran fall trig v(b) val=0.9 rise=1 targ v(c) val=0.9 fall=1
+meas tran rise trig v(b) val=0.9 fall=1 targ v(c) val=0.9 rise=1
+let mean = (fall + rise) / 2
+echo "slow = $&mean"
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def frames(tmp_path_factory):
+    from rangetrim.cells import CONTROL
+    from rangetrim.spice import corners
+
+    from concurrent.futures import ThreadPoolExecutor
+
+    folder = tmp_path_factory.mktemp("control")
+    names = ("ss_cold", "ff_hot")
+    # one ngspice process a corner, side by side
+    with ThreadPoolExecutor(len(names)) as pool:
+        runs = {name: pool.submit(logic.run, CONTROL, corners()[name], CODES, folder / name) for name in names}
+        return {name: run.result() for name, run in runs.items()}
+
+
+@pytest.mark.parametrize("corner", ["ss_cold", "ff_hot"])
+def test_control_frames_at_corners(frames, corner):
+    findings, figures = frames[corner]
+    assert findings == []
+    assert figures["nonoverlap_ns"] > 0.5
+    assert figures["park_read_ns"] > 0.5
+
+
+def test_nonoverlap_against_slow_inverter_delay(frames, tmp_path):
+    """P2 waits for P1 through a NAND, two slow inverters and two inverters, so about twice a slow delay."""
+    from rangetrim.cells import CONTROL
+    from rangetrim.spice import bench, corners, header
+
+    corner = corners()["ss_cold"]
+    deck = SLOW_DECK.format(header=header(corner), cell=CONTROL.slow.spice())
+    slow = bench(deck, tmp_path, ["slow"])["slow"] * 1e9
+    assert 1.5 * slow < frames["ss_cold"][1]["nonoverlap_ns"] < 3.0 * slow

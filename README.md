@@ -33,13 +33,16 @@ not built or not met yet.
 
 | path | contents |
 |---|---|
-| rangetrim/ | the package: tech.py (layers and rules), draw.py, lef.py, primitives/, tiles/, cells.py, sizing/ (with the gm/ID tables), benches/, spice.py |
-| benches/ | the ngspice decks of the signoff benches (loop, slew and window of rt_buffer) |
+| rangetrim/ | the package: tech.py (layers and rules), draw.py, lef.py, route.py (channel routing), rings.py (ring continuity), primitives/, tiles/, cells.py, sizing/ (with the gm/ID tables), benches/, spice.py |
+| benches/ | the ngspice decks of the signoff benches (loop, slew and window of rt_buffer, ratio and convert of rt_dac8) |
 | views/ | the committed SPICE netlists and LEF abstracts, which signoff compares with the rebuilt ones |
 | signoff/ | dac8.toml, the locked specification dac8.limits.toml, and pending |
 | tests/ | pytest files, with cases/ for inputs the project writes, fixtures/ for files from elsewhere and faults/ for the planted faults |
-| doc/ | the sizing tables, the buffer's input window, the cells and the design review |
+| doc/ | the sizing tables, the buffer's input window, the capacitor budget, the conversion run, the cells and the design review |
 
 After a change to a generator, `make refresh` copies the rebuilt netlists and abstracts into views/.
-`make tables` regenerates the gm/ID tables, `make sizing` the sizing documents, and `make window`
-the window document. Each generated document names the commit that made it.
+`make tables` regenerates the gm/ID tables, `make sizing` the sizing documents and the capacitor
+budget, `make window` the window document, and `make convert` the conversion run of a few codes on the
+extracted tile. Each generated document names the commit that made it. `make rings` checks that every
+guard ring of the cells in RINGS (rt_switch, rt_buffer and rt_dac8) is one closed loop around their
+devices, and prints 'ring closed' or 'ring open' for each.
