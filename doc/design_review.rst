@@ -144,10 +144,12 @@ it concerns is built, and says "not built yet" before that.
        ratio code 15 to 16 was -19.5 fF.
      - Each bit is switched by one NMOS diffusion (VSS, ENB, T, EN, C2) of 0.42/0.15 um, which puts
        about 1.3 fF on T, and the unit counts are 1, 2, 4, 9 and 18, chosen from the extracted
-       levels. Every step at tt lies between 1.5 and 4.6 fF. At ff_cold the largest step is 5.4 fF
-       (0.27 %), above the 0.25 % planned for the calibration and under the 0.4 % that 0.5 LSB at
-       8 bits allows. At ss_hot the step from 15 to 16 is 0.24 fF.
-     - ``tests/test_trim.py`` runs the extracted ratio array over its 32 codes at tt.
+       levels. Every step at tt lies between 1.5 and 4.6 fF. In a probe of the extracted array at
+       other corners, outside the repository, the largest step at ff_cold was 5.4 fF (0.27 %), above
+       the 0.25 % planned for the calibration and under the 0.4 % that 0.5 LSB at 8 bits allows, and
+       the step from 15 to 16 at ss_hot was 0.24 fF.
+     - ``tests/test_trim.py`` runs the extracted ratio array over its 32 codes at tt. No committed
+       test runs the other corners.
    * - B8
      - moderate
      - On the extracted tile the C2 node carries about 2.3 % of C1 more wiring and switch
@@ -157,12 +159,14 @@ it concerns is built, and says "not built yet" before that.
      - The capacitor budget document and ``tests/test_dac_sizing.py``.
    * - B9
      - minor
-     - The NMOS ratio switches leak 22 to 29 pA each at ff_hot, so C2 loses 113 to 145 pA in the
-       hold, above the 25 pA for each off switch in the review. Over a 1 us frame this moves C2 by
-       0.07 mV (0.12 LSB).
-     - None yet. It was seen in a probe of the ratio array outside the repository, and no committed
-       test or bench measures hold droop.
-     - Not covered yet.
+     - The off NMOS devices of the ratio array leak C2 away in the hold. At ff_hot with C2 at 0.41 V
+       the array draws 123 pA at ratio code 0 and 156 pA at code 31, about 31 pA for each off device
+       at code 31, above the 25 pA for each off switch that the review found. Over the 0.5 us from
+       the end of a word to the next SYNC, 156 pA moves C2 by 39 uV (0.06 LSB).
+     - None. The droop keeps within the 0.1 LSB budget of injection and buffer.
+     - ``tests/test_trim.py::test_hold_droop_of_the_ratio_array_at_ff_hot`` on the extracted ratio
+       array (figures from its run at commit @@). The leakage of SS, SR and SD on C2 is not measured
+       yet.
    * - B10
      - moderate
      - In the first draw of the control, SP and SD were handed over by one NAND and one inverter,

@@ -564,3 +564,42 @@ def test_ratio_steps_on_the_extracted_array(tmp_path):
     assert choose_counts(*trim_model(levels, RATIO_UNITS)) == RATIO_UNITS
     assert trim_levels(RATIO_UNITS, *trim_model(levels, RATIO_UNITS)) == pytest.approx(
         [level - levels[0] for level in levels], abs=0.01 * FF)
+
+
+LEAK = """* ratio array: DC current out of C2 at {volts} V, ratio codes 0 and 31
+{header}
+{netlist}
+xdut {nets} rt_ratio_trim
+vc2 c2 0 {volts}
+{sources}
+.control
+{steps}
+.endc
+.end
+"""
+
+
+def test_hold_droop_of_the_ratio_array_at_ff_hot(tmp_path):
+    """The off NMOS devices of the ratio array leak C2 away in the hold. Over the 8 clocks (0.5 us) from the end
+    of a word to the next SYNC this must stay under 0.1 LSB of the 8-bit mode (62.5 uV on 2 pF, 250 pA)."""
+    netlist = _extracted(RATIO, tmp_path)
+    ports = RATIO.ports()
+    nets = {port: port.lower() for port in ports}
+    nets["VSS"] = "0"
+    steps = []
+    for code in (0, 31):
+        for k in range(RATIO.bits):
+            bit = code >> k & 1
+            steps += [f"alter ven{k} dc = {1.8 * bit:g}", f"alter venb{k} dc = {1.8 * (1 - bit):g}"]
+        steps += ["op", f"let leak{code} = -i(vc2)", f"print leak{code}", "destroy"]
+    found = {}
+    for volts in (0.25, 0.41):
+        deck = LEAK.format(volts=volts, header=header(corners()["ff_hot"], with_passives=True), netlist=netlist,
+                           nets=" ".join(nets[port] for port in ports),
+                           sources="\n".join(f"v{net} {net} 0 0" for port, net in nets.items() if port.startswith("EN")),
+                           steps="\n".join(steps))
+        found[volts] = bench(deck, tmp_path / f"leak{volts}", ["leak0", "leak31"])
+    worst = max(abs(value) for run in found.values() for value in run.values())
+    assert worst * 0.5e-6 / 2e-12 < 0.1 * 0.16 / 256
+    # a leak this small would mean the devices are not in the netlist at all
+    assert worst > 1e-12

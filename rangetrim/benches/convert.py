@@ -15,7 +15,7 @@ DECK = ROOT / "benches" / "convert.sp"
 
 
 def figures(codes=CODES):
-    return [f"{stem}_{code}_mv" for code in codes for stem in ("out", "settled", "c2")]
+    return [f"{stem}_{code}_uv" for code in codes for stem in ("out", "settled", "c2")]
 
 
 def deck(codes=CODES, rtrim=RTRIM):
@@ -47,8 +47,10 @@ def deck(codes=CODES, rtrim=RTRIM):
         lines += [f"meas tran out{code} find v(out) at={end:.6e}",
                   f"meas tran settled{code} find v(out) at={settled:.6e}",
                   f"meas tran c2{code} find v(xdut.c2) at={end:.6e}"]
+        # in uV above VREFL, since echo keeps five digits
         for stem in ("out", "settled", "c2"):
-            lines += [f"let {stem}_{code}_mv = 1000 * {stem}{code}", f'echo "{stem}_{code}_mv = $&{stem}_{code}_mv"']
+            lines += [f"let {stem}_{code}_uv = 1e6 * ({stem}{code} - {VREFL})",
+                      f'echo "{stem}_{code}_uv = $&{stem}_{code}_uv"']
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -84,10 +86,10 @@ def report(values, seconds, codes=CODES):
         "     - OUT error (LSB)",
     ]
     for code in codes:
-        out = values[f"out_{code}_mv"]
-        lines += [f"   * - {code}", f"     - {ideal(code):.3f}", f"     - {values[f'c2_{code}_mv']:.3f}",
-                  f"     - {values[f'settled_{code}_mv']:.3f}", f"     - {out:.3f}",
-                  f"     - {(out - ideal(code)) / lsb:+.2f}"]
+        level = {stem: 1000 * VREFL + values[f"{stem}_{code}_uv"] / 1000 for stem in ("out", "settled", "c2")}
+        lines += [f"   * - {code}", f"     - {ideal(code):.4f}", f"     - {level['c2']:.4f}",
+                  f"     - {level['settled']:.4f}", f"     - {level['out']:.4f}",
+                  f"     - {(level['out'] - ideal(code)) / lsb:+.3f}"]
     lines += ["", f"The run took {seconds:.0f} s of wall time for {len(codes)} frames on one core.", ""]
     return "\n".join(lines)
 

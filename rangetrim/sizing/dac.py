@@ -86,8 +86,8 @@ def report(tile, rows, estimates):
         "The drawn C2 is set so that the node lies below C1 at ratio code 0 and above it at code 31 at every "
         "corner. The measured columns come from the ratio bench on the extracted rt_dac8 (one share of C1 at "
         "VREFH into C2 at VREFL, read while SS is still closed), so they include the switches, the wiring and "
-        "the charge that the gates of SS inject before it opens. The hand columns count the drawn capacitors "
-        "only, with the kit's area and width offset at the corner's passives.",
+        "the charge that SH and SR inject when they open, but not that of SS. The hand columns count the drawn "
+        "capacitors only, with the kit's area and width offset at the corner's passives.",
         "",
         f"C1 is {tile.caps.rows * tile.caps.cols // 2} units of {tile.caps.unit:g} um and C2 as many of "
         f"{tile.caps.unit2:g} um. The offset array has {sum(tile.offset.units)} units of {tile.offset.unit:g} um "
@@ -100,7 +100,7 @@ def report(tile, rows, estimates):
         "   * - corner",
         "     - C1 (fF)",
         "     - offset array (%)",
-        "     - ratio step (%)",
+        "     - ratio unit (%)",
         "     - code 0, hand (%)",
         "     - code 31, hand (%)",
         "     - code 0, extracted (%)",
