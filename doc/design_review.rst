@@ -62,10 +62,10 @@ it concerns is built, and says "not built yet" before that.
      - CI is budgeted at 100 core-minutes, the dac bench at 60 s a run, and the 10-bit figures,
        the noise and the FFT run without Monte Carlo at few corners.
      - .ci/run prints the wall time of each stage. The conversion run (``make convert``) timed one
-       extracted run of the tile: five frames of 1 us took 277 s on one core, about 55 s a frame, so
-       the 45 conversions planned for a 60 s dac run are about 40 times too slow at transistor
-       level. The dac bench is not built yet, and its list of transistor-level frames must be cut
-       to fit.
+       extracted run of the tile at commit a8ca600: five frames of 1 us took 282 s on one core,
+       about 56 s a frame, so the 45 conversions planned for a 60 s dac run are about 40 times too
+       slow at transistor level. The dac bench is not built yet, and its list of transistor-level
+       frames must be cut to fit.
    * - DR6
      - serious
      - Under the sharing capacitor fault the ratio estimate falls outside the trim range, where
@@ -165,7 +165,7 @@ it concerns is built, and says "not built yet" before that.
        the end of a word to the next SYNC, 156 pA moves C2 by 39 uV (0.06 LSB).
      - None. The droop keeps within the 0.1 LSB budget of injection and buffer.
      - ``tests/test_trim.py::test_hold_droop_of_the_ratio_array_at_ff_hot`` on the extracted ratio
-       array (figures from its run at commit @@). The leakage of SS, SR and SD on C2 is not measured
+       array (figures from its run at commit a8ca600). The leakage of SS, SR and SD on C2 is not measured
        yet.
    * - B10
      - moderate
