@@ -1,6 +1,6 @@
 """The signed-off cells of the library, at the sizes that the tile uses."""
 
-from .primitives import Inverter, InputPair, Latch, MimPair, Mirror, Nand2, RcCompensation, Switch, SwitchBank, TrimArray
+from .primitives import Inverter, InputPair, MimPair, Mirror, Nand2, RcCompensation, Switch, SwitchBank, TrimArray
 from .tiles.buffer import Buffer
 from .tiles.control import Control
 from .tiles.dac8 import Dac8
@@ -25,8 +25,7 @@ BUFFER = Buffer(
 )
 
 # the slow inverters set the non-overlap time of P1 and P2
-CONTROL = Control(inverter=Inverter(), slow=Inverter(l=1.0, cell="rt_inv_slow"), nand=Nand2(), latch=Latch(),
-                  cell="rt_control")
+CONTROL = Control(inverter=Inverter(), slow=Inverter(l=1.5, cell="rt_inv_slow"), nand=Nand2(), cell="rt_control")
 
 # B is the capacitor side of every switch, with the dummies
 DAC_SWITCHES = SwitchBank(SWITCH, (("SH", "VREFH", "C1", "SHE", "SHB"), ("SL", "VREFL", "C1", "SLE", "SLB"),
@@ -42,5 +41,5 @@ OFFSET = TrimArray("offset", 1.245, cell="rt_offset_trim")
 DAC8 = Dac8(caps=MIM_PAIR, switches=DAC_SWITCHES, ratio=RATIO, offset=OFFSET, buffer=BUFFER, control=CONTROL,
             cell="rt_dac8")
 
-CELLS = [MIM_PAIR, SWITCH, BUFFER, CONTROL.inverter, CONTROL.slow, CONTROL.nand, CONTROL.latch, RATIO.switch,
+CELLS = [MIM_PAIR, SWITCH, BUFFER, CONTROL.inverter, CONTROL.slow, CONTROL.nand, RATIO.switch,
          OFFSET.switch, DAC_SWITCHES, RATIO, OFFSET, CONTROL, DAC8]

@@ -148,18 +148,23 @@ def check(path, name=None, out=print):
         if not found:
             where = breaks(band, None, dbu)
             reason = reason or (f"tap broken at {where}" if where else "tap is not a loop")
-            rings.append((kind, cells, polygon.bbox(), None, reason, ""))
+            rings.append((kind, cells, polygon.bbox(), None, reason, "", band if where is None else None))
             continue
         shared = f" (one of {len(found)} rings on one tap)" if len(found) > 1 else ""
         for hole in found:
             strips, why = judge(band, hole, layers, dbu)
             box = polygon.bbox() if len(found) == 1 else sum(strips, db.Region(hole)).bbox()
-            rings.append((kind, cells, box, hole, reason or why, shared))
+            rings.append((kind, cells, box, hole, reason or why, shared, None))
 
-    # guarding: a closed ring must hold a device or another ring
-    closed = db.Region([hole for _, _, _, hole, reason, _ in rings if reason is None])
+    # guarding: a closed ring must hold a device or another ring; a strip of tap with no hole is a well or
+    # substrate tie, which passes only inside a closed ring
+    closed = db.Region([ring[3] for ring in rings if ring[4] is None])
     passed = True
-    for kind, cells, box, hole, reason, shared in sorted(rings, key=lambda ring: (ring[2].left, ring[2].bottom)):
+    for kind, cells, box, hole, reason, shared, strip in sorted(rings, key=lambda ring: (ring[2].left, ring[2].bottom)):
+        if strip is not None and (reason == "tap is not a loop") and not closed.is_empty() \
+                and (strip - closed).is_empty():
+            out(f"{top.name}: {kind} tie {'+'.join(cells)} at {um_box(box, dbu)}: inside a closed ring")
+            continue
         if reason is None:
             inside = db.Region(hole)
             if devices.inside(inside).is_empty() and layers["tap"].inside(inside).is_empty():

@@ -2,8 +2,9 @@
 
 # the step argument of tran also caps the time step in ngspice
 STEP = "0.1n"
-# with the default charge tolerance ngspice stalls on a CLK edge ("timestep too small")
-OPTIONS = "chgtol=1e-16"
+# with the default charge tolerance, and with the trapezoidal rule at ff_hot, ngspice stalls on a CLK edge
+# ("timestep too small")
+OPTIONS = "chgtol=1e-16 method=gear"
 
 
 def options_line():

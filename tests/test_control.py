@@ -10,25 +10,31 @@ STEP = 0.1 * NS
 CODES = [64, 128]
 
 
-def ideal(codes, otrim=0b100101, width=8, gap_ns=1.0):
+def ideal(codes, otrim=0b100101, width=8, gap_ns=1.0, extra=0):
     """Waveforms of a correct control block, sampled every 0.1 ns."""
     count = 2 + CLOCKS * len(codes)
     time = [i * STEP for i in range(int(count * PERIOD / STEP))]
     spans = {name: [] for name in logic.PROBES}
     g = gap_ns * NS
-    for k in range(count):
+    # the phases run from the first clock of a frame to clock width + 1, and P2 stays high while they stop
+    running = [1 + index * CLOCKS + k for index in range(len(codes)) for k in range(width + 1 + extra)]
+    for k in running:
         start = k * PERIOD
         spans["P1"].append((start + g, start + PERIOD / 2 - g))
-        spans["P2"].append((start + PERIOD / 2 + g, start + PERIOD - g))
+    ends = [0.0] + [b for _, b in spans["P1"]]
+    starts = [a for a, _ in spans["P1"]] + [count * PERIOD + 2 * g]
+    spans["P2"] = [(end + 2 * g if end else 0.0, start - 2 * g) for end, start in zip(ends, starts)]
     hold = []
     for index, code in enumerate(codes):
         first = 1 + index * CLOCKS
         word = bits(code, width)
         for k in range(width):
-            p1, p2 = spans["P1"][first + k], spans["P2"][first + k]
+            start = (first + k) * PERIOD
+            p1, p2 = (start + g, start + PERIOD / 2 - g), (start + PERIOD / 2 + g, start + PERIOD - g)
             spans["SHE" if word[k] else "SLE"].append(p1)
             spans["SSE"].append(p2)
-        spans["SRE"].append(spans["P1"][first])
+            if k == 0:
+                spans["SRE"].append(p1)
         hold.append(((first + width) * PERIOD + 2 * g, (first + CLOCKS) * PERIOD + 2 * g))
     spans["SDE"] = hold
     spans["SPE"] = [(0.0, hold[0][0] - g)] + [(a[1] + g, b[0] - g) for a, b in zip(hold, hold[1:])]
@@ -64,6 +70,16 @@ def test_overlap_of_one_sample_fails():
     findings, figures = judge(wave, CODES)
     assert figures["nonoverlap_ns"] < 0
     assert any("overlap" in f for f in findings)
+
+
+def test_clock_running_one_clock_into_the_hold_fails():
+    findings, _ = judge(ideal(CODES, extra=1), CODES)
+    assert findings == ["code 64, clock 10: 1 P1 pulses, not 0", "code 128, clock 10: 1 P1 pulses, not 0"]
+
+
+def test_clock_stopping_before_the_read_fails():
+    findings, _ = judge(ideal(CODES, extra=-1), CODES)
+    assert "code 64, clock 9: 0 P1 pulses, not 1" in findings
 
 
 def test_nonoverlap_just_above_zero_passes():
@@ -180,11 +196,11 @@ def test_control_frames_at_corners(frames, corner):
 
 
 def test_nonoverlap_against_slow_inverter_delay(frames, tmp_path):
-    """P2 waits for P1 through a NAND, two slow inverters and two inverters, so about twice a slow delay."""
+    """P2 waits for P1 through an inverter, a NAND, a slow inverter and an inverter, so a slow delay and more."""
     from rangetrim.cells import CONTROL
     from rangetrim.spice import bench, corners, header
 
     corner = corners()["ss_cold"]
     deck = SLOW_DECK.format(header=header(corner), cell=CONTROL.slow.spice())
     slow = bench(deck, tmp_path, ["slow"])["slow"] * 1e9
-    assert 1.5 * slow < frames["ss_cold"][1]["nonoverlap_ns"] < 3.0 * slow
+    assert 1.0 * slow < frames["ss_cold"][1]["nonoverlap_ns"] < 2.5 * slow

@@ -44,7 +44,12 @@ def test_rings_closed(built):
     done = subprocess.run([sys.executable, "-m", "rangetrim.rings", str(built)], capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     lines = done.stdout.splitlines()
-    assert len(lines) > 100 and all(line.endswith("ring closed") for line in lines)
+    rings = [line for line in lines if " ring " in line]
+    ties = [line for line in lines if " tie " in line]
+    assert len(rings) + len(ties) == len(lines)
+    assert len(rings) > 40 and all(line.endswith("ring closed") for line in rings)
+    # every gate of the control ties its n-well inside the control's one ring
+    assert len(ties) == len(CONTROL.gates()) and all(line.endswith("inside a closed ring") for line in ties)
 
 
 def test_schematic_has_every_block():
@@ -76,19 +81,30 @@ def test_control_terminals_on_its_lower_edge():
 
 
 def test_gates_of_unequal_height_fail():
-    from rangetrim.primitives import Inverter, Latch, Nand2
+    from rangetrim.primitives import Inverter, Nand2
 
     # a wider NMOS makes a taller cell
-    odd = Control(Inverter(), Inverter(l=1.0, cell="rt_inv_slow"), Nand2(wn=2.0, cell="rt_nand2_tall"), Latch())
+    odd = Control(Inverter(), Inverter(l=1.5, cell="rt_inv_slow"), Nand2(wn=2.0, cell="rt_nand2_tall"))
     with pytest.raises(RuleError, match="differ in height"):
         odd.draw(new_layout())
 
 
 def test_gate_with_wrong_ports_fails():
-    from rangetrim.primitives import Inverter, Latch, Nand2
+    from rangetrim.primitives import Inverter
 
     with pytest.raises(RuleError, match="nand must have ports"):
-        Control(Inverter(), Inverter(l=1.0), Inverter(), Latch())
+        Control(Inverter(), Inverter(l=1.5), Inverter())
+
+
+def test_control_is_one_row_in_one_ring_beside_the_switch_row(drawn):
+    layout, tile = drawn
+    control = layout.cell(CONTROL.name)
+    where = {}
+    for instance in tile.each_inst():
+        where[instance.cell.name] = instance.bbox()
+    assert where[CONTROL.name].left < where[DAC8.switches.name].right
+    loops = [polygon for polygon in region(control, "tap").each() if polygon.holes()]
+    assert len(loops) == 1
 
 
 def test_tile_needs_a_follower_buffer():

@@ -4,7 +4,7 @@ import sys
 import klayout.db as db
 import pytest
 
-from rangetrim.cells import BUFFER, SWITCH
+from rangetrim.cells import BUFFER, CONTROL, SWITCH
 from rangetrim.draw import box, layer, new_layout, rect
 from rangetrim.primitives import GuardRing, Mos
 from rangetrim.rings import RingError, check, main
@@ -265,6 +265,52 @@ def test_every_ring_of_the_built_cells_is_closed(tmp_path, primitive, count):
     assert check(path, out=lines.append)
     assert len(lines) == count
     assert all(line.endswith("ring closed") for line in lines)
+
+
+def tied(cell, x=0.0, inside=True):
+    """A ring with a device in it and a bare n-tap strip in its own n-well, inside the ring or beside it."""
+    ringed(cell, x)
+    left = x + 1.0 if inside else x + 4.0
+    rect(cell, "nwell", left, 2.0, left + 1.5, 2.9)
+    rect(cell, "tap", left + 0.2, 2.2, left + 1.3, 2.7)
+    rect(cell, "nsdm", left + 0.1, 2.1, left + 1.4, 2.8)
+
+
+def test_tie_inside_a_closed_ring_passes(tmp_path, capsys):
+    code, lines, _ = run(capsys, write(tmp_path, tied))
+    assert code == 0
+    assert lines[0] == "rt_probe: p ring rt_probe at (-0.410, -0.410, 3.410, 3.410): ring closed"
+    assert lines[1] == "rt_probe: n tie rt_probe at (1.200, 2.200, 2.300, 2.700): inside a closed ring"
+
+
+def test_tie_outside_every_ring_fails(tmp_path, capsys):
+    code, lines, _ = run(capsys, write(tmp_path, lambda cell: tied(cell, inside=False)))
+    assert code == 1
+    assert lines[-1] == "rt_probe: n ring rt_probe at (4.200, 2.200, 5.300, 2.700): ring open: tap is not a loop"
+
+
+def test_tie_inside_an_opened_ring_fails(tmp_path, capsys):
+    def opened(cell):
+        tied(cell)
+        for name in ("tap", "li1", "met1"):
+            cut(cell, name, -0.5, 1.4, 0.1, 1.45)
+
+    code, lines, _ = run(capsys, write(tmp_path, opened))
+    assert code == 1
+    assert any(line.endswith("ring open: tap is not a loop") and " n ring " in line for line in lines)
+
+
+def test_every_ring_and_tie_of_the_control_is_closed(tmp_path):
+    layout = new_layout()
+    CONTROL.draw(layout)
+    path = tmp_path / f"{CONTROL.name}.gds"
+    layout.write(str(path))
+    lines = []
+    assert check(path, out=lines.append)
+    rings = [line for line in lines if " ring " in line]
+    ties = [line for line in lines if " tie " in line]
+    assert len(rings) == 1 and rings[0].endswith("ring closed")
+    assert len(ties) == len(CONTROL.gates())
 
 
 def test_check_raises_on_a_missing_file(tmp_path):

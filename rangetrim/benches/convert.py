@@ -4,6 +4,7 @@ import argparse
 import pathlib
 import time
 
+from .. import simulation
 from ..spice import ROOT, SimulationError, commit, signoff_sim
 from .logic import CLOCKS, PERIOD, inputs, pwl
 
@@ -38,8 +39,7 @@ def deck(codes=CODES, rtrim=RTRIM):
     lines += [f"vo{k} otrim{k} 0 0" for k in range(6)]
     lines += ["xdut vdd 0 vrefl vrefh ibias clk din sync conv rtrim0 rtrim1 rtrim2 rtrim3 rtrim4",
               "+ otrim0 otrim1 otrim2 otrim3 otrim4 otrim5 out rt_dac8",
-              "cload out 0 2p", "", "* with the default charge tolerance ngspice stalls on a CLK edge",
-              ".options chgtol=1e-16", ".control", f"tran 0.1n {stop:.6e}"]
+              "cload out 0 2p", "", simulation.options_line(), ".control", simulation.tran(stop)]
     for index, code in enumerate(codes):
         first = 1 + index * CLOCKS
         end = (first + CLOCKS) * PERIOD - 1e-9

@@ -4,6 +4,7 @@ import argparse
 import math
 import pathlib
 
+from .. import simulation
 from ..spice import corners, header, waves
 
 PERIOD = 62.5e-9
@@ -61,8 +62,7 @@ def deck(control, corner, codes, otrim=0b100101, rtrim=0b01010, width=8):
         lines.append(f"VOTRIM{k} otrim{k} 0 {VDD * ((otrim >> k) & 1)}")
     stop = len(clocks) * PERIOD
     saved = " ".join(f"v(x1.{name.lower()})" if name in ("P1", "P2") else f"v({name.lower()})" for name in PROBES)
-    # with the default charge tolerance ngspice stalls on a CLK edge ("timestep too small")
-    lines += [".options chgtol=1e-16", ".control", f"tran 0.02n {stop:.6e}", f"write result.raw {saved}", ".endc",
+    lines += [simulation.options_line(), ".control", simulation.tran(stop), f"write result.raw {saved}", ".endc",
               ".end", ""]
     return "\n".join(lines)
 
@@ -135,10 +135,14 @@ def judge(wave, codes, otrim=0b100101, width=8):
         for p0, p1 in inside(spans[name], spans[phase], spans[other]):
             findings.append(f"{name[:2]} closed outside {phase} from {p0 * 1e9:.2f} to {p1 * 1e9:.2f} ns")
 
-    # what each clock of each frame must do
+    # what each clock of each frame must do; the phases run to clock width + 1 and stop for the rest of the hold
     for index, code in enumerate(codes):
         first = 1 + index * CLOCKS
         word = bits(code, width)
+        for k in range(CLOCKS):
+            count = sum(1 for p0, _ in spans["P1"] if clock_of(p0) == first + k)
+            if count != (1 if k <= width else 0):
+                findings.append(f"code {code}, clock {k + 1}: {count} P1 pulses, not {1 if k <= width else 0}")
         for k in range(CLOCKS):
             clock = first + k
             closed = {name: any(clock_of(p0) == clock and p1 - p0 > 1e-9 for p0, p1 in spans[name])

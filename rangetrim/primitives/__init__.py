@@ -6,7 +6,7 @@ from .mirror import Mirror
 from .pair import InputPair
 from .rc import RcCompensation
 from .trim import SwitchBank, TrimArray
-from .logic import Inverter, Latch, Nand2
+from .gates import Inverter, Latch, Nand2
 
 __all__ = ["Mos", "GuardRing", "MimPair", "Switch", "Mirror", "InputPair", "RcCompensation", "Inverter", "Nand2",
            "Latch", "SwitchBank", "TrimArray"]

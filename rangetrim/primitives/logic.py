@@ -3,7 +3,7 @@ from dataclasses import dataclass
 from ..draw import cuts, grid_down, pin, rect
 from ..tech import DEVICES, GRID, at_least, rule, up
 from .base import Primitive
-from .mirror import MARGIN, PITCH, TRACK, net_name
+from .tracks import MARGIN, PITCH, TRACK, net_name
 from .mos import GATE_CONTACT, OUTER
 from .ring import PITCH_SPACE, GuardRing
 
@@ -332,68 +332,3 @@ class Logic(Primitive):
                 rect(cell, "met2", round(min(xs) - reach, 3), round(y - TRACK / 2, 3), round(max(xs) + reach, 3),
                      round(y + TRACK / 2, 3))
         return cell
-
-
-@dataclass(frozen=True)
-class Inverter(Logic):
-    wn: float = 0.42
-    wp: float = 0.84
-    l: float = 0.15
-    cell: str = "rt_inv"
-
-    def ports(self):
-        return ["A", "Y", "VDD", "VSS"]
-
-    def chains(self):
-        return (Chain("nfet", self.wn, self.l, ("VSS", "Y"), ("A",)),
-                Chain("pfet", self.wp, self.l, ("VDD", "Y"), ("A",)))
-
-    def zones(self):
-        return {"A": (1, 0), "Y": (-1, 0)}
-
-
-@dataclass(frozen=True)
-class Nand2(Logic):
-    """Y = not (A and B); B's NMOS is the one next to Y."""
-
-    wn: float = 0.84
-    wp: float = 0.84
-    l: float = 0.15
-    cell: str = "rt_nand2"
-
-    def ports(self):
-        return ["A", "B", "Y", "VDD", "VSS"]
-
-    def chains(self):
-        return (Chain("nfet", self.wn, self.l, ("VSS", None, "Y"), ("A", "B")),
-                Chain("pfet", self.wp, self.l, ("Y", "VDD", "Y"), ("A", "B")))
-
-    def zones(self):
-        return {"A": (1, 0), "B": (1, 1), "Y": (-1, 0)}
-
-
-@dataclass(frozen=True)
-class Latch(Logic):
-    """Q follows D while G is high and holds while G is low.
-
-    A clocked inverter drives QB from D while G is high, an inverter makes Q, and a second clocked inverter
-    feeds Q back onto QB while G is low. G is inverted inside the cell (gb), so D must be held for that
-    inverter's delay after G falls.
-    """
-
-    wn: float = 0.42
-    wp: float = 0.84
-    l: float = 0.15
-    cell: str = "rt_latch"
-
-    def ports(self):
-        return ["D", "G", "Q", "QB", "VDD", "VSS"]
-
-    def chains(self):
-        return (Chain("nfet", self.wn, self.l, ("gb", "VSS", None, "QB", None, "VSS", "Q"),
-                      ("G", "G", "D", "Q", "gb", "QB")),
-                Chain("pfet", self.wp, self.l, ("gb", "VDD", None, "QB", None, "VDD", "Q"),
-                      ("G", "gb", "D", "Q", "G", "QB")))
-
-    def zones(self):
-        return {"gb": (1, 0), "QB": (1, 1), "D": (-1, 0), "G": (-1, 1), "Q": (-1, 2)}

@@ -7,23 +7,14 @@ from ..tech import DEVICES, RuleError, at_least, count, nm, rule
 from .base import Primitive
 from .mos import GATE_CONTACT, Mos
 from .ring import GuardRing
+from .tracks import MARGIN, PITCH, TRACK, TRACK_GAP, net_name
 
-TRACK = 0.4
-TRACK_GAP = 0.3
-PITCH = round(TRACK + TRACK_GAP, 3)
-MARGIN = 0.3
 VIA_SPACE = 0.25
 LEGS = 3
 UNITS = 8
 RAILS = {"nfet": "VSS", "pfet": "VDD"}
 # every gate licon sits on its own finger, so no poly bar joins fingers of different nets
 HEAD = round(rule("licon.1") + 2 * rule("licon.8"), 3)
-
-
-def net_name(owner, field, value):
-    if not isinstance(value, str) or not value.isidentifier():
-        raise RuleError(f"{owner}: {field} must be a net name, not {value!r}")
-    return value
 
 
 def gate_length(owner, value):

@@ -2,8 +2,9 @@ from dataclasses import dataclass
 
 from ..draw import grid_down, rect
 from ..tech import RuleError, at_least, count, rule, up
-from .mirror import PITCH, TRACK, TRACK_GAP, Row, Tracked, gate_length, ring_around
+from .mirror import Row, Tracked, gate_length, ring_around
 from .mos import GATE_CONTACT, Mos
+from .tracks import PITCH, TRACK, TRACK_GAP
 
 # the DP, CS and DN tracks run over the diffusion, a track gap clear of the gate tracks on either side
 LEAST_W = up(2 * (PITCH + TRACK + TRACK_GAP - GATE_CONTACT - rule("licon.1") / 2))

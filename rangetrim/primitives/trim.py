@@ -8,11 +8,11 @@ from ..tech import DEVICES, GRID, RuleError, at_least, count, number, rule, up
 from .base import Primitive
 from .bank import PITCH, SPACE, TAIL, WIRE, Channel, Sketch, SwitchBank, bank, check_cell, distance, outline, size, snap
 from .logic import EDGE, LICON, Chain, Logic, fitted
-from .mirror import MARGIN, TRACK
-from .mirror import PITCH as SLOT
 from .mos import GATE_CONTACT
 from .ring import GuardRing
 from .switch import Switch
+from .tracks import MARGIN, TRACK
+from .tracks import PITCH as SLOT
 
 # met3 landing of a top-plate riser, long enough for m3.6
 PAD = 0.7

@@ -2,15 +2,14 @@ import klayout.db as db
 import pytest
 
 from conftest import assert_tracks_are_pins, region
-from rangetrim.draw import ports
 from rangetrim.primitives import Inverter, Latch, Nand2
-from rangetrim.primitives.logic import TRACK_END, fitted
+from rangetrim.primitives.gates import TRACK_END
 from rangetrim.spice import bench, corners, header
 from rangetrim.tech import RuleError, rule
 
-KINDS = [Inverter, Nand2, Latch]
-SIGNALS = {Inverter: {"A", "Y"}, Nand2: {"A", "B", "Y"}, Latch: {"D", "G", "Q", "QB"}}
-DEVICES = {Inverter: 2, Nand2: 4, Latch: 12}
+KINDS = [Inverter, Nand2]
+SIGNALS = {Inverter: {"A", "Y"}, Nand2: {"A", "B", "Y"}}
+DEVICES = {Inverter: 2, Nand2: 4}
 ABOVE_MET2 = ("via2", "met3", "via3", "met4", "via4", "met5", "capm")
 
 
@@ -64,7 +63,12 @@ def test_netlist(kind):
     assert set(block.ports()) <= nets
 
 
-@pytest.mark.parametrize("block", [Inverter(), Nand2(), Inverter(l=2.0), Nand2(wn=0.42, wp=1.0, l=0.5)])
+def test_pfets_are_long_enough_to_stop_leaking():
+    for block in (Inverter(), Nand2()):
+        assert all("l=0.25" in line for line in block.spice().splitlines() if "pfet" in line)
+
+
+@pytest.mark.parametrize("block", [Inverter(), Nand2(), Inverter(l=1.0), Nand2(wn=0.84, wp=1.0, l=0.5)])
 def test_tracks_are_the_pins(block, drawn):
     cell = drawn(block)
     tracks = block.tracks()
@@ -74,93 +78,73 @@ def test_tracks_are_the_pins(block, drawn):
     for net, (x0, y0, x1, y1) in tracks.items():
         assert round(y1 - y0, 3) == 0.4
         assert (x0, x1) == (TRACK_END, round(width - TRACK_END, 3))
-        assert x1 - x0 >= 1.2
     for net, box in block.rails().items():
         assert found[net] == [("met1", db.Box(*(round(value * 1000) for value in box)))]
 
 
-@pytest.mark.xfail(reason="the latch carries its inner net gb from ring to ring on met2, in a slot of its own "
-                          "beside the tracks, and the helper allows no met2 but the tracks", strict=True)
-def test_latch_tracks_are_the_only_met2(drawn):
-    block = Latch()
-    assert_tracks_are_pins(drawn(block), block.tracks())
-
-
-def test_latch_inner_net_keeps_off_the_tracks(drawn):
-    block = Latch()
-    cell = drawn(block)
-    found = ports(cell)
-    assert set(block.tracks()) == SIGNALS[Latch]
-    pins = db.Region()
-    for net, (x0, y0, x1, y1) in block.tracks().items():
-        box = db.Box(*(round(value * 1000) for value in (x0, y0, x1, y1)))
-        assert ("met2", box) in found[net]
-        pins.insert(box)
-    rest = region(cell, "met2") - pins
-    assert rest.count() == 1
-    assert rest.separation_check(pins, round(rule("m2.2") * 1000)).is_empty()
-    assert not rest.interacting(pins).count()
+def test_cell_is_its_bounding_box_and_wide_enough_for_a_column_a_track(drawn):
+    for block in (Inverter(), Nand2(), Inverter(l=1.0), Inverter(l=2.0)):
+        box = drawn(block).bbox()
+        width, height = block.size()
+        assert (box.left, box.bottom) == (0, 0)
+        assert (box.width(), box.height()) == (round(width * 1000), round(height * 1000))
+        assert width >= 0.7 * len(block.slots())
 
 
 def test_heights_and_rails_agree(drawn):
-    blocks = [Inverter(), Nand2(), Latch(), Inverter(l=2.0), Inverter(l=1.0)]
-    boxes = [drawn(block).bbox() for block in blocks]
-    assert len({box.height() for box in boxes}) == 1
-    assert all(box.left == 0 and box.bottom == 0 for box in boxes)
+    blocks = [Inverter(), Nand2(), Inverter(l=2.0), Inverter(l=1.0)]
+    assert len({block.size()[1] for block in blocks}) == 1
     rails = [block.rails() for block in blocks]
     for net in ("VSS", "VDD"):
         assert len({(rail[net][1], rail[net][3]) for rail in rails}) == 1
-    for block, box in zip(blocks, boxes):
-        width = box.width() / 1000
-        assert block.rails()["VSS"][::2] == (0.0, width)
+    for block in blocks:
+        assert block.rails()["VSS"][::2] == (0.0, block.size()[0])
         assert block.rails()["VSS"][3] < block.rails()["VDD"][1]
 
 
 @pytest.mark.parametrize("wn, wp", [(0.42, 1.0), (1.0, 0.42)])
-def test_height_follows_the_wider_device(wn, wp, drawn):
-    heights = {drawn(kind(wn=wn, wp=wp)).bbox().height() for kind in KINDS}
-    assert heights == {drawn(Inverter(wn=1.0, wp=1.0)).bbox().height()}
-    assert heights != {drawn(Inverter(wn=0.42, wp=0.42)).bbox().height()}
+def test_height_follows_both_devices(wn, wp):
+    heights = {kind(wn=wn, wp=wp).size()[1] for kind in KINDS}
+    assert len(heights) == 1
+    assert heights != {Inverter(wn=0.42, wp=0.42).size()[1]}
 
 
-def test_abutting_cells_join_rails_and_keep_tracks_apart(layout):
+def test_abutting_cells_share_rails_wells_and_implants(layout):
     row = layout.create_cell("row")
     x = 0
-    for block in (Inverter(cell="a"), Latch(cell="b"), Nand2(cell="c"), Inverter(l=2.0, cell="d")):
+    for block in (Inverter(cell="a"), Nand2(cell="b"), Inverter(l=1.0, cell="c"), Nand2(cell="d")):
         cell = block.draw(layout)
         row.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, 0)))
         x += cell.bbox().width()
-    assert region(row, "met1").interacting(db.Region(db.Box(0, 0, 1, 1000))).bbox().width() == x
-    met2 = region(row, "met2")
-    assert met2.space_check(round(rule("m2.2") * 1000)).is_empty()
+    for name in ("met1", "li1"):
+        rail = region(row, name).interacting(db.Region(db.Box(0, 300, 1, 400)))
+        assert rail.bbox().width() == x, name
+    for name in ("nwell", "nsdm", "psdm"):
+        assert region(row, name).count() == region(row.layout().cell("a"), name).count(), name
+    assert region(row, "met2").space_check(round(rule("m2.2") * 1000)).is_empty()
+    assert region(row, "tap").space_check(round(rule("difftap.3") * 1000)).is_empty()
 
 
-@pytest.mark.parametrize("block", [Inverter(), Nand2(), Latch(), Inverter(l=2.0)])
+@pytest.mark.parametrize("block", [Inverter(), Nand2(), Inverter(l=1.0)])
 def test_nothing_above_met2(block, drawn):
     cell = drawn(block)
     for name in ABOVE_MET2:
         assert region(cell, name).is_empty(), name
 
 
-def test_rings_are_closed_around_the_devices(drawn):
-    cell = drawn(Latch())
-    for name in ("tap", "li1"):
-        loops = [polygon for polygon in region(cell, name).each() if polygon.holes()]
-        assert len(loops) == 2, name
+def test_taps_tie_the_well_and_the_substrate(drawn):
+    block = Nand2()
+    cell = drawn(block)
+    taps = region(cell, "tap")
+    well = region(cell, "nwell")
+    assert taps.count() == 2
+    assert (taps & well).count() == 1
     gates = region(cell, "diff") & region(cell, "poly")
-    assert gates.count() == DEVICES[Latch]
-    holes = region(cell, "tap").holes()
-    assert (gates - holes).is_empty()
-
-
-@pytest.mark.parametrize("length, stretched", [(1.075, 1.08), (1.08, 1.08), (0.59, 0.66), (1.0, 1.0)])
-def test_ring_sides_are_stretched_off_the_corner_mcons(length, stretched):
-    # with 0.25 um added, 1.075 leaves 0.065 um over whole contact pitches of 0.42 um and 1.08 leaves 0.07 um
-    assert fitted(length) == stretched
+    assert gates.count() == DEVICES[Nand2]
 
 
 def test_lef_lists_every_port():
-    block = Latch()
+    block = Nand2()
     lef = block.lef()
     for net in block.ports():
         assert f"  PIN {net}\n" in lef
@@ -205,15 +189,26 @@ def test_nand2_truth_table(tmp_path):
     assert outputs[3] == pytest.approx(0.0, abs=0.01)
 
 
+def test_latch_is_four_nands_with_its_inner_nets_named_after_the_tag():
+    gates = Latch(Nand2()).gates("LX", "d", "g", "q", "qb")
+    assert [tag for tag, _, _ in gates] == ["LXA", "LXB", "LXC", "LXD"]
+    assert all(gate == Nand2() for _, gate, _ in gates)
+    outputs = [mapping["Y"] for _, _, mapping in gates]
+    assert outputs == ["LXS", "LXR", "q", "qb"]
+
+
 # G high to 40 ns and from 100 to 140 ns; D toggles 10 ns after G falls, so the hold is never at stake
-LATCH = """* rt_latch transparent, then holding 1 and 0 while D toggles
+LATCH = """* four-nand latch transparent, then holding 1 and 0 while D toggles
 {header}
 {netlist}
+.subckt latch D G Q QB VDD VSS
+{devices}
+.ends latch
 vdd vdd 0 1.8
 vd d 0 pwl(0 1.8 20n 1.8 21n 0 30n 0 31n 1.8 50n 1.8 51n 0 70n 0 71n 1.8 90n 1.8 91n 0 150n 0 151n 1.8 170n 1.8
 + 171n 0 190n 0 191n 1.8)
 vg g 0 pwl(0 1.8 40n 1.8 41n 0 100n 0 101n 1.8 140n 1.8 141n 0)
-x0 d g q qb vdd 0 rt_latch
+x0 d g q qb vdd 0 latch
 cq q 0 5f
 cqb qb 0 5f
 .control
@@ -226,13 +221,25 @@ CHECKS = {18: 1, 28: 0, 38: 1, 60: 1, 80: 1, 98: 1, 120: 0, 160: 0, 180: 0, 199:
 
 
 def test_latch_follows_and_holds(tmp_path):
+    nand = Nand2()
+    devices = [f"X{tag} {mapping['A']} {mapping['B']} {mapping['Y']} VDD VSS {nand.cell}"
+               for tag, _, mapping in Latch(nand).gates("L", "D", "G", "Q", "QB")]
     prints = []
     for at in CHECKS:
         prints += [f"meas tran q{at} find v(q) at={at}n", f"meas tran qb{at} find v(qb) at={at}n",
                    f"echo \"level_q{at} = $&q{at}\"", f"echo \"level_qb{at} = $&qb{at}\""]
-    deck = LATCH.format(header=header(corners()["tt"]), netlist=Latch().spice(), prints="\n".join(prints))
+    deck = LATCH.format(header=header(corners()["tt"]), netlist=nand.spice(), devices="\n".join(devices),
+                        prints="\n".join(prints))
     names = [f"level_{node}{at}" for at in CHECKS for node in ("q", "qb")]
     measured = bench(deck, tmp_path / "latch", names)
     for at, level in CHECKS.items():
         assert measured[f"level_q{at}"] == pytest.approx(1.8 * level, abs=0.02), at
         assert measured[f"level_qb{at}"] == pytest.approx(1.8 * (1 - level), abs=0.02), at
+
+
+@pytest.mark.parametrize("length, stretched", [(1.075, 1.08), (1.08, 1.08), (0.59, 0.66), (1.0, 1.0)])
+def test_ring_sides_are_stretched_off_the_corner_mcons(length, stretched):
+    from rangetrim.primitives.logic import fitted
+
+    # with 0.25 um added, 1.075 leaves 0.065 um over whole contact pitches of 0.42 um and 1.08 leaves 0.07 um
+    assert fitted(length) == stretched
