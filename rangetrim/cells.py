@@ -24,8 +24,10 @@ BUFFER = Buffer(
     cell="rt_buffer",
 )
 
-# the slow inverters set the non-overlap time of P1 and P2
-CONTROL = Control(inverter=Inverter(), slow=Inverter(l=1.5, cell="rt_inv_slow"), nand=Nand2(), cell="rt_control")
+# the slow inverters set the non-overlap time of P1 and P2; narrow PMOS in the nands and the slow inverters keep
+# the switched gate capacitance down, and the inverters that drive the switches keep 0.84 um
+CONTROL = Control(inverter=Inverter(), slow=Inverter(wp=0.42, l=1.5, cell="rt_inv_slow"), nand=Nand2(wp=0.42),
+                  cell="rt_control")
 
 # B is the capacitor side of every switch, with the dummies
 DAC_SWITCHES = SwitchBank(SWITCH, (("SH", "VREFH", "C1", "SHE", "SHB"), ("SL", "VREFL", "C1", "SLE", "SLB"),

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from .draw import pin, rect
-from .tech import DBU, GRID, RuleError, nm, rule
+from .tech import DBU, GRID, RuleError, nm, rule, up
 
 DROP = 0.4
 BUS = 0.4
@@ -17,6 +17,7 @@ PIN = 1.0
 # a bus long enough for m4.4a even where all its drops share a column
 LEAST = 0.8
 PAD = 0.45
+AREA = rule("m3.6")
 CUT_SIZES = {"via": "via.1a", "via2": "via2.1a", "via3": "via3.1"}
 
 
@@ -232,13 +233,18 @@ class Channel:
             start = middle
         else:
             raise RuleError(f"{self.name}: no drop from {end.layer}")
+        # a drop runs from its terminal to the bus on either side of it, which may lie over the blocks
         half = DROP / 2
         if end.side == "below":
-            rect(cell, "met3", spot, round(min(start - half, y0 if end.layer == "met3" else start - half), 3),
-                 spot + DROP, bus + BUS)
+            low = round(min(start - half, y0 if end.layer == "met3" else start - half, bus), 3)
+            high = round(max(bus + BUS, start + half), 3)
         else:
-            rect(cell, "met3", spot, bus, spot + DROP,
-                 round(max(start + half, y1 if end.layer == "met3" else start + half), 3))
+            low = round(min(bus, start - half), 3)
+            high = round(max(start + half, y1 if end.layer == "met3" else start + half, bus + BUS), 3)
+        short = AREA / DROP - (high - low)
+        if short > 0:
+            high = round(high + up(short), 3)
+        rect(cell, "met3", spot, low, spot + DROP, high)
         cut(cell, "via3", centre, bus + BUS / 2)
 
 

@@ -1,9 +1,9 @@
 """Transient settings of every deck and test that simulates the tile or its control."""
 
 # the step argument of tran also caps the time step in ngspice
-STEP = "0.1n"
-# with the default charge tolerance, and with the trapezoidal rule at ff_hot, ngspice stalls on a CLK edge
-# ("timestep too small")
+STEP = "1n"
+# with the default charge tolerance ngspice stalls on a CLK edge ("timestep too small"); with a 0.1 ns step it
+# also stalls on a CLK edge after a long quiet hold, where the accumulated time falls just short of the edge
 OPTIONS = "chgtol=1e-16 method=gear"
 
 

@@ -196,11 +196,15 @@ def test_control_frames_at_corners(frames, corner):
 
 
 def test_nonoverlap_against_slow_inverter_delay(frames, tmp_path):
-    """P2 waits for P1 through an inverter, a NAND, a slow inverter and an inverter, so a slow delay and more."""
+    """P2 waits for P1 through an inverter, a NAND, a slow inverter and an inverter.
+
+    Here the slow inverter drives another slow one, a heavier load than in the generator, so the gap lies between
+    half and twice the delay measured here.
+    """
     from rangetrim.cells import CONTROL
     from rangetrim.spice import bench, corners, header
 
     corner = corners()["ss_cold"]
     deck = SLOW_DECK.format(header=header(corner), cell=CONTROL.slow.spice())
     slow = bench(deck, tmp_path, ["slow"])["slow"] * 1e9
-    assert 1.0 * slow < frames["ss_cold"][1]["nonoverlap_ns"] < 2.5 * slow
+    assert 0.5 * slow < frames["ss_cold"][1]["nonoverlap_ns"] < 2.0 * slow

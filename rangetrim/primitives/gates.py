@@ -31,18 +31,21 @@ class Gate(Primitive):
 
     The p-tap and VSS rail run along the bottom and the n-tap and VDD rail along the top, inside an n-well that
     spans the cell, so abutting cells share wells, taps and rails. Every signal net has a met2 track across the
-    cell between the diffusions, reached by a via on the gate contact or on the drain strap.
+    cell between the diffusions, reached by a via on the gate contact or on the drain strap. room is the height
+    kept for the PMOS, so that a cell with a narrower PMOS stands as tall as the rest of its row.
     """
 
     wn: float
     wp: float
     l: float
     cell: str
+    room: float = 0.84
 
     def check(self):
         owner = type(self).__name__
         at_least(owner, "wn", self.wn, "difftap.2")
         at_least(owner, "wp", self.wp, "difftap.2")
+        at_least(owner, "room", self.room, "difftap.2")
         at_least(owner, "l", self.l, "poly.1a")
         net_name(owner, "cell", self.cell)
         lower, upper, _ = self.columns()
@@ -89,11 +92,11 @@ class Gate(Primitive):
         tracks = [round(first + k * PITCH, 3) for k in range(SLOTS)]
         p_bottom = round(tracks[-1] + HALF + GATE_CONTACT, 3)
         p_top = round(p_bottom + self.wp, 3)
-        n_tap = round(p_top + rule("difftap.3"), 3)
+        n_tap = round(p_bottom + max(self.wp, self.room) + rule("difftap.3"), 3)
         return {"n": (n_bottom, n_top), "p": (p_bottom, p_top), "tracks": tracks,
                 "n_tap": (n_tap, round(n_tap + TAP, 3)), "top": round(n_tap + TAP + WELL, 3),
                 "low_implant": round(HALO + TAP + rule("difftap.3") / 2, 3),
-                "high_implant": round(p_top + rule("difftap.3") / 2, 3)}
+                "high_implant": round(n_tap - rule("difftap.3") / 2, 3)}
 
     def size(self):
         """Width and height of the cell, which is its bounding box."""

@@ -59,39 +59,37 @@ class Control(Primitive):
         def add(tag, gate, *nets):
             found.append((tag, gate, dict(zip(gate.ports()[:-2], nets))))
 
-        # switch gating, placed over the switch row: share in P2, charge and reset in P1
-        for name, phase, enable in (("SH", "P1", "HIGH"), ("SL", "P1", "LOW"), ("SS", "P2", "CONVS"),
-                                    ("SR", "P1", "SYNCL")):
-            add(f"{name}N", nand, phase, enable, f"{name}B")
-            add(f"{name}I", inv, f"{name}B", f"{name}E")
-
-        # the SS enable held through P2
-        found += latch.gates("LS", "CONVL", "P1", "CONVS", "HOLD")
-
-        # non-overlapping phases: P1 while the gated clock is high, P2 while it is low
-        add("C1Q", inv, "P1B", "P1")
-        add("C1P", inv, "N1A", "P1B")
-        add("C1S", slow, "N1", "N1A")
-        add("C1N", nand, "GCLK", "P2B", "N1")
-        add("GI", inv, "GCLKB", "GCLK")
-        add("GN", nand, "CLK", "ENL", "GCLKB")
-        add("C2N", nand, "GCLKB", "P1B", "N2")
-        add("C2S", slow, "N2", "N2A")
-        add("C2P", inv, "N2A", "P2B")
-        add("C2Q", inv, "P2B", "P2")
-
-        # the clock runs while CONVL or CONVS is set, so it stops after the P2 of clock N + 1; RUN is taken while
-        # CLK is low, so the gated clock never starts or ends inside a high half
-        add("CKI", inv, "CLK", "CLKB")
-        found += latch.gates("LG", "RUN", "CLKB", "ENL", "ENLB")
-        add("RUN", nand, "CONVLB", "HOLD", "RUN")
-
-        # inputs held through P1
-        found += latch.gates("LC", "CONV", "P2", "CONVL", "CONVLB")
-        found += latch.gates("LY", "SYNC", "P2", "SYNCL", "SYNCLB")
+        # inputs held through P1, the share gated in P2
         found += latch.gates("LD", "DIN", "P2", "DINL", "DINLB")
-        add("GH", nand, "DINL", "CONVL", "HIGHB")
+        found += latch.gates("LY", "SYNC", "P2", "SYNCL", "SYNCLB")
+        found += latch.gates("LC", "CONV", "P2", "CONVL", "CONVLB")
+        add("SSN", nand, "P2", "CONVS", "SSB")
+        add("SSI", inv, "SSB", "SSE")
+
+        # non-overlapping phases: P2 while the gated clock is low, P1 while it is high
+        add("C2Q", inv, "P2B", "P2")
+        add("C2P", inv, "N2A", "P2B")
+        add("C2S", slow, "N2", "N2A")
+        add("C2N", nand, "GCLKB", "P1B", "N2")
+
+        # the clock runs while CONVL or CONVS is set. RUN rises only while CLK is low, because CONVL follows CONV
+        # in P2, and falls once, when the P1 of clock N + 1 has set HOLD, so the gated clock never glitches; that
+        # P1 ends after the latch has turned, and the offset step and the SD hand-over run on without the clock
+        add("RUN", nand, "CONVLB", "HOLD", "RUN")
+        add("GN", nand, "CLK", "RUN", "GCLKB")
+        add("GI", inv, "GCLKB", "GCLK")
+        add("C1N", nand, "GCLK", "P2B", "N1")
+        add("C1S", slow, "N1", "N1A")
+        add("C1P", inv, "N1A", "P1B")
+        add("C1Q", inv, "P1B", "P1")
+
+        # the SS enable held through P2, then the charge and reset gating in P1
+        found += latch.gates("LS", "CONVL", "P1", "CONVS", "HOLD")
+        for name, enable in (("SR", "SYNCL"), ("SH", "HIGH"), ("SL", "LOW")):
+            add(f"{name}N", nand, "P1", enable, f"{name}B")
+            add(f"{name}I", inv, f"{name}B", f"{name}E")
         add("GHI", inv, "HIGHB", "HIGH")
+        add("GH", nand, "DINL", "CONVL", "HIGHB")
         add("GL", nand, "DINLB", "CONVL", "LOWB")
         add("GLI", inv, "LOWB", "LOW")
 
@@ -153,7 +151,8 @@ class Control(Primitive):
         height = heights.pop()
         rails = gates[0][1].rails()
 
-        # one row under one channel; every terminal has its own column, so drops never compete
+        # one row with its channel drawn over it, so that the drops stay short; every terminal has its own column,
+        # so drops never compete, and the gates hold nothing above met2
         band = GuardRing("p", (0.0, 0.0, 1.0, 1.0)).width
         base = round(band - HALO, 3)
         rise = fitted(round(height - HALO + TOP_GAP, 3))
@@ -191,7 +190,7 @@ class Control(Primitive):
             channel.add(End(net, "met3", (own[net], floor, round(own[net] + DROP, 3), round(floor + DROP, 3)),
                             "below", floor))
         channel.plan()
-        channel.draw(cell, round(reach + ROW_GAP, 3))
+        channel.draw(cell, round(base + HALO, 3))
 
         # the gates, in a p-tap ring whose lower side merges with their taps
         for sub, x in spots:
