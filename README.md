@@ -41,8 +41,10 @@ not built or not met yet.
 | doc/ | the sizing tables, the buffer's input window, the capacitor budget, the conversion run, the cells and the design review |
 
 After a change to a generator, `make refresh` copies the rebuilt netlists and abstracts into views/.
-`make tables` regenerates the gm/ID tables, `make sizing` the sizing documents and the capacitor
-budget, `make window` the window document, and `make convert` the conversion run of a few codes on the
-extracted tile. Each generated document names the commit that made it. `make rings` checks that every
-guard ring of the cells in RINGS (rt_switch, rt_buffer and rt_dac8) is one closed loop around their
-devices, and prints 'ring closed' or 'ring open' for each.
+`make tables` regenerates the gm/ID tables, `make sizing` the sizing documents and the capacitor budget,
+`make window` the window document, and `make convert` the conversion run of a few codes on the extracted
+tile. `make study` compares transient settings of the extracted tile with a tight reference at tt,
+ss_cold and ff_hot, writes doc/simulation.rst and prints the kept STEP and OPTIONS, which
+rangetrim/simulation.py holds. Each generated document names the commit that made it. `make rings`
+checks that every guard ring of the cells in RINGS (rt_switch, rt_buffer and rt_dac8) is one closed loop
+around their devices, and prints 'ring closed' or 'ring open' for each.
