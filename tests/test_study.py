@@ -128,7 +128,7 @@ def test_candidate_missing_a_corner_raises():
 
 
 def test_statistics_of_a_finished_run():
-    text = (CASES / "default_tt.log").read_text()
+    text = (CASES / "default_tt.txt").read_text()
     failed, levels, counts = study.outcome(text)
     assert failed == 0
     assert counts == {"points": 6516, "rejected": 1210, "iterations": 33457, "seconds": pytest.approx(50.4919)}
@@ -139,7 +139,7 @@ def test_statistics_of_a_finished_run():
 
 @pytest.mark.parametrize("line", ["Accepted timepoints = 6516", "Transient analysis time = 50.4919"])
 def test_garbled_or_missing_statistics_raise(line):
-    text = (CASES / "default_tt.log").read_text()
+    text = (CASES / "default_tt.txt").read_text()
     assert line in text
     for changed in (text.replace(line, line.split("=")[0] + "= abc"), text.replace(line, "")):
         with pytest.raises(study.StudyError):
@@ -147,14 +147,14 @@ def test_garbled_or_missing_statistics_raise(line):
 
 
 def test_stalled_run_is_a_failure():
-    text = (CASES / "default_tt.log").read_text()
+    text = (CASES / "default_tt.txt").read_text()
     stalled = text.replace("No. of Data Rows", "doAnalyses: TRAN:  Timestep too small; time = 1.0312e-06, "
                            "timestep = 1.25e-21: trouble with node \"xdut.p1\"\n\nNo. of Data Rows")
     assert study.outcome(stalled)[0] == 1
 
 
 def test_missing_level_is_a_failure_of_the_run():
-    text = (CASES / "default_tt.log").read_text()
+    text = (CASES / "default_tt.txt").read_text()
     assert study.outcome(re.sub(r"(?m)^c2_128_uv = .*\n", "", text))[0] == 4
 
 
