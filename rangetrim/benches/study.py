@@ -34,7 +34,8 @@ RECORD = "study.json"
 CONFIG = "signoff/dac8.toml"
 COMMAND = "python3 -m rangetrim.benches.study"
 
-FAILURES = {1: "stalled (timestep too small)", 2: "timed out", 3: "failed with an ngspice error", 4: "printed no levels"}
+FAILURES = {1: "stalled (timestep too small)", 2: "timed out", 3: "failed with an ngspice error",
+            4: "printed no levels"}
 
 
 class StudyError(ValueError):
@@ -184,6 +185,9 @@ def solver(text):
 class Slot:
     """One of WORKERS lock files, so that the corners, each in its own signoff run, share four ngspice processes."""
 
+    def __init__(self, wait=2.0):
+        self.wait = wait
+
     def __enter__(self):
         SLOTS.mkdir(parents=True, exist_ok=True)
         while True:
@@ -196,7 +200,7 @@ class Slot:
                     continue
                 self.handle = handle
                 return self
-            time.sleep(2)
+            time.sleep(self.wait)
 
     def __exit__(self, *exception):
         self.handle.close()
@@ -207,7 +211,8 @@ def simulate(setting, folder, header, netlist):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck(setting, header, netlist))
     environment = dict(os.environ, OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
-    with Slot(), open(folder / "ngspice.log", "w") as log:
+    # the references are the longest runs, so they ask for a free slot more often than the candidates
+    with Slot(0.2 if setting == REFERENCE else 2.0), open(folder / "ngspice.log", "w") as log:
         start = time.monotonic()
         process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
                                    stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT,
@@ -227,7 +232,7 @@ def simulate(setting, folder, header, netlist):
         process.returncode = os.waitstatus_to_exitcode(status)
         wall = time.monotonic() - start
     record = {"step": setting.step, "options": setting.options, "wall": wall,
-              "cpu": usage.ru_utime + usage.ru_stime, "failed": 0}
+              "cpu": usage.ru_utime + usage.ru_stime, "load": os.getloadavg()[0], "failed": 0}
     text = (folder / "ngspice.log").read_text(errors="replace")
     if timed_out:
         record["failed"] = 2
@@ -364,6 +369,11 @@ def signoff_corner(corner, names):
     return record
 
 
+def spoken(items):
+    items = [str(item) for item in items]
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
 def table(header, rows):
     lines = [".. list-table::", "   :header-rows: 1", ""]
     for row in [header, *rows]:
@@ -385,7 +395,7 @@ def report(results, corners, names, kept, differences, wall, command):
         "Design",
         "------",
         "",
-        f"Every setting converts words {', '.join(map(str, CODES))} on the extracted tile, one frame of "
+        f"Every setting converts words {spoken(CODES)} on the extracted tile, one frame of "
         f"{CLOCKS} clocks at 16 MHz each, LSB first, with DIN, SYNC and CONV changing on the falling CLK edge as in "
         f"the convert bench. VREFL is {VREFL} V, VREFH is {VREFH} V, 1 uA is fed into IBIAS, OUT drives 2 pF, and "
         f"the ratio and offset codes are {RTRIM} and 0. C2 is read 1 ns before the rising CLK edge of clock 9, at the "
@@ -394,7 +404,7 @@ def report(results, corners, names, kept, differences, wall, command):
         "",
         f"The reference runs with a step argument of ``{REFERENCE.step}``, which in ngspice also caps the time step, "
         f"and {options_text(REFERENCE.options)}. A candidate is kept when every level lies within "
-        f"{TOLERANCE_UV:.1f} uV (0.02 LSB) of the reference at {', '.join(corners)}, and the fastest such candidate, "
+        f"{TOLERANCE_UV:.1f} uV (0.02 LSB) of the reference at {spoken(corners)}, and the fastest such candidate, "
         "by the sum of its transient CPU seconds over the corners, is the setting of every deck and test of the tile "
         "and the control. A candidate that stalls (timestep too small), fails or times out is rejected. "
         + WHY,
@@ -424,7 +434,9 @@ def report(results, corners, names, kept, differences, wall, command):
             if record["failed"]:
                 rows.append([name, FAILURES[record["failed"]], "", "", ""])
                 continue
-            difference = "" if name == REFERENCE.name else f"{deviation(record['levels'], reference[corner]['levels']):.1f}"
+            difference = ""
+            if name != REFERENCE.name:
+                difference = f"{deviation(record['levels'], reference[corner]['levels']):.1f}"
             rows.append([name, f"{record['points']:.0f}", f"{record['iterations']:.0f}", f"{rate(record):.1f}",
                          difference])
         lines += [f"At {corner}:", ""]
@@ -439,9 +451,10 @@ def report(results, corners, names, kept, differences, wall, command):
     kept_rate = rate(results[tt][kept])
     lines += ["Kept setting", "------------", "",
               f"The kept setting is {kept}, which rangetrim/simulation.py holds as:", "",
-              ".. code-block:: python", "", f'   STEP = "{setting.step}"', f'   OPTIONS = "{setting.options}"', "",
-              f"At {tt} the tile takes {kept_rate:.1f} core s per us at this setting, against the {BUDGET:.0f} s of the "
-              f"plan, and it is {'within' if kept_rate <= BUDGET else 'over'} that budget."]
+              ".. code-block:: python", "",
+              f'   STEP = "{setting.step}"', f'   OPTIONS = "{setting.options}"', "",
+              f"At {tt} the tile takes {kept_rate:.1f} core s per us at this setting, against the {BUDGET:.0f} s of "
+              f"the plan, and it is {'within' if kept_rate <= BUDGET else 'over'} that budget."]
     default = results[tt].get("default")
     if default is not None and default["failed"] == 0:
         lines.append(f"At ngspice's default settings (step argument 1 ns, no options) the same tile takes "
@@ -475,7 +488,13 @@ def report(results, corners, names, kept, differences, wall, command):
     lines += ["", "Run", "---", "",
               f"This file was generated by ``{command}`` at commit {commit()}, from runs of the extracted rt_dac8 "
               f"through ``signoff sim {CONFIG} study``. Rerun the generator rather than editing it. The study took "
-              f"{wall / 60:.0f} minutes of wall time and {core:.0f} core-minutes of ngspice.", ""]
+              f"{wall / 60:.0f} minutes of wall time and {core:.0f} core-minutes of ngspice."]
+    loads = [record["load"] for corner in corners for record in results[corner].values() if "load" in record]
+    if loads:
+        lines.append(f"The machine's one-minute load average lay between {min(loads):.1f} and {max(loads):.1f} "
+                     f"at the ends of the runs, on {os.cpu_count()} cores, and the rates include what other work "
+                     "took from the shared cores.")
+    lines.append("")
     return "\n".join(lines)
 
 
