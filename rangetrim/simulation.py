@@ -1,9 +1,10 @@
 """Transient settings of every deck and test that simulates the tile or its control."""
 
 # the step argument of tran also caps the time step in ngspice
-STEP = "0.1n"
-# with the default charge tolerance ngspice stalls on a CLK edge ("timestep too small")
-OPTIONS = "chgtol=1e-16"
+STEP = "1n"
+# ngspice 45 here solves with SPARSE unless klu is given, and at the default charge tolerance the levels of the
+# extracted tile move by up to 0.3 LSB
+OPTIONS = "klu chgtol=1e-16"
 
 
 def options_line():
