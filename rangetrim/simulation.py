@@ -1,10 +1,11 @@
 """Transient settings of every deck and test that simulates the tile or its control."""
 
-# the step argument of tran also caps the time step in ngspice
+# the step argument of tran also caps the time step in ngspice; with a 0.1 ns cap ngspice stalls ("timestep too
+# small") on a CLK edge after a long quiet hold, where the summed steps fall just short of the edge
 STEP = "1n"
-# with the default charge tolerance ngspice stalls on a CLK edge ("timestep too small"); with a 0.1 ns step it
-# also stalls on a CLK edge after a long quiet hold, where the accumulated time falls just short of the edge
-OPTIONS = "chgtol=1e-16 method=gear"
+# ngspice 45 here solves with SPARSE unless klu is given, and at the default charge tolerance the levels of the
+# extracted tile move by up to 0.3 LSB
+OPTIONS = "klu chgtol=1e-16"
 
 
 def options_line():
