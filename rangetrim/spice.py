@@ -5,6 +5,7 @@ import pathlib
 import re
 import shutil
 import subprocess
+import tempfile
 import tomllib
 
 from spicelib import RawRead
@@ -173,12 +174,39 @@ def parse_sim(text, bench, corner, figures, error=SimulationError):
     return {name: values[name] for name in figures}
 
 
-def signoff_sim(bench, corner, figures, error=SimulationError, config="signoff/dac8.toml"):
-    """Runs one bench at one corner on the extracted netlists through signoff sim."""
+def _timed(command, cwd):
+    """(exit code, output, core seconds of the command and every process it waited for)."""
+    with tempfile.TemporaryFile(mode="w+") as log:
+        process = subprocess.Popen(command, cwd=cwd, stdout=log, stderr=subprocess.STDOUT, text=True)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        log.seek(0)
+        return process.returncode, log.read(), usage.ru_utime + usage.ru_stime
+
+
+def sim(bench, corner, config="signoff/dac8.toml", error=SimulationError):
+    """(exit code, output, core seconds) of signoff sim of one bench at one corner, without mismatch samples."""
     if shutil.which("signoff") is None:
         raise error("signoff is not installed")
-    done = subprocess.run(["signoff", "sim", config, bench, "--corner", corner], cwd=ROOT, capture_output=True,
-                          text=True)
-    if done.returncode != 0:
-        raise error(f"signoff sim failed at {corner}:\n{done.stdout}{done.stderr}")
-    return parse_sim(done.stdout, bench, corner, figures, error)
+    return _timed(["signoff", "sim", config, bench, "--corner", corner, "--samples", "0"], ROOT)
+
+
+def signoff_sim(bench, corner, figures, error=SimulationError, config="signoff/dac8.toml", timed=False):
+    """Runs one bench at one corner on the extracted netlists through signoff sim; with timed, (figures, core s).
+
+    signoff sim exits non-zero when a row of the bench is missed or not measured, so the exit code is ignored
+    once every figure asked for has been printed."""
+    code, text, seconds = sim(bench, corner, config, error)
+    try:
+        values = parse_sim(text, bench, corner, figures, error)
+    except error as failure:
+        raise error(f"signoff sim of {bench} failed at {corner} (exit {code}): {failure}\n{text}") from failure
+    return (values, seconds) if timed else values
+
+
+def sim_folder(text, bench, corner):
+    """The run folder of a bench at a corner, from what signoff sim printed."""
+    found = re.findall(r"runs in (\S+)$", text, re.M)
+    if len(found) != 1:
+        raise SimulationError("signoff sim did not say where it ran")
+    return ROOT / found[0] / bench / corner

@@ -4,6 +4,10 @@ import klayout.db as db
 from rangetrim.draw import layer, new_layout
 
 
+def pytest_configure(config):
+    config.addinivalue_line("markers", "simulates: runs a bench of the extracted tile through signoff sim")
+
+
 @pytest.fixture
 def layout():
     return new_layout()

@@ -1,0 +1,232 @@
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from rangetrim import simulation, spice
+from rangetrim.benches import frame
+from rangetrim.benches.logic import PERIOD
+
+ROOT = frame.ROOT
+STEP = 0.1e-9
+
+
+def record(out=None, supply=None, start=0.0, stop=frame.END, step=STEP):
+    """A frame record on a uniform grid; out and supply are functions of time."""
+    time = np.arange(round((stop - start) / step) + 1) * step + start
+    level = frame.VREFL + (frame.VREFH - frame.VREFL) * 255 / 256
+    out = out or (lambda t: level)
+    supply = supply or (lambda t: 20e-6)
+    return {"time": time, "out": np.array([out(t) for t in time]), "supply": np.array([supply(t) for t in time])}
+
+
+def write_raw(path, columns):
+    """An ASCII raw file as ngspice writes it, with the columns in the given order."""
+    names = list(columns)
+    kinds = {"time": "time", frame.OUT: "voltage", frame.SUPPLY: "current"}
+    count = len(columns[names[0]])
+    lines = ["Title: * frame", "Date: none", "Command: ngspice-45", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {count}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{kinds.get(name, 'voltage')}" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(count):
+        for index, name in enumerate(names):
+            value = repr(float(columns[name][point]))
+            lines.append(f"{point}\t{value}" if index == 0 else f"\t{value}")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def raw_columns(wave):
+    return {"time": wave["time"], frame.OUT: wave["out"], frame.SUPPLY: -np.asarray(wave["supply"])}
+
+
+def step_after(delay, size):
+    """OUT at its final level but for an error of size until delay after the end of conversion."""
+    final = record()["out"][0]
+    return lambda t: final + size if frame.EOC <= t < frame.EOC + delay - 1e-15 else final
+
+
+# deck
+
+def test_committed_deck_is_the_generated_one():
+    assert frame.DECK.read_text() == frame.deck()
+
+
+def test_deck_takes_its_transient_settings_from_one_place():
+    lines = frame.deck().splitlines()
+    assert lines[0].startswith("* ")
+    assert "--deck" in lines[1]
+    assert simulation.options_line() in lines
+    assert simulation.tran(frame.END) in lines
+    assert "ibias vdd ibias 1u" in lines
+    assert "vdd vdd 0 {vdd}" in lines
+
+
+def test_frame_times():
+    assert frame.END == pytest.approx(33 * PERIOD)
+    assert frame.EOC == pytest.approx(25 * PERIOD)
+    assert frame.BAND == pytest.approx(312.5e-6)
+
+
+# settling
+
+def test_error_just_inside_half_an_lsb_is_settled_at_once():
+    wave = record(out=step_after(100e-9, 0.99 * frame.BAND))
+    assert frame.settle_time(wave["time"], wave["out"]) == 0.0
+
+
+def test_error_just_past_half_an_lsb_counts():
+    wave = record(out=step_after(100e-9, -1.01 * frame.BAND))
+    assert frame.settle_time(wave["time"], wave["out"]) * 1e9 == pytest.approx(100.0, abs=0.1)
+
+
+def test_settle_time_is_the_last_exit_from_the_band():
+    final = record()["out"][0]
+
+    def out(t):
+        since = t - frame.EOC
+        if 0 <= since < 50e-9 or 150e-9 <= since < 180e-9:
+            return final + 3 * frame.BAND
+        return final
+
+    wave = record(out=out)
+    assert frame.settle_time(wave["time"], wave["out"]) * 1e9 == pytest.approx(180.0, abs=0.1)
+
+
+def test_exponential_step_settles_at_its_hand_value():
+    tau, size = 20e-9, 0.16
+    final = record()["out"][0]
+    wave = record(out=lambda t: final - size * math.exp(-(t - frame.EOC) / tau) if t >= frame.EOC else frame.VREFL)
+    expected = tau * math.log(size / frame.BAND)
+    assert frame.settle_time(wave["time"], wave["out"]) == pytest.approx(expected, abs=0.05e-9)
+
+
+def test_level_before_the_end_of_conversion_is_ignored():
+    final = record()["out"][0]
+    wave = record(out=lambda t: frame.VREFL if t < frame.EOC else final)
+    assert frame.settle_time(wave["time"], wave["out"]) == 0.0
+
+
+# supply
+
+def test_supply_average_of_unequal_frames():
+    # 10 uA in the first frame and 40 uA in the second, with the first sampled ten times as finely
+    middle = frame.FIRST + 16 * PERIOD
+    first = np.linspace(0.0, middle, 20001)
+    second = np.linspace(middle, frame.END, 2001)[1:]
+    time = np.concatenate((first, second))
+    current = np.where(time <= middle, 10e-6, 40e-6)
+    assert frame.average(time, current) * 1e6 == pytest.approx(25.0, abs=0.01)
+
+
+def test_supply_average_leaves_out_the_idle_clock():
+    wave = record(supply=lambda t: 100e-6 if t < frame.FIRST else 20e-6)
+    assert frame.average(wave["time"], wave["supply"]) * 1e6 == pytest.approx(20.0, abs=0.01)
+
+
+def test_figures_from_a_raw_file(tmp_path):
+    wave = record(out=step_after(120e-9, 2 * frame.BAND), supply=lambda t: 26e-6)
+    write_raw(tmp_path / frame.WAVES, raw_columns(wave))
+    values = frame.post(tmp_path)
+    assert values["settle_ns"] == pytest.approx(120.0, abs=0.1)
+    assert values["supply_ua"] == pytest.approx(26.0, abs=1e-6)
+
+
+# records that cannot be measured
+
+def garbled(kind):
+    wave = record(out=step_after(120e-9, 2 * frame.BAND))
+    columns = raw_columns(wave)
+    if kind == "no out":
+        del columns[frame.OUT]
+    elif kind == "no supply":
+        del columns[frame.SUPPLY]
+    elif kind == "nan":
+        columns[frame.OUT] = columns[frame.OUT].copy()
+        columns[frame.OUT][500] = math.nan
+    elif kind == "time falls":
+        columns["time"] = columns["time"].copy()
+        columns["time"][700] = columns["time"][698]
+    elif kind == "short":
+        keep = wave["time"] < frame.END - 1e-9
+        columns = {name: values[keep] for name, values in columns.items()}
+    elif kind == "late start":
+        keep = wave["time"] > frame.FIRST + 1e-9
+        columns = {name: values[keep] for name, values in columns.items()}
+    return columns
+
+
+KINDS = ["no out", "no supply", "nan", "time falls", "short", "late start"]
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_garbled_record_fails(tmp_path, kind):
+    write_raw(tmp_path / frame.WAVES, garbled(kind))
+    with pytest.raises(frame.FrameError):
+        frame.post(tmp_path)
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(frame.FrameError, match="missing"):
+        frame.post(tmp_path)
+
+
+def test_text_that_is_no_record_fails(tmp_path):
+    (tmp_path / frame.WAVES).write_text("this is not a raw file\n")
+    with pytest.raises(frame.FrameError):
+        frame.post(tmp_path)
+
+
+@pytest.mark.parametrize("kind", ["missing", "short", "nan"])
+def test_post_prints_no_figure_and_exits_non_zero(tmp_path, kind):
+    if kind != "missing":
+        write_raw(tmp_path / frame.WAVES, garbled(kind))
+    done = subprocess.run([sys.executable, "-m", "rangetrim.benches.frame", "--post"], cwd=ROOT,
+                          env=dict(os.environ, SIGNOFF_DIR=str(tmp_path), PYTHONPATH=str(ROOT)),
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "=" not in done.stdout
+
+
+def test_post_prints_both_figures(tmp_path):
+    write_raw(tmp_path / frame.WAVES, raw_columns(record(out=step_after(120e-9, 2 * frame.BAND))))
+    done = subprocess.run([sys.executable, "-m", "rangetrim.benches.frame", "--post"], cwd=ROOT,
+                          env=dict(os.environ, SIGNOFF_DIR=str(tmp_path), PYTHONPATH=str(ROOT)),
+                          capture_output=True, text=True)
+    assert done.returncode == 0
+    lines = done.stdout.splitlines()
+    assert [line.split(" = ")[0] for line in lines] == ["settle_ns", "supply_ua"]
+    assert float(lines[0].split(" = ")[1]) == pytest.approx(120.0, abs=0.1)
+
+
+# the bench on the extracted tile at tt, against second methods
+
+@pytest.fixture(scope="module")
+def tile():
+    _, text, _ = spice.sim("dac", "tt")
+    values = spice.parse_sim(text, "dac", "tt", ["settle_ns", "supply_ua"])
+    return values, frame.load(spice.sim_folder(text, "dac", "tt") / frame.WAVES)
+
+
+def resampled_settle(wave, step):
+    """The step read on a uniform grid from the end of conversion: the first point after which no error passes the band."""
+    grid = np.arange(frame.EOC, frame.END + step / 2, step)
+    out = np.interp(grid, wave["time"], wave["out"])
+    error = np.abs(out - out[-1])
+    later = np.maximum.accumulate(error[::-1])[::-1]
+    return grid[np.argmax(later <= frame.BAND)] - frame.EOC, out[0], out[-1]
+
+
+@pytest.mark.simulates
+def test_settle_time_against_the_step_on_a_resampled_record(tile):
+    values, wave = tile
+    step = 0.25e-9
+    settle, start, final = resampled_settle(wave, step)
+    # the step runs from the parked level to code 255
+    assert start == pytest.approx(frame.VREFL, abs=2e-3)
+    assert final == pytest.approx(frame.VREFL + 255 * frame.LSB, abs=8 * frame.LSB)
+    assert values["settle_ns"] == pytest.approx(settle * 1e9, abs=step * 1e9 + 0.5)

@@ -34,7 +34,7 @@ not built or not met yet.
 | path | contents |
 |---|---|
 | rangetrim/ | the package: tech.py (layers and rules), draw.py, lef.py, route.py (channel routing), rings.py (ring continuity), primitives/, tiles/, cells.py, sizing/ (with the gm/ID tables), benches/, spice.py |
-| benches/ | the ngspice decks of the signoff benches (loop, slew and window of rt_buffer, ratio and convert of rt_dac8) |
+| benches/ | the ngspice decks of the signoff benches (loop, slew and window of rt_buffer, ratio, convert and frame of rt_dac8) |
 | views/ | the committed SPICE netlists and LEF abstracts, which signoff compares with the rebuilt ones |
 | signoff/ | dac8.toml, the locked specification dac8.limits.toml, and pending |
 | tests/ | pytest files, with cases/ for inputs the project writes, fixtures/ for files from elsewhere and faults/ for the planted faults |
