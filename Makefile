@@ -1,7 +1,7 @@
 PYTHON ?= python3
 BUILD ?= build
 
-.PHONY: views test signoff sizing tables window rings convert refresh clean
+.PHONY: views test signoff sizing tables window rings convert currents refresh clean
 
 $(BUILD)/.installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
@@ -33,6 +33,10 @@ window: views
 # codes 0, 1, 127, 128 and 255 at tt on the extracted tile
 convert: views
 	$(PYTHON) -m rangetrim.benches.convert doc/dac_conversion.rst
+
+# supply current of the bias, the buffer, the control and the rest of the tile at tt and ff_hot
+currents: views
+	$(PYTHON) -m rangetrim.benches.currents
 
 # guard-ring continuity of the built cells that hold devices
 RINGS ?= rt_switch rt_buffer rt_dac8

@@ -120,6 +120,20 @@ def _raw(deck, folder, minutes):
     return RawRead(str(raw))
 
 
+# a failed dynamic gmin step is only a warning, so the word failed alone is no error here
+ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
+                    r"unable to open|^too (few|many) parameters", re.I | re.M)
+
+
+def raw(deck, folder, minutes=5):
+    """Runs a deck that must 'write result.raw' and prints no error; returns the raw file read by spicelib."""
+    data = _raw(deck, folder, minutes)
+    found = ERRORS.search((pathlib.Path(folder) / "ngspice.out").read_text())
+    if found:
+        raise SimulationError(f"ngspice reported {found[0].strip()!r} in {folder}: see ngspice.out")
+    return data
+
+
 def run(deck, folder, names, minutes=5):
     """Runs deck in folder; the deck must 'write result.raw' the names. Returns {name: value of the first point}."""
     data = _raw(deck, folder, minutes)

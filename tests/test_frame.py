@@ -3,12 +3,16 @@ import os
 import subprocess
 import sys
 
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 import pytest
 
 from rangetrim import simulation, spice
 from rangetrim.benches import frame
 from rangetrim.benches.logic import PERIOD
+from rangetrim.cells import BUFFER
+from rangetrim.sizing.buffer import currents
 
 ROOT = frame.ROOT
 STEP = 0.1e-9
@@ -207,13 +211,18 @@ def test_post_prints_both_figures(tmp_path):
 
 @pytest.fixture(scope="module")
 def tile():
-    _, text, _ = spice.sim("dac", "tt")
+    with ThreadPoolExecutor(2) as pool:
+        runs = {name: pool.submit(spice.sim, name, "tt") for name in ("dac", "control")}
+        done = {name: run.result() for name, run in runs.items()}
+    _, text, _ = done["dac"]
     values = spice.parse_sim(text, "dac", "tt", ["settle_ns", "supply_ua"])
-    return values, frame.load(spice.sim_folder(text, "dac", "tt") / frame.WAVES)
+    control = spice.parse_sim(done["control"][1], "control", "tt", ["cvf_ua"])
+    wave = frame.load(spice.sim_folder(text, "dac", "tt") / frame.WAVES)
+    return values, control, wave
 
 
 def resampled_settle(wave, step):
-    """The step read on a uniform grid from the end of conversion: the first point after which no error passes the band."""
+    """The step on a uniform grid from the end of conversion: the first point after which no error passes the band."""
     grid = np.arange(frame.EOC, frame.END + step / 2, step)
     out = np.interp(grid, wave["time"], wave["out"])
     error = np.abs(out - out[-1])
@@ -223,10 +232,21 @@ def resampled_settle(wave, step):
 
 @pytest.mark.simulates
 def test_settle_time_against_the_step_on_a_resampled_record(tile):
-    values, wave = tile
+    values, _, wave = tile
     step = 0.25e-9
     settle, start, final = resampled_settle(wave, step)
     # the step runs from the parked level to code 255
     assert start == pytest.approx(frame.VREFL, abs=2e-3)
     assert final == pytest.approx(frame.VREFL + 255 * frame.LSB, abs=8 * frame.LSB)
     assert values["settle_ns"] == pytest.approx(settle * 1e9, abs=step * 1e9 + 0.5)
+
+
+@pytest.mark.simulates
+def test_supply_against_bias_currents_and_control_cvf(tile):
+    """The frame average against the buffer's mirror currents and C V f of the extracted control alone."""
+    values, control, _ = tile
+    branches = currents(BUFFER)
+    buffer = sum(branches[name] for name in ("bias", "pbias", "tail", "second")) * 1e6
+    expected = buffer + control["cvf_ua"]
+    # the estimate leaves out the switch gates and the tile wiring that the control drives, so it reads low
+    assert values["supply_ua"] == pytest.approx(expected, rel=0.15)

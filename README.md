@@ -43,6 +43,8 @@ not built or not met yet.
 After a change to a generator, `make refresh` copies the rebuilt netlists and abstracts into views/.
 `make tables` regenerates the gm/ID tables, `make sizing` the sizing documents and the capacitor
 budget, `make window` the window document, and `make convert` the conversion run of a few codes on the
-extracted tile. Each generated document names the commit that made it. `make rings` checks that every
+extracted tile. Each generated document names the commit that made it. `make currents` prints the
+supply current of the bias, the buffer, the control and the rest of the tile at tt and ff_hot, against
+their budgets, with the core time of each run. `make rings` checks that every
 guard ring of the cells in RINGS (rt_switch, rt_buffer and rt_dac8) is one closed loop around their
 devices, and prints 'ring closed' or 'ring open' for each.
