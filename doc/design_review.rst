@@ -55,7 +55,9 @@ it concerns is built, and says "not built yet" before that.
        ``signoff run signoff/dac8.toml``, which gives a loop unity-gain frequency of 7.0 MHz or
        more at 125 C with nominal passives and 67.4 deg or more at every corner after extraction.
        ``tests/test_buffer.py`` compares the loop bench at tt with the hand estimate from gm1, gm2,
-       Cc and CL. The settle row waits for the dac bench.
+       Cc and CL. The settle row is measured at every corner by the frame bench, which is the dac
+       bench of signoff/dac8.toml, and ``tests/test_frame.py`` compares its settle_ns at tt with the
+       same step read again on a resampled record.
    * - DR5
      - serious
      - The CI on 2 cores runs past 75 minutes with 90 s dac runs.
@@ -77,7 +79,10 @@ it concerns is built, and says "not built yet" before that.
      - moderate
      - Doubling the tail mirror adds only 4 uA, so that fault still passes the supply row.
      - The fault draws the tail mirror output four times as wide, about 38 uA in all.
-     - Not built yet (the widened tail fault needs the supply figure of the dac bench).
+     - The widened_tail fault of signoff/dac8.toml (tests/faults/widened_tail.patch) draws 8 tail
+       units against 2, which sets the tail to 16 uA instead of 4 uA. It can catch nothing while
+       the supply row fails without it, as it does with the first control (37.0 uA at tt from
+       ``signoff sim signoff/dac8.toml dac --corner tt`` at commit 0b32312).
    * - DR8
      - moderate
      - With offset probes close to the optimum, a calibration that keeps the worst code can pass.
