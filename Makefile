@@ -1,7 +1,7 @@
 PYTHON ?= python3
 BUILD ?= build
 
-.PHONY: views test signoff sizing tables window rings convert study refresh clean
+.PHONY: views test signoff sizing tables window rings convert study currents refresh clean
 
 $(BUILD)/.installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
@@ -37,6 +37,10 @@ convert: views
 # transient settings of the extracted tile against a tight reference at tt, ss_cold and ff_hot
 study: views
 	$(PYTHON) -m rangetrim.benches.study doc/simulation.rst
+
+# supply current of the bias, the buffer, the control and the rest of the tile at tt and ff_hot
+currents: views
+	$(PYTHON) -m rangetrim.benches.currents
 
 # guard-ring continuity of the built cells that hold devices
 RINGS ?= rt_switch rt_buffer rt_dac8

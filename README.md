@@ -34,7 +34,7 @@ not built or not met yet.
 | path | contents |
 |---|---|
 | rangetrim/ | the package: tech.py (layers and rules), draw.py, lef.py, route.py (channel routing), rings.py (ring continuity), primitives/, tiles/, cells.py, sizing/ (with the gm/ID tables), benches/, spice.py |
-| benches/ | the ngspice decks of the signoff benches (loop, slew and window of rt_buffer, ratio and convert of rt_dac8) |
+| benches/ | the ngspice decks of the signoff benches (loop, slew and window of rt_buffer, ratio, convert and frame of rt_dac8) |
 | views/ | the committed SPICE netlists and LEF abstracts, which signoff compares with the rebuilt ones |
 | signoff/ | dac8.toml, the locked specification dac8.limits.toml, and pending |
 | tests/ | pytest files, with cases/ for inputs the project writes, fixtures/ for files from elsewhere and faults/ for the planted faults |
@@ -45,6 +45,8 @@ After a change to a generator, `make refresh` copies the rebuilt netlists and ab
 `make window` the window document, and `make convert` the conversion run of a few codes on the extracted
 tile. `make study` compares transient settings of the extracted tile with a tight reference at tt,
 ss_cold and ff_hot, writes doc/simulation.rst and prints the kept STEP and OPTIONS, which
-rangetrim/simulation.py holds. Each generated document names the commit that made it. `make rings`
-checks that every guard ring of the cells in RINGS (rt_switch, rt_buffer and rt_dac8) is one closed loop
-around their devices, and prints 'ring closed' or 'ring open' for each.
+rangetrim/simulation.py holds. `make currents` prints the supply current of the bias, the buffer, the
+control and the rest of the tile at tt and ff_hot, against their budgets, with the core time of each run.
+Each generated document names the commit that made it. `make rings` checks that every guard ring of the
+cells in RINGS (rt_switch, rt_buffer and rt_dac8) is one closed loop around their devices, and prints
+'ring closed' or 'ring open' for each, and 'inside a closed ring' for each well or substrate tie.
