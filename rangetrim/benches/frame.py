@@ -58,6 +58,7 @@ def deck():
         ".control",
         tran(END),
         f"write {WAVES} {OUT} {SUPPLY}",
+        "rusage all",
         ".endc",
         ".end",
         "",
