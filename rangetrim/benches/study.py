@@ -17,12 +17,11 @@ import sys
 import time
 
 from ..spice import ROOT, SimulationError, commit, parse_sim
-from .logic import CLOCKS, PERIOD, inputs, pwl
+from .logic import CLOCKS, PERIOD
+from .tile import RTRIM, VREFH, VREFL, sources
 
 CODES = (0, 127, 128, 255)
 CORNERS = ("tt", "ss_cold", "ff_hot")
-RTRIM = 16
-VREFL, VREFH = 0.25, 0.41
 LSB_UV = 1e6 * (VREFH - VREFL) / 256
 TOLERANCE_UV = 0.02 * LSB_UV
 STOP = (1 + len(CODES) * CLOCKS) * PERIOD
@@ -82,25 +81,14 @@ def read_times():
 
 
 def deck(setting, header, netlist):
-    clocks = inputs(CODES)
     lines = [
         f"* rt_dac8 simulator study, setting {setting.name}: words {', '.join(map(str, CODES))}, one frame each",
         f'.include "{header}"',
         f'.include "{netlist}"',
         "",
-        "vdd vdd 0 {vdd}",
-        f"vrefl vrefl 0 {VREFL}",
-        f"vrefh vrefh 0 {VREFH}",
-        "ibias vdd ibias 1u",
-        f"vclk clk 0 pulse(0 {{vdd}} 0 1n 1n {PERIOD / 2 - 1e-9:.6e} {PERIOD:.6e})",
     ]
-    for index, name in enumerate(("din", "sync", "conv")):
-        lines.append(f"v{name} {name} 0 {pwl([clock[index] for clock in clocks])}")
-    lines += [f"vr{k} rtrim{k} 0 {1.8 * ((RTRIM >> k) & 1):g}" for k in range(5)]
-    lines += [f"vo{k} otrim{k} 0 0" for k in range(6)]
-    lines += ["xdut vdd 0 vrefl vrefh ibias clk din sync conv rtrim0 rtrim1 rtrim2 rtrim3 rtrim4",
-              "+ otrim0 otrim1 otrim2 otrim3 otrim4 otrim5 out rt_dac8",
-              "cload out 0 2p", "", ".options num_threads=1"]
+    lines += sources(CODES, RTRIM)
+    lines += ["", ".options num_threads=1"]
     if setting.options:
         lines.append(f".options {setting.options}")
     lines += [".control", "set numdgt=10", "save v(out) v(xdut.c2)", f"tran {setting.step} {STOP:.6e}"]

@@ -1,0 +1,26 @@
+"""Stimulus of the benches of rt_dac8: references, bias, clock, the serial inputs, trim codes and the load."""
+
+from .logic import PERIOD, inputs, pwl
+
+VREFL, VREFH = 0.25, 0.41
+RTRIM = 16
+
+
+def sources(codes, rtrim=RTRIM, otrim=0, width=8):
+    """Deck lines from the supply to the 2 pF load: a frame per code, inputs changing on the falling CLK edge."""
+    clocks = inputs(codes, width)
+    lines = [
+        "vdd vdd 0 {vdd}",
+        f"vrefl vrefl 0 {VREFL}",
+        f"vrefh vrefh 0 {VREFH}",
+        "ibias vdd ibias 1u",
+        f"vclk clk 0 pulse(0 {{vdd}} 0 1n 1n {PERIOD / 2 - 1e-9:.6e} {PERIOD:.6e})",
+    ]
+    for index, name in enumerate(("din", "sync", "conv")):
+        lines.append(f"v{name} {name} 0 {pwl([clock[index] for clock in clocks])}")
+    lines += [f"vr{k} rtrim{k} 0 {1.8 * ((rtrim >> k) & 1):g}" for k in range(5)]
+    lines += [f"vo{k} otrim{k} 0 {1.8 * ((otrim >> k) & 1):g}" for k in range(6)]
+    lines += ["xdut vdd 0 vrefl vrefh ibias clk din sync conv rtrim0 rtrim1 rtrim2 rtrim3 rtrim4",
+              "+ otrim0 otrim1 otrim2 otrim3 otrim4 otrim5 out rt_dac8",
+              "cload out 0 2p"]
+    return lines
