@@ -21,9 +21,10 @@ it concerns is built, and says "not built yet" before that.
      - The inputs pass a latch transparent while P2 is high, the SS enable a latch transparent
        while P1 is high, and the offset step and the read of C2 happen in the P1 of clock N+1.
      - ``tests/test_control.py`` runs rt_control at transistor level at ss_cold and ff_hot over
-       codes 64 and 128, with DIN, SYNC and CONV changing exactly on the falling CLK edge, and finds
-       no overlap of P1 and P2, no SH, SL or SR pulse outside P1 and no SS pulse outside P2, and SS
-       closed in the P2 of the eighth clock. The dac bench is not built yet.
+       codes 64 and 128, with DIN, SYNC and CONV changing exactly on the falling CLK edge, the second
+       word after a hold in which the clock has stopped, and finds no overlap of P1 and P2, no SH, SL
+       or SR pulse outside P1, no SS pulse outside P2, SS closed in the P2 of the eighth clock, and
+       P1 in the first nine clocks of each frame only. The dac bench is not built yet.
    * - DR2
      - serious
      - The offset array, about 6 % of C2, was left out of the C2 budget, which puts the carry DNL
@@ -43,8 +44,8 @@ it concerns is built, and says "not built yet" before that.
      - The buffer input is parked on VREFL (SP) during the conversion and joined to C2 (SD) once,
        at the start of the hold.
      - ``tests/test_control.py`` checks that SD is closed through the hold and that SP and SD are
-       never closed together (0.7 ns apart at ss_cold and ff_hot). model_error_lsb waits for the
-       dac bench.
+       never closed together (1.36 ns apart at ss_cold and 1.34 ns at ff_hot in the run named in
+       the cells document). model_error_lsb waits for the dac bench.
    * - DR4
      - serious
      - Settling was budgeted with a single pole, which leaves a 60 deg follower 1.2 LSB from final
@@ -56,18 +57,22 @@ it concerns is built, and says "not built yet" before that.
        more at 125 C with nominal passives and 67.4 deg or more at every corner after extraction.
        ``tests/test_buffer.py`` compares the loop bench at tt with the hand estimate from gm1, gm2,
        Cc and CL. The settle row is measured at every corner by the frame bench, which is the dac
-       bench of signoff/dac8.toml, and ``tests/test_frame.py`` compares its settle_ns at tt with the
-       same step read again on a resampled record.
+       bench of signoff/dac8.toml: 94 to 160 ns (ss_hot) in ``signoff run signoff/dac8.toml`` at
+       commit f51ed64. ``tests/test_frame.py`` compares its settle_ns at tt with the same step read
+       again on a resampled record.
    * - DR5
      - serious
      - The CI on 2 cores runs past 75 minutes with 90 s dac runs.
      - CI is budgeted at 100 core-minutes, the dac bench at 60 s a run, and the 10-bit figures,
        the noise and the FFT run without Monte Carlo at few corners.
-     - .ci/run prints the wall time of each stage. The conversion run (``make convert``) timed one
-       extracted run of the tile at commit a8ca600: five frames of 1 us took 282 s on one core,
-       about 56 s a frame, so the 45 conversions planned for a 60 s dac run are about 40 times too
-       slow at transistor level. The dac bench is not built yet, and its list of transistor-level
-       frames must be cut to fit.
+     - .ci/run prints the wall and core time of each stage. The conversion run (``make convert``)
+       timed one extracted run of the first tile at commit a8ca600 at 56 s a frame. With the
+       control redrawn, the simulator study (doc/simulation.rst) gives the tile 18.7 core s per us
+       at tt at the kept settings. In ``signoff run signoff/dac8.toml`` at commit f51ed64 the frame
+       bench took 40.8 s of CPU at tt for its 2.06 us (7,911 time points), with the other runs of
+       the check sharing the 8 cores. The dac bench is not built yet; at the
+       kept rate its 61 runs of 56 clocks come to 67 core-minutes and the whole plan to 159, over
+       the 110 of CI (R1).
    * - DR6
      - serious
      - Under the sharing capacitor fault the ratio estimate falls outside the trim range, where
@@ -80,9 +85,9 @@ it concerns is built, and says "not built yet" before that.
      - Doubling the tail mirror adds only 4 uA, so that fault still passes the supply row.
      - The fault draws the tail mirror output four times as wide, about 38 uA in all.
      - The widened_tail fault of signoff/dac8.toml (tests/faults/widened_tail.patch) draws 8 tail
-       units against 2, which sets the tail to 16 uA instead of 4 uA. It can catch nothing while
-       the supply row fails without it, as it does with the first control (37.0 uA at tt from
-       ``signoff sim signoff/dac8.toml dac --corner tt`` at commit 0b32312).
+       units against 2, which sets the tail to 16 uA instead of 4 uA. ``signoff run
+       signoff/dac8.toml`` at commit f51ed64 catches it by spec:supply at every corner, with 37.6 to
+       39.6 uA against 26.1 to 27.4 uA without it.
    * - DR8
      - moderate
      - With offset probes close to the optimum, a calibration that keeps the worst code can pass.
@@ -178,14 +183,64 @@ it concerns is built, and says "not built yet" before that.
        and the two were both half closed for about 0.1 ns at the start of the hold, which shorts
        C2 to VREFL through two switches.
      - Each of SP and SD waits for the other's open state through two slow inverters.
-     - ``tests/test_control.py`` (0.7 ns between SP and SD at ss_cold and ff_hot).
+     - ``tests/test_control.py`` (1.36 ns between SP and SD at ss_cold and 1.34 ns at ff_hot, with
+       the redrawn control).
    * - B11
      - minor
-     - The tile is 267 x 180 um (48,200 um2), over the 20,000 um2 of the area stretch row, and
-       rt_control alone is 11,400 um2 against a logic budget of 1,000 um2. Every gate has its own
-       two guard rings, and the control has 76 gates and one routing channel.
-     - None yet. The row is a stretch row.
-     - The area figure of ``signoff run signoff/dac8.toml``.
+     - The first tile was 267 x 180 um (48,200 um2), over the 20,000 um2 of the area stretch row,
+       and its rt_control 11,400 um2 against a logic budget of 1,000 um2, because every gate had its
+       own two guard rings.
+     - The control is redrawn as one row of abutting gates in one ring, with its channel over the
+       row (1,494 um2), and the tile is 241 x 136 um (32,735 um2). The capacitor pair (5,800 um2)
+       and the rows of switches and trims hold most of the rest. The row is a stretch row.
+     - The area figure of ``signoff run signoff/dac8.toml`` at commit f51ed64.
+   * - B12
+     - serious
+     - The first control drew 13.4 uA at tt and 19.9 uA at ff_hot, and the tile 37.2 uA and
+       44.0 uA, over the 30 uA of the supply row. Its clock ran through the hold clocks, its pfets
+       at L = 0.15 um leaked 4.1 uA at ff_hot, and P1 and P2 carried 62 and 66 fF of wiring on
+       buses the width of the tile.
+     - The control is redrawn as one row of abutting gates that share well, taps and rails inside
+       one p-tap ring, with its channel drawn over the row and the switch gating at the end over
+       the switch row. RUN gates the clock, which stops after the P1 of clock N + 1 and restarts at
+       the next SYNC. Every pfet is 0.25 um long or longer (6.7 nA of static current at ff_hot in
+       the extracted control), the nands and slow inverters have 0.42 um PMOS, and the latches
+       are four nands each (88 gates, 270 transistors). In a probe of the extracted control alone,
+       outside the repository, drawing the channel over the row took it from 6.1 to 4.7 uA at
+       ff_hot, because every drop became short.
+     - The supply row of ``signoff run signoff/dac8.toml`` at commit f51ed64: 26.1 to 27.4 uA at
+       the seven corners. ``make currents`` at commit f51ed64 gives the control alone 4.38 uA at tt
+       and 4.63 uA at ff_hot against its budget of 5 uA, and ``tests/test_frame.py`` checks the
+       tile's figure against the buffer's bias currents plus C V f of the control.
+   * - B13
+     - moderate
+     - With the clock stopped in the hold, ngspice with a 0.1 ns step cap stops on a CLK edge after
+       the hold ("timestep too small" at 1e-22 s), because the summed steps of the quiet hold fall
+       just short of the edge. The trapezoidal rule at 0.1 ns also stopped on the schematic control
+       at ff_hot.
+     - Every deck of the tile and the control takes a 1 ns step cap from rangetrim/simulation.py,
+       the setting kept by the simulator study.
+     - ``tests/test_control.py`` and the frame bench, which run at the kept settings at every
+       corner they use.
+   * - B14
+     - moderate
+     - The tile draws 27.4 uA at ff_hot (27.2 uA at ss_hot), over the design target of 26 uA but
+       under the 30 uA of the row. The buffer takes 20.6 uA and the bias 1 uA, which leaves 4.4 uA
+       at the target for the control and the switch loads. The control's wiring is still the largest
+       share of its current, and replacing its slow inverters by plain ones saves only about 0.3 uA
+       while the non-overlap falls from 0.95 ns to 0.2 ns at ff_hot, so that was not done.
+     - None yet. The row is met at every corner with 2.6 uA to spare.
+     - The supply row of ``signoff run signoff/dac8.toml`` at commit f51ed64.
+   * - R1
+     - serious
+     - The bench lengths were counted short, so CI came to about 126 core-minutes at 20 s per us
+       and 276 at the measured 44 s per us.
+     - Every bench is budgeted in counted clocks. The control is redrawn and the simulator study
+       run before the dac bench, and the rate is measured at the kept settings.
+     - doc/simulation.rst (``make study`` at commit 2ffa638) keeps KLU, chgtol=1e-16 and gear at a
+       1 ns step cap, 18.7 core s per us at tt against the plan's 15 s, and projects CI at 159
+       core-minutes, over the 110 that CI allows. Nothing within 12.5 uV of the reference ran
+       faster. .ci/run prints the wall and core time of each stage.
 
 The review also found that the switches' on-resistance at ss and 125 C is about 1.9 kOhm um.
 The sizing table gives 1876 ohm um for a 1 um nfet_01v8 at the top of the window, and

@@ -33,12 +33,12 @@ not built or not met yet.
 
 | path | contents |
 |---|---|
-| rangetrim/ | the package: tech.py (layers and rules), draw.py, lef.py, route.py (channel routing), rings.py (ring continuity), primitives/, tiles/, cells.py, sizing/ (with the gm/ID tables), benches/, spice.py |
-| benches/ | the ngspice decks of the signoff benches (loop, slew and window of rt_buffer, ratio, convert and frame of rt_dac8) |
+| rangetrim/ | the package: tech.py (layers and rules), draw.py, lef.py, route.py (channel routing), rings.py (ring continuity), primitives/, tiles/, cells.py, sizing/ (with the gm/ID tables), benches/, spice.py, simulation.py (the transient settings of every deck of the tile and the control) |
+| benches/ | the ngspice decks of the signoff benches (loop, slew and window of rt_buffer, ratio, convert and frame of rt_dac8; the frame deck is the bench named dac, whose figures the settle and supply rows name) |
 | views/ | the committed SPICE netlists and LEF abstracts, which signoff compares with the rebuilt ones |
 | signoff/ | dac8.toml, the locked specification dac8.limits.toml, and pending |
 | tests/ | pytest files, with cases/ for inputs the project writes, fixtures/ for files from elsewhere and faults/ for the planted faults |
-| doc/ | the sizing tables, the buffer's input window, the capacitor budget, the conversion run, the cells and the design review |
+| doc/ | the sizing tables, the buffer's input window, the capacitor budget, the conversion run, the simulator study, the cells and the design review |
 
 After a change to a generator, `make refresh` copies the rebuilt netlists and abstracts into views/.
 `make tables` regenerates the gm/ID tables, `make sizing` the sizing documents and the capacitor budget,
