@@ -101,3 +101,18 @@ def test_extracted_range_against_hand():
     assert 1.0 < span / (estimate["c2_code31_pct"] - estimate["c2_code0_pct"]) < 1.25
     assert abs(found["c2_code0_pct"] - estimate["c2_code0_pct"]) < 3.0
     assert abs(found["c1_c2_split_uv"]) < 10
+
+
+def test_committed_ratio_deck_is_the_generated_one():
+    from rangetrim.sizing.dac import DECK, deck
+
+    assert DECK.read_text() == deck()
+
+
+def test_ratio_deck_takes_its_transient_settings_from_one_place():
+    from rangetrim import simulation
+    from rangetrim.sizing.dac import deck
+
+    text = deck()
+    assert simulation.options_line() in text.splitlines()
+    assert text.count(f"tran {simulation.STEP} ") == 2

@@ -7,7 +7,7 @@ from ..tech import DEVICES, RuleError, at_least, count, nm, rule
 from .base import Primitive
 from .mos import GATE_CONTACT, Mos
 from .ring import GuardRing
-from .tracks import MARGIN, PITCH, TRACK, TRACK_GAP, net_name
+from .tracks import MARGIN, PITCH, TRACK, net_name
 
 VIA_SPACE = 0.25
 LEGS = 3

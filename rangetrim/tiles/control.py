@@ -7,15 +7,14 @@ from ..primitives.base import Primitive
 from ..primitives.gates import HALO, Latch
 from ..primitives.logic import fitted
 from ..primitives.ring import GuardRing
-from ..route import DROP, Channel, End, edge_terminals
 from ..primitives.tracks import PITCH
+from ..route import DROP, Channel, End, edge_terminals
 from ..tech import DBU, RuleError, nm, rule
 
 INPUTS = ["CLK", "DIN", "SYNC", "CONV"] + [f"RTRIM{k}" for k in range(5)] + [f"OTRIM{k}" for k in range(6)]
 SWITCHES = ["SH", "SL", "SS", "SR", "SP", "SD"]
 OUTPUTS = ([f"{name}{suffix}" for name in SWITCHES for suffix in ("E", "B")]
            + [f"{stem}{k}" for stem in ("REN", "RENB", "OEN", "OENB") for k in range(5)])
-ROW_GAP = 0.6
 # ring to row: room for the psdm of the PMOS at the ends and for the n-well above
 ROW_END = 0.6
 TOP_GAP = 0.3
