@@ -33,10 +33,11 @@ it concerns is built, and says "not built yet" before that.
        the sizing code prints the C2 node at ratio codes 0 and 31. On the extracted tile the
        wiring and switches of C2 outweigh those of C1 by about 2.3 % of C1, so C2 is drawn 10.4 %
        below C1 (B8).
-     - The capacitor budget document (``make sizing``) gives the C2 node from the ratio bench on the
-       extracted rt_dac8 at every corner, 1.67 % or more below C1 at ratio code 0 and 2.02 % or
-       more above it at code 31. ``tests/test_dac_sizing.py`` checks the bracket and compares the
-       bench at tt with the drawn capacitors. trim_at_end waits for the dac bench.
+     - The capacitor budget document (``make sizing``, regenerated at commit e4c2a89 on the tile with
+       the redrawn control) gives the C2 node from the ratio bench on the extracted rt_dac8 at every
+       corner, 1.88 % or more below C1 at ratio code 0 and 1.61 % or more above it at code 31.
+       ``tests/test_dac_sizing.py`` checks the bracket and compares the bench at tt with the drawn
+       capacitors. trim_at_end waits for the dac bench.
    * - DR3
      - serious
      - The input pair's gate charge follows each share and acts as 1 to 1.9 % of extra C2 that
