@@ -66,7 +66,11 @@ it concerns is built, and says "not built yet" before that.
      - The CI on 2 cores runs past 75 minutes with 90 s dac runs.
      - CI is budgeted at 100 core-minutes, the dac bench at 60 s a run, and the 10-bit figures,
        the noise and the FFT run without Monte Carlo at few corners.
-     - .ci/run prints the wall and core time of each stage. The conversion run (``make convert``)
+     - .ci/run prints the wall and core time of each stage. On a clean clone of commit 0a14b6e with
+       an empty HOME it took 590 s of wall time and 43 core-minutes on 8 cores, and 1568 s and 45
+       core-minutes pinned to two cores (``taskset -c 0,1``), of which the signoff run took 1383 s
+       and 41 core-minutes, most of it the frame bench at seven corners, in 40 mismatch samples and
+       under the widened-tail fault. The conversion run (``make convert``)
        timed one extracted run of the first tile at commit a8ca600 at 56 s a frame. With the
        control redrawn, the simulator study (doc/simulation.rst) gives the tile 18.7 core s per us
        at tt at the kept settings. In ``signoff run signoff/dac8.toml`` at commit f51ed64 the frame
