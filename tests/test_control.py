@@ -161,8 +161,9 @@ X2 b c vdd 0 rt_inv_slow
 X3 c d vdd 0 rt_inv_slow
 VDD vdd 0 1.8
 VA a 0 pulse(0 1.8 1n 0.1n 0.1n 20n 40n)
+{options}
 .control
-tran 0.01n 40n 0 0.02n
+{tran}
 meas tran fall trig v(b) val=0.9 rise=1 targ v(c) val=0.9 fall=1
 meas tran rise trig v(b) val=0.9 fall=1 targ v(c) val=0.9 rise=1
 let mean = (fall + rise) / 2
@@ -201,10 +202,12 @@ def test_nonoverlap_against_slow_inverter_delay(frames, tmp_path):
     Here the slow inverter drives another slow one, a heavier load than in the generator, so the gap lies between
     half and twice the delay measured here.
     """
+    from rangetrim import simulation
     from rangetrim.cells import CONTROL
     from rangetrim.spice import bench, corners, header
 
     corner = corners()["ss_cold"]
-    deck = SLOW_DECK.format(header=header(corner), cell=CONTROL.slow.spice())
+    deck = SLOW_DECK.format(header=header(corner), cell=CONTROL.slow.spice(), options=simulation.options_line(),
+                            tran=simulation.tran(40e-9))
     slow = bench(deck, tmp_path, ["slow"])["slow"] * 1e9
     assert 0.5 * slow < frames["ss_cold"][1]["nonoverlap_ns"] < 2.0 * slow

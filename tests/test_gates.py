@@ -2,6 +2,7 @@ import klayout.db as db
 import pytest
 
 from conftest import assert_tracks_are_pins, region
+from rangetrim import simulation
 from rangetrim.primitives import Inverter, Latch, Nand2
 from rangetrim.primitives.gates import TRACK_END
 from rangetrim.spice import bench, corners, header
@@ -211,8 +212,9 @@ vg g 0 pwl(0 1.8 40n 1.8 41n 0 100n 0 101n 1.8 140n 1.8 141n 0)
 x0 d g q qb vdd 0 latch
 cq q 0 5f
 cqb qb 0 5f
+{options}
 .control
-tran 0.05n 200n
+{tran}
 {prints}
 .endc
 .end
@@ -229,7 +231,7 @@ def test_latch_follows_and_holds(tmp_path):
         prints += [f"meas tran q{at} find v(q) at={at}n", f"meas tran qb{at} find v(qb) at={at}n",
                    f"echo \"level_q{at} = $&q{at}\"", f"echo \"level_qb{at} = $&qb{at}\""]
     deck = LATCH.format(header=header(corners()["tt"]), netlist=nand.spice(), devices="\n".join(devices),
-                        prints="\n".join(prints))
+                        prints="\n".join(prints), options=simulation.options_line(), tran=simulation.tran(200e-9))
     names = [f"level_{node}{at}" for at in CHECKS for node in ("q", "qb")]
     measured = bench(deck, tmp_path / "latch", names)
     for at, level in CHECKS.items():
