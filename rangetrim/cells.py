@@ -6,8 +6,9 @@ from .tiles.control import Control
 from .tiles.dac8 import Dac8
 
 # C1 is eight units of 11.03 um, (11.03 + 0.15)^2 x 2 fF/um2 = 250 fF each, so 2.000 pF; C2 is drawn about
-# 10 % smaller, for the trim arrays and the wiring on its node (doc/dac_sizing.rst)
-MIM_PAIR = MimPair(unit=11.03, unit2=10.43, rows=4, cols=4, cell="rt_mim_pair")
+# 10 % smaller, for the trim arrays and the wiring on its node (doc/dac_sizing.rst). At 10.43 um the conversion
+# run put the node 0.63 % of C1 below its centre at ratio code 16, and 10.47 um adds 0.68 %
+MIM_PAIR = MimPair(unit=11.03, unit2=10.47, rows=4, cols=4, cell="rt_mim_pair")
 
 # 2 um of NMOS and PMOS, from doc/switch_sizing.rst
 SWITCH = Switch(w=2.0, wp=2.0, l=0.15, cell="rt_switch")

@@ -8,10 +8,13 @@ STEP = "1n"
 OPTIONS = "klu chgtol=1e-16 method=gear"
 
 
+from .spice import eng
+
+
 def options_line():
     return f".options {OPTIONS}"
 
 
 def tran(stop):
     """The tran line of a run that ends at stop (s)."""
-    return f"tran {STEP} {stop:.6e}"
+    return f"tran {STEP} {eng(stop)}"

@@ -18,6 +18,19 @@ class SimulationError(RuntimeError):
     """ngspice could not run, failed, or left out a result."""
 
 
+PREFIXES = ((1.0, ""), (1e-3, "m"), (1e-6, "u"), (1e-9, "n"), (1e-12, "p"), (1e-15, "f"))
+
+
+def eng(value):
+    """A value in engineering notation with up to seven digits, as in a written deck: 30.25n, 1.03125u, 2p."""
+    if value == 0:
+        return "0"
+    for scale, prefix in PREFIXES:
+        if abs(value) >= scale * (1 - 1e-12):
+            break
+    return f"{value / scale:.7g}{prefix}"
+
+
 def corners(limits=LIMITS):
     """The specification's corners, by name."""
     with open(limits, "rb") as file:
@@ -144,6 +157,32 @@ def run(deck, folder, names, minutes=5):
             raise SimulationError(f"ngspice left {name} out of the results in {folder}")
         values[name] = float(data.get_trace(name).get_wave(0)[0])
     return values
+
+
+RUSAGE = {
+    "points": "Accepted timepoints",
+    "rejected": "Rejected timepoints",
+    "iterations": "Transient iterations",
+    "seconds": "Transient analysis time",
+}
+
+
+def rusage(text, labels=RUSAGE, error=SimulationError):
+    """{key: value} of the lines 'label = number' of an ngspice log; every one must be there once, as a count or
+    a time."""
+    found = {}
+    for key, label in labels.items():
+        lines = re.findall(rf"^{label}\s*=\s*(.*?)\s*$", text, re.M)
+        if len(lines) != 1:
+            raise error(f"ngspice printed {len(lines)} lines '{label}', not one")
+        try:
+            value = float(lines[0])
+        except ValueError:
+            raise error(f"cannot read '{label} = {lines[0]}'") from None
+        if not value >= 0 or value == float("inf"):
+            raise error(f"'{label} = {lines[0]}' is not a count or a time")
+        found[key] = value
+    return found
 
 
 def commit():

@@ -145,7 +145,7 @@ def test_inputs_change_on_the_falling_edge():
     clocks = inputs([1])
     assert clocks[1] == (1, 1, 1) and clocks[2] == (0, 0, 1) and clocks[9] == (0, 0, 0)
     source = logic.pwl([clock[0] for clock in clocks])
-    assert f"{PERIOD / 2:.6e} 0" in source and f"{PERIOD / 2 + logic.EDGE:.6e} 1.8" in source
+    assert "31.25n 0 32.25n {vdd}" in source
 
 
 def test_code_out_of_range_fails():

@@ -66,8 +66,8 @@ def test_split_without_a_figure_fails(missing):
 
 def test_table():
     rows = {"tt": currents.split(37.04, 13.4, 21.1), "ff_hot": currents.split(44.0, 20.0, 21.5)}
-    seconds = {"tt": {"dac": 132.9, "control": 80.2, "follower": 2.4},
-               "ff_hot": {"dac": 150, "control": 90, "follower": 3}}
+    seconds = {"tt": {"frame": 132.9, "control": 80.2, "follower": 2.4},
+               "ff_hot": {"frame": 150, "control": 90, "follower": 3}}
     lines = currents.table(rows, seconds).splitlines()
     assert lines[0].split() == ["part", "tt", "(uA)", "ff_hot", "(uA)", "budget", "(uA)"]
     assert lines[2].split() == ["bias", "1.00", "1.00", "1"]
@@ -75,16 +75,16 @@ def test_table():
     assert lines[4].split() == ["control", "13.40", "20.00", "5"]
     assert lines[5].split() == ["rest", "2.54", "2.50", "none"]
     assert lines[6].split() == ["tile", "37.04", "44.00", "26", "target,", "30", "limit"]
-    assert lines[9].split() == ["dac", "133", "150"]
+    assert lines[9].split() == ["frame", "133", "150"]
     assert lines[11].split() == ["follower", "2", "3"]
 
 
 def printed(figures):
-    return (0, "dac tt: " + ", ".join(f"{name}={value}" for name, value in figures.items()) + "\n", 1.0)
+    return (0, "frame tt: " + ", ".join(f"{name}={value}" for name, value in figures.items()) + "\n", 1.0)
 
 
 def test_a_run_without_its_figure_fails_the_split(monkeypatch):
-    outputs = {"dac": "dac tt: settle_ns=96.2\n", "control": "control tt: supply_ua=13.4, cvf_ua=11, switched_pf=1\n",
+    outputs = {"frame": "frame tt: settle_ns=96.2\n", "control": "control tt: supply_ua=13.4, cvf_ua=11, switched_pf=1\n",
                "follower": "follower tt: supply_ua=21.1\n"}
     monkeypatch.setattr(spice, "sim", lambda bench, corner, config, error: (1, outputs[bench], 1.0))
     monkeypatch.setattr("sys.argv", ["currents", "--corner", "tt"])

@@ -70,8 +70,26 @@ def test_garbled_result_fails(text):
         parse(text, "tt")
 
 
+LINE = ("ratio tt: c2_code0_pct=-1.5, c2_code31_pct=2.5, c2_unreduced_pct=-0.2, c1_c2_split_uv=3e1, "
+        "sh_pedestal_uv=-350, sr_pedestal_uv=-1100")
+
+
 def test_result_line_read():
-    assert parse("ratio tt: c2_code0_pct=-1.5, c2_code31_pct=2.5, c1_c2_split_uv=3e1", "tt")["c1_c2_split_uv"] == 30
+    found = parse(LINE, "tt")
+    assert found["c1_c2_split_uv"] == 30 and found["sr_pedestal_uv"] == -1100
+
+
+def reduced(unreduced_pct, sh_uv, sr_uv, span=0.16):
+    """The C2 node against C1 from the share as read against the references, with the pedestals taken out."""
+    shared = span / (unreduced_pct / 100 + 2)
+    return 100 * ((span + (sh_uv - sr_uv) * 1e-6) / (shared - sr_uv * 1e-6) - 2)
+
+
+def test_reduction_by_hand():
+    # a share of 80 mV above VREFL reads as equal nodes; pedestals of -0.4 and -1.0 mV leave C1 0.6 mV further
+    # above C2 at the start, so the node is 1.7 % of C1 smaller than the plain reading says
+    assert reduced(0.0, -400, -1000) == pytest.approx(100 * (0.1606 / 0.081 - 2), rel=1e-9)
+    assert reduced(0.0, -400, -1000) < 0
 
 
 def test_missing_or_garbled_kit_fails(tmp_path):
@@ -101,6 +119,9 @@ def test_extracted_range_against_hand():
     assert 1.0 < span / (estimate["c2_code31_pct"] - estimate["c2_code0_pct"]) < 1.25
     assert abs(found["c2_code0_pct"] - estimate["c2_code0_pct"]) < 3.0
     assert abs(found["c1_c2_split_uv"]) < 10
+    # the deck's reduction against the same from its plain reading and the two pedestals
+    assert found["c2_code0_pct"] == pytest.approx(
+        reduced(found["c2_unreduced_pct"], found["sh_pedestal_uv"], found["sr_pedestal_uv"]), abs=0.01)
 
 
 def test_committed_ratio_deck_is_the_generated_one():

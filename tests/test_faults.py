@@ -27,7 +27,7 @@ def patched(tmp_path):
 def test_widened_tail_draws_what_its_first_lines_say(patched):
     head = WIDENED.read_text().split("\n---", 1)[0]
     assert "deliberate test bug" in head.lower()
-    assert "spec:supply" in head
+    assert "spec:supply_typical" in head
 
     legs = ast.literal_eval(re.search(r'gate="PBIAS", legs=(\(.*?\)\)),', patched)[1])
     widened = dataclasses.replace(BUFFER, sources=dataclasses.replace(BUFFER.sources, legs=legs))

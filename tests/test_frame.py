@@ -1,5 +1,7 @@
 import math
 import os
+import pathlib
+import shutil
 import subprocess
 import sys
 
@@ -16,6 +18,7 @@ from rangetrim.sizing.buffer import currents
 
 ROOT = frame.ROOT
 STEP = 0.1e-9
+LOG = pathlib.Path(__file__).parent / "cases" / "frame" / "run_tt.txt"
 
 
 def record(out=None, supply=None, start=0.0, stop=frame.END, step=STEP):
@@ -135,9 +138,32 @@ def test_supply_average_leaves_out_the_idle_clock():
 def test_figures_from_a_raw_file(tmp_path):
     wave = record(out=step_after(120e-9, 2 * frame.BAND), supply=lambda t: 26e-6)
     write_raw(tmp_path / frame.WAVES, raw_columns(wave))
+    shutil.copy(LOG, tmp_path / frame.LOG)
     values = frame.post(tmp_path)
     assert values["settle_ns"] == pytest.approx(120.0, abs=0.1)
     assert values["supply_ua"] == pytest.approx(26.0, abs=1e-6)
+
+
+def test_statistics_of_the_run():
+    assert frame.statistics(LOG) == {"iterations": 32421, "points": 7930, "core_s": pytest.approx(43.4505)}
+
+
+@pytest.mark.parametrize("line", ["Transient iterations = 32421", "Accepted timepoints = 7930",
+                                  "Transient analysis time = 43.4505"])
+def test_missing_or_garbled_statistics_fail(tmp_path, line):
+    text = LOG.read_text()
+    assert line in text
+    for changed in (text.replace(line, ""), text.replace(line, line.split("=")[0] + "= many"),
+                    text.replace(line, line + "\n" + line)):
+        (tmp_path / frame.LOG).write_text(changed)
+        with pytest.raises(frame.FrameError):
+            frame.statistics(tmp_path / frame.LOG)
+
+
+def test_run_without_its_log_fails(tmp_path):
+    write_raw(tmp_path / frame.WAVES, raw_columns(record()))
+    with pytest.raises(frame.FrameError, match="run.log is missing"):
+        frame.post(tmp_path)
 
 
 # records that cannot be measured
@@ -198,13 +224,15 @@ def test_post_prints_no_figure_and_exits_non_zero(tmp_path, kind):
 
 def test_post_prints_both_figures(tmp_path):
     write_raw(tmp_path / frame.WAVES, raw_columns(record(out=step_after(120e-9, 2 * frame.BAND))))
+    shutil.copy(LOG, tmp_path / frame.LOG)
     done = subprocess.run([sys.executable, "-m", "rangetrim.benches.frame", "--post"], cwd=ROOT,
                           env=dict(os.environ, SIGNOFF_DIR=str(tmp_path), PYTHONPATH=str(ROOT)),
                           capture_output=True, text=True)
     assert done.returncode == 0
     lines = done.stdout.splitlines()
-    assert [line.split(" = ")[0] for line in lines] == ["settle_ns", "supply_ua"]
+    assert [line.split(" = ")[0] for line in lines] == ["settle_ns", "supply_ua", "iterations", "points", "core_s"]
     assert float(lines[0].split(" = ")[1]) == pytest.approx(120.0, abs=0.1)
+    assert lines[2] == "iterations = 32421"
 
 
 # the bench on the extracted tile at tt, against second methods
@@ -212,12 +240,12 @@ def test_post_prints_both_figures(tmp_path):
 @pytest.fixture(scope="module")
 def tile():
     with ThreadPoolExecutor(2) as pool:
-        runs = {name: pool.submit(spice.sim, name, "tt") for name in ("dac", "control")}
+        runs = {name: pool.submit(spice.sim, name, "tt") for name in ("frame", "control")}
         done = {name: run.result() for name, run in runs.items()}
-    _, text, _ = done["dac"]
-    values = spice.parse_sim(text, "dac", "tt", ["settle_ns", "supply_ua"])
+    _, text, _ = done["frame"]
+    values = spice.parse_sim(text, "frame", "tt", ["settle_ns", "supply_ua"])
     control = spice.parse_sim(done["control"][1], "control", "tt", ["cvf_ua"])
-    wave = frame.load(spice.sim_folder(text, "dac", "tt") / frame.WAVES)
+    wave = frame.load(spice.sim_folder(text, "frame", "tt") / frame.WAVES)
     return values, control, wave
 
 

@@ -12,19 +12,19 @@ CASES = pathlib.Path(__file__).parent / "cases" / "study"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
 
-def ideal(offset=0.0):
+def ideal(c2=0.0, out=0.0):
     found = {}
     for code in study.CODES:
         level = 1e6 * (study.VREFH - study.VREFL) * code / 256
-        found[f"c2_{code}"] = level + offset
-        found[f"out_{code}"] = level + offset
+        found[f"c2_{code}"] = level + c2
+        found[f"out_{code}"] = level + out
     return found
 
 
-def record(offset=0.0, seconds=10.0, failed=0):
+def record(c2=0.0, out=0.0, iterations=40000, failed=0):
     if failed:
-        return {"failed": failed, "seconds": seconds}
-    return {"failed": 0, "seconds": seconds, "levels": ideal(offset)}
+        return {"failed": failed, "iterations": iterations}
+    return {"failed": 0, "iterations": iterations, "levels": ideal(c2, out)}
 
 
 def everywhere(**settings):
@@ -34,49 +34,61 @@ def everywhere(**settings):
 REFERENCE = {corner: ideal() for corner in CORNERS}
 
 
-def test_tolerance_is_two_hundredths_of_an_lsb():
-    assert study.TOLERANCE_UV == pytest.approx(12.5)
+def test_tolerances_are_two_and_five_hundredths_of_an_lsb():
+    assert study.TOLERANCES_UV == pytest.approx({"c2": 12.5, "out": 31.25})
 
 
-def test_just_past_the_tolerance_is_rejected():
-    candidates = {"past": everywhere(offset=12.6, seconds=1.0), "inside": everywhere(offset=12.4, seconds=5.0)}
+@pytest.mark.parametrize("quantity, past, inside", [("c2", 12.6, 12.4), ("out", 31.3, 31.2)])
+def test_just_past_a_tolerance_is_rejected(quantity, past, inside):
+    candidates = {"past": everywhere(**{quantity: past}, iterations=1000),
+                  "inside": everywhere(**{quantity: -inside}, iterations=5000)}
     kept, differences = study.choose(REFERENCE, candidates)
     assert kept == "inside"
-    assert differences["past"] == pytest.approx(12.6)
+    assert differences["past"][quantity] == pytest.approx(past)
 
 
-def test_just_inside_the_tolerance_is_kept():
-    candidates = {"inside": everywhere(offset=-12.4, seconds=1.0), "exact": everywhere(seconds=5.0)}
-    assert study.choose(REFERENCE, candidates)[0] == "inside"
+def test_out_may_move_more_than_c2():
+    candidates = {"fast": everywhere(out=20.0, iterations=1000), "slow": everywhere(iterations=5000)}
+    kept, differences = study.choose(REFERENCE, candidates)
+    assert kept == "fast"
+    assert differences["fast"] == pytest.approx({"c2": 0.0, "out": 20.0})
 
 
-def test_one_corner_past_the_tolerance_rejects():
-    candidates = {"fast": everywhere(seconds=1.0), "slow": everywhere(seconds=5.0)}
-    candidates["fast"]["ff_hot"]["levels"]["out_128"] += 12.6
+@pytest.mark.parametrize("level", ["c2_128", "out_128"])
+def test_one_corner_past_the_tolerance_rejects(level):
+    candidates = {"fast": everywhere(iterations=1000), "slow": everywhere(iterations=5000)}
+    candidates["fast"]["ff_hot"]["levels"][level] += 31.3
     assert study.choose(REFERENCE, candidates)[0] == "slow"
 
 
-@pytest.mark.parametrize("first, second, kept", [(1.0, 2.0, "a"), (2.0, 1.0, "b")])
-def test_fastest_is_kept_in_either_order(first, second, kept):
-    forward = {"a": everywhere(seconds=first), "b": everywhere(seconds=second)}
+@pytest.mark.parametrize("first, second, kept", [(1000, 2000, "a"), (2000, 1000, "b")])
+def test_fewest_iterations_kept_in_either_order(first, second, kept):
+    forward = {"a": everywhere(iterations=first), "b": everywhere(iterations=second)}
     backward = dict(reversed(forward.items()))
     assert study.choose(REFERENCE, forward)[0] == kept
     assert study.choose(REFERENCE, backward)[0] == kept
 
 
-def test_speed_is_summed_over_the_corners():
-    candidates = {"a": everywhere(seconds=10.0), "b": everywhere(seconds=11.0)}
-    candidates["a"]["ss_cold"]["seconds"] = 14.0
+def test_iterations_are_summed_over_the_corners():
+    candidates = {"a": everywhere(iterations=10000), "b": everywhere(iterations=11000)}
+    candidates["a"]["ss_cold"]["iterations"] = 14000
     assert study.choose(REFERENCE, candidates)[0] == "b"
+
+
+def test_candidate_without_iterations_raises():
+    candidates = {"a": everywhere()}
+    del candidates["a"]["tt"]["iterations"]
+    with pytest.raises(study.StudyError, match="iterations"):
+        study.choose(REFERENCE, candidates)
 
 
 @pytest.mark.parametrize("failed", [1, 2, 3, 4])
 def test_failed_candidate_is_never_kept(failed):
-    candidates = {"broken": everywhere(seconds=1.0), "working": everywhere(seconds=5.0)}
-    candidates["broken"]["ss_cold"] = record(seconds=1.0, failed=failed)
+    candidates = {"broken": everywhere(iterations=1000), "working": everywhere(iterations=5000)}
+    candidates["broken"]["ss_cold"] = record(failed=failed)
     kept, differences = study.choose(REFERENCE, candidates)
     assert kept == "working"
-    assert math.isinf(differences["broken"])
+    assert math.isinf(differences["broken"]["c2"]) and math.isinf(differences["broken"]["out"])
 
 
 def test_only_failed_candidates_raise():
@@ -86,7 +98,7 @@ def test_only_failed_candidates_raise():
 
 
 def test_no_candidate_within_tolerance_raises():
-    candidates = {"a": everywhere(offset=20.0), "b": everywhere(offset=-13.0)}
+    candidates = {"a": everywhere(c2=13.0), "b": everywhere(out=-32.0)}
     with pytest.raises(study.StudyError, match="no candidate"):
         study.choose(REFERENCE, candidates)
 
@@ -131,13 +143,15 @@ def test_statistics_of_a_finished_run():
     text = (CASES / "default_tt.txt").read_text()
     failed, levels, counts = study.outcome(text)
     assert failed == 0
-    assert counts == {"points": 6516, "rejected": 1210, "iterations": 33457, "seconds": pytest.approx(50.4919)}
-    assert levels["c2_255"] == pytest.approx(159549.7)
-    assert levels["out_0"] == pytest.approx(1135.4)
+    assert counts == {"points": 5703, "rejected": 589, "iterations": 23394, "seconds": pytest.approx(31.988),
+                      "converting": 3391}
+    assert levels["c2_255"] == pytest.approx(159701.1)
+    assert levels["out_0"] == pytest.approx(934.8)
     assert study.solver(text) == "SPARSE 1.3"
 
 
-@pytest.mark.parametrize("line", ["Accepted timepoints = 6516", "Transient analysis time = 50.4919"])
+@pytest.mark.parametrize("line", ["Accepted timepoints = 5703", "Transient analysis time = 31.988",
+                                  "points_converting = 3.3910000000e+03"])
 def test_garbled_or_missing_statistics_raise(line):
     text = (CASES / "default_tt.txt").read_text()
     assert line in text
@@ -165,47 +179,100 @@ def test_deck_reads_before_the_join_and_at_the_end_of_the_frame():
     assert study.STOP == pytest.approx(65 * 62.5e-9)
     text = study.deck(study.SETTINGS["klu_charge"], "header.spice", "cells.spice")
     assert ".options klu chgtol=1e-16" in text
-    assert "tran 1n 4.062500e-06" in text
-    assert "meas tran c2_127 find v(xdut.c2) at=1.561500e-06" in text
+    assert "tran 1n 4.0625u" in text
+    assert "meas tran c2_127 find v(xdut.c2) at=1.5615u" in text
     default = study.deck(study.SETTINGS["default"], "header.spice", "cells.spice")
     assert [line for line in default.splitlines() if line.startswith(".options")] == [".options num_threads=1"]
 
 
-def test_ci_count_at_the_plan_rate():
-    rows, total = study.ci_minutes(15.0)
-    minutes = {name: value for name, _, _, value in rows}
-    # 61 runs of 56 clocks of 62.5 ns at 15 s per us
-    assert minutes["dac"] == pytest.approx(61 * 56 * 0.0625 * 15 / 60)
-    assert minutes["frame"] == pytest.approx(27.0)
-    assert total == pytest.approx(131.5)
+def test_converting_clocks_are_one_to_nine_of_each_frame():
+    spans = study.converting_spans()
+    assert spans[0] == pytest.approx((62.5e-9, 10 * 62.5e-9))
+    assert spans[3] == pytest.approx((49 * 62.5e-9, 58 * 62.5e-9))
+    assert (study.CONVERTING_CLOCKS, study.HOLD_CLOCKS) == (36, 29)
+    text = study.deck(study.SETTINGS["klu_charge"], "header.spice", "cells.spice")
+    assert "(time ge 62.5n) * (time lt 625n)" in text
 
 
-def results(seconds_per_us, failed=None):
-    seconds = seconds_per_us * study.STOP * 1e6
+def test_points_of_the_converting_clocks_counted_by_ngspice(tmp_path):
+    """The deck's count of points in the converting clocks, on a pulse circuit whose points are known."""
+    spans = " + ".join(f"(time ge {start}) * (time lt {stop})" for start, stop in (("10n", "20n"), ("30n", "40n")))
+    deck = "\n".join(["* points of two spans", "v1 a 0 pwl(0 0 100n 1)", "r1 a b 1k", "c1 b 0 1p", ".control",
+                      "tran 1n 100n", f"let converting = {spans}",
+                      "let points_converting = mean(converting) * length(converting)", "print points_converting",
+                      ".endc", ".end", ""])
+    from rangetrim.spice import bench
+
+    # a linear ramp is taken at the step cap, so each span of 10 ns holds 10 points
+    assert bench(deck, tmp_path, ["points_converting"])["points_converting"] == pytest.approx(20, abs=2)
+
+
+def test_iterations_shared_by_the_points_of_each_kind():
+    found = study.by_kind({"iterations": 65000, "points": 10000, "converting": 7200})
+    assert found["converting"] == pytest.approx(65000 * 0.72 / 36)
+    assert found["hold"] == pytest.approx(65000 * 0.28 / 29)
+
+
+def test_more_converting_points_than_accepted_raise():
+    text = (CASES / "default_tt.txt").read_text()
+    with pytest.raises(study.StudyError, match="more than"):
+        study.statistics(text.replace("points_converting = 3.3910000000e+03", "points_converting = 5.7040000000e+03"))
+
+
+def test_ci_count_by_kind_of_clock():
+    rows, total = study.ci_count({"converting": 1000, "hold": 185})
+    iterations = {name: value for name, _, _, _, value in rows}
+    # 49 dac runs of 50 converting clocks and 7 hold clocks
+    assert iterations["dac"] == pytest.approx(49 * (50 * 1000 + 7 * 185))
+    assert iterations["frame"] == pytest.approx(8 * (18 * 1000 + 15 * 185))
+    assert iterations["ktc"] == pytest.approx(0.4e6)
+    assert total == pytest.approx(sum(iterations.values()))
+    assert study.ci_minutes(total, 1.1) == pytest.approx(total * 1.1e-3 / 60 + 15)
+
+
+def results(ms_per_iteration, failed=None, iterations=60000):
+    seconds = ms_per_iteration * iterations / 1e3
     found = {}
     for corner in CORNERS:
         found[corner] = {}
         for name in ("reference", "default", "klu_charge"):
-            found[corner][name] = record(seconds=seconds) | {"points": 1000, "iterations": 4000, "cpu": seconds}
+            found[corner][name] = record(iterations=iterations) | {"points": 10000, "converting": 7000,
+                                                                   "seconds": seconds, "cpu": seconds}
         if failed:
             found[corner]["default"] = {"failed": failed, "cpu": 1.0}
     return found
 
 
-@pytest.mark.parametrize("rate, verdict", [(17.0, "over"), (5.0, "within")])
-def test_report_says_whether_ci_fits(rate, verdict):
-    text = study.report(results(rate), list(CORNERS), ["default", "klu_charge"], "klu_charge",
-                        {"default": 0.0, "klu_charge": 0.0}, 60.0, "make study")
-    assert f"core-minutes, {verdict} the 110 core-minutes" in text
+NO_DIFFERENCE = {"c2": 0.0, "out": 0.0}
+
+
+@pytest.mark.parametrize("cost, iterations, verdict", [(3.0, 60000, "At the measured and the planned cost CI is over"),
+                                                       (0.8, 60000, "At the planned cost CI is over"),
+                                                       (0.5, 30000, "Both are within that budget")])
+def test_report_says_whether_ci_fits(cost, iterations, verdict):
+    text = study.report(results(cost, iterations=iterations), list(CORNERS), ["default", "klu_charge"], "klu_charge",
+                        {"default": NO_DIFFERENCE, "klu_charge": NO_DIFFERENCE}, 60.0, "make study")
+    assert verdict in text
     assert '   STEP = "1n"\n   OPTIONS = "klu chgtol=1e-16"' in text
-    assert f"takes {rate:.1f} core s per us at this setting" in text
+    assert f"An iteration cost {cost:.2f} core ms" in text
+    assert f"about {iterations * 0.7 / 36:.0f} for each clock that converts and {iterations * 0.3 / 29:.0f}" in text
 
 
 def test_report_shows_a_failed_default():
-    text = study.report(results(10.0, failed=1), list(CORNERS), ["default", "klu_charge"], "klu_charge",
-                        {"default": math.inf, "klu_charge": 0.0}, 60.0, "make study")
-    assert "default settings the run stalled (timestep too small), so it gives no rate" in text
-    assert "rejected" in text
+    text = study.report(results(1.0, failed=1), list(CORNERS), ["default", "klu_charge"], "klu_charge",
+                        {"default": {"c2": math.inf, "out": math.inf}, "klu_charge": NO_DIFFERENCE}, 60.0,
+                        "make study")
+    assert "default settings the run stalled (timestep too small), so it gives no count" in text
+    assert "rejected, a run failed" in text
+
+
+@pytest.mark.parametrize("difference, verdict", [({"c2": 12.6, "out": 0.0}, "rejected on C2"),
+                                                 ({"c2": 0.0, "out": 31.3}, "rejected on OUT"),
+                                                 ({"c2": 13.0, "out": 40.0}, "rejected on C2 and OUT"),
+                                                 ({"c2": 12.4, "out": 31.2}, "within both bounds")])
+def test_verdict_names_the_quantity_missed(difference, verdict):
+    assert study.verdict("a", "b", difference) == verdict
+    assert study.verdict("b", "b", NO_DIFFERENCE) == "kept"
 
 
 def test_report_names_the_kept_setting_of_simulation_py():

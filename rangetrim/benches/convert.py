@@ -5,7 +5,7 @@ import pathlib
 import time
 
 from .. import simulation
-from ..spice import ROOT, SimulationError, commit, signoff_sim
+from ..spice import ROOT, SimulationError, commit, eng, signoff_sim
 from .logic import CLOCKS, PERIOD, inputs
 from .tile import RTRIM, VREFH, VREFL, sources
 
@@ -33,9 +33,9 @@ def deck(codes=CODES, rtrim=RTRIM):
         first = 1 + index * CLOCKS
         end = (first + CLOCKS) * PERIOD - 1e-9
         settled = (first + 8) * PERIOD + SETTLE
-        lines += [f"meas tran out{code} find v(out) at={end:.6e}",
-                  f"meas tran settled{code} find v(out) at={settled:.6e}",
-                  f"meas tran c2{code} find v(xdut.c2) at={end:.6e}"]
+        lines += [f"meas tran out{code} find v(out) at={eng(end)}",
+                  f"meas tran settled{code} find v(out) at={eng(settled)}",
+                  f"meas tran c2{code} find v(xdut.c2) at={eng(end)}"]
         # in uV above VREFL, since echo keeps five digits
         for stem in ("out", "settled", "c2"):
             lines += [f"let {stem}_{code}_uv = 1e6 * ({stem}{code} - {VREFL})",

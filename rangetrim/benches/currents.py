@@ -10,9 +10,9 @@ import numpy as np
 
 from ..cells import BUFFER, CONTROL
 from ..simulation import options_line, tran
-from ..spice import SimulationError, raw, signoff_sim
+from ..spice import SimulationError, eng, raw, signoff_sim
 from . import frame
-from .logic import PERIOD, inputs, pwl
+from .logic import PERIOD, inputs, level, pwl
 
 CORNERS = ("tt", "ff_hot")
 IBIAS = 1e-6
@@ -23,7 +23,7 @@ COX = 8.3e-15
 BUDGETS = {"bias": 1.0, "buffer": 20.0, "control": 5.0}
 TARGET, LIMIT = 26.0, 30.0
 PARTS = ("bias", "buffer", "control", "rest", "tile")
-RUNS = {"dac": ("supply_ua",), "control": ("supply_ua", "cvf_ua", "switched_pf"), "follower": ("supply_ua",)}
+RUNS = {"frame": ("supply_ua",), "control": ("supply_ua", "cvf_ua", "switched_pf"), "follower": ("supply_ua",)}
 CONTROL_INPUTS = {"CLK", "DIN", "SYNC", "CONV", *(f"RTRIM{k}" for k in range(5)), *(f"OTRIM{k}" for k in range(6))}
 SUPPLIES = {"VDD", "VSS"}
 
@@ -93,11 +93,11 @@ def control_deck(header, netlist, ports, saved):
     nodes = {"VDD": "vdd", "VSS": "0"}
     lines = [f"* {CONTROL.name} alone over the frames of the frame bench", f'.include "{header}"',
              f'.include "{netlist}"', "vdd vdd 0 {vdd}",
-             f"vclk clk 0 pulse(0 {{vdd}} 0 1n 1n {PERIOD / 2 - 1e-9:.6e} {PERIOD:.6e})"]
+             f"vclk clk 0 pulse(0 {{vdd}} 0 1n 1n {eng(PERIOD / 2 - 1e-9)} {eng(PERIOD)})"]
     for index, name in enumerate(("din", "sync", "conv")):
         lines.append(f"v{name} {name} 0 {pwl([clock[index] for clock in clocks])}")
-    lines += [f"vr{k} rtrim{k} 0 {VDD * ((frame.RTRIM >> k) & 1):g}" for k in range(5)]
-    lines += [f"vo{k} otrim{k} 0 {VDD * ((frame.OTRIM >> k) & 1):g}" for k in range(6)]
+    lines += [f"vr{k} rtrim{k} 0 {level((frame.RTRIM >> k) & 1)}" for k in range(5)]
+    lines += [f"vo{k} otrim{k} 0 {level((frame.OTRIM >> k) & 1)}" for k in range(6)]
     lines += ["x1 " + " ".join(nodes.get(port.upper(), port.lower()) for port in ports) + f" {CONTROL.name}",
               options_line(), ".control", tran(frame.END), "write result.raw i(vdd) " + " ".join(saved), ".endc",
               ".end", ""]
@@ -219,7 +219,7 @@ def main():
         rows, seconds = {}, {}
         for corner in arguments.corner or CORNERS:
             values, seconds[corner] = measure(corner)
-            rows[corner] = split(values["dac"]["supply_ua"], values["control"]["supply_ua"],
+            rows[corner] = split(values["frame"]["supply_ua"], values["control"]["supply_ua"],
                                  values["follower"]["supply_ua"])
     except (CurrentError, SimulationError, frame.FrameError, OSError) as error:
         raise SystemExit(f"currents: {error}")

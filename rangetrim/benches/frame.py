@@ -9,7 +9,7 @@ import numpy as np
 from spicelib import RawRead
 
 from ..simulation import options_line, tran
-from ..spice import ROOT
+from ..spice import ROOT, SimulationError, rusage
 from .logic import CLOCKS, PERIOD
 from .tile import RTRIM, VREFH, VREFL, sources
 
@@ -20,6 +20,7 @@ LSB = (VREFH - VREFL) / 2 ** WIDTH
 BAND = LSB / 2
 DECK = ROOT / "benches" / "frame.sp"
 WAVES = "frame.raw"
+LOG = "run.log"
 OUT, SUPPLY = "v(out)", "i(vdd)"
 
 # one idle clock, then the frames; the conversion of the second ends at the edge that starts its clock 9
@@ -126,11 +127,23 @@ def figures(wave):
             "supply_ua": average(wave["time"], wave["supply"]) * 1e6}
 
 
+def statistics(path):
+    """{iterations, points, core_s} of the run, from the rusage that the deck prints into signoff's log."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise FrameError(f"{path} is missing")
+    try:
+        found = rusage(path.read_text(errors="replace"))
+    except SimulationError as error:
+        raise FrameError(f"{path}: {error}") from None
+    return {"iterations": found["iterations"], "points": found["points"], "core_s": found["seconds"]}
+
+
 def post(folder):
     values = figures(load(pathlib.Path(folder) / WAVES))
     if not all(math.isfinite(value) for value in values.values()):
         raise FrameError("a figure is not a number")
-    return values
+    return values | statistics(pathlib.Path(folder) / LOG)
 
 
 def main():

@@ -5,7 +5,7 @@ import math
 import pathlib
 
 from .. import simulation
-from ..spice import corners, header, waves
+from ..spice import corners, eng, header, waves
 
 PERIOD = 62.5e-9
 EDGE = 1e-9
@@ -43,7 +43,12 @@ def pwl(values, delay=0.0):
         if values[k] != values[k - 1]:
             at = (k - 1) * PERIOD + PERIOD / 2 + delay
             points += [(at, values[k - 1]), (at + EDGE, values[k])]
-    return "pwl(" + " ".join(f"{t:.6e} {level * VDD:g}" for t, level in points) + ")"
+    return "pwl(" + " ".join(f"{eng(t)} {'{vdd}' if level else 0}" for t, level in points) + ")"
+
+
+def level(bit):
+    """A static digital input as the deck writes it."""
+    return "{vdd}" if bit else "0"
 
 
 def deck(control, corner, codes, otrim=0b100101, rtrim=0b01010, width=8):
@@ -51,15 +56,14 @@ def deck(control, corner, codes, otrim=0b100101, rtrim=0b01010, width=8):
     lines = [f"* control frames at {corner['name']}", header(corner), control.spice()]
     ports = control.ports()
     lines.append("X1 " + " ".join(port.lower() for port in ports) + f" {control.name}")
-    lines.append(f"VDD vdd 0 {VDD}")
+    lines.append(f".param vdd={VDD:g}")
+    lines.append("VDD vdd 0 {vdd}")
     lines.append("VSS vss 0 0")
-    lines.append(f"VCLK clk 0 pulse(0 {VDD} 0 {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})")
+    lines.append(f"VCLK clk 0 pulse(0 {{vdd}} 0 {eng(EDGE)} {eng(EDGE)} {eng(PERIOD / 2 - EDGE)} {eng(PERIOD)})")
     for index, name in enumerate(("din", "sync", "conv")):
         lines.append(f"V{name.upper()} {name} 0 {pwl([clock[index] for clock in clocks])}")
-    for k in range(5):
-        lines.append(f"VRTRIM{k} rtrim{k} 0 {VDD * ((rtrim >> k) & 1)}")
-    for k in range(6):
-        lines.append(f"VOTRIM{k} otrim{k} 0 {VDD * ((otrim >> k) & 1)}")
+    lines += [f"VRTRIM{k} rtrim{k} 0 {level((rtrim >> k) & 1)}" for k in range(5)]
+    lines += [f"VOTRIM{k} otrim{k} 0 {level((otrim >> k) & 1)}" for k in range(6)]
     stop = len(clocks) * PERIOD
     saved = " ".join(f"v(x1.{name.lower()})" if name in ("P1", "P2") else f"v({name.lower()})" for name in PROBES)
     lines += [simulation.options_line(), ".control", simulation.tran(stop), f"write result.raw {saved}", ".endc",

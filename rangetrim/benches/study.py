@@ -16,16 +16,23 @@ import subprocess
 import sys
 import time
 
-from ..spice import ROOT, SimulationError, commit, parse_sim
+from ..spice import ROOT, RUSAGE, SimulationError, commit, eng, parse_sim, rusage
 from .logic import CLOCKS, PERIOD
 from .tile import RTRIM, VREFH, VREFL, sources
 
 CODES = (0, 127, 128, 255)
+WIDTH = 8
 CORNERS = ("tt", "ss_cold", "ff_hot")
 LSB_UV = 1e6 * (VREFH - VREFL) / 256
-TOLERANCE_UV = 0.02 * LSB_UV
+# C2 levels give the linearity and OUT levels the offset and the settling, each with its own bound
+TOLERANCES_UV = {"c2": 0.02 * LSB_UV, "out": 0.05 * LSB_UV}
 STOP = (1 + len(CODES) * CLOCKS) * PERIOD
-BUDGET = 15.0
+# the control clock runs in clocks 1 to 9 of a frame and is stopped in the other seven and in the lead clock
+RUNNING = WIDTH + 1
+CONVERTING_CLOCKS = len(CODES) * RUNNING
+HOLD_CLOCKS = 1 + len(CODES) * (CLOCKS - RUNNING)
+PLAN_ITERATIONS = {"converting": 1000, "hold": 185}
+PLAN_MS = 1.1
 CI_LIMIT = 110.0
 WORKERS = 4
 SLOTS = ROOT / "build" / "study" / "slots"
@@ -58,11 +65,14 @@ CANDIDATES = (
     Setting("klu_charge_5n", "5n", "klu chgtol=1e-16"),
     Setting("klu_charge_gear", "1n", "klu chgtol=1e-16 method=gear"),
     Setting("klu_charge_reltol", "1n", "klu chgtol=1e-16 reltol=1e-4"),
+    Setting("klu_charge15", "1n", "klu chgtol=1e-15"),
+    Setting("klu_charge15_gear", "1n", "klu chgtol=1e-15 method=gear"),
 )
 SETTINGS = {setting.name: setting for setting in (REFERENCE, *CANDIDATES)}
 WHY = ("The candidates start from ngspice as shipped, add KLU and the charge tolerance of 1e-16 that the earlier "
        "70 uV shift of code 255 calls for, and from there change one setting at a time (a 5 ns step cap, gear, "
-       "reltol=1e-4), with SPARSE at 1e-16 kept to show what the solver alone is worth.")
+       "reltol=1e-4, and a charge tolerance of 1e-15 with either rule), with SPARSE at 1e-16 kept to show what the "
+       "solver alone is worth.")
 
 
 def levels():
@@ -80,6 +90,11 @@ def read_times():
     return times
 
 
+def converting_spans():
+    """[(start, stop)] in s of the clocks in which the control clock runs, 1 to 9 of every frame."""
+    return [((1 + index * CLOCKS) * PERIOD, (1 + index * CLOCKS + RUNNING) * PERIOD) for index in range(len(CODES))]
+
+
 def deck(setting, header, netlist):
     lines = [
         f"* rt_dac8 simulator study, setting {setting.name}: words {', '.join(map(str, CODES))}, one frame each",
@@ -91,41 +106,38 @@ def deck(setting, header, netlist):
     lines += ["", ".options num_threads=1"]
     if setting.options:
         lines.append(f".options {setting.options}")
-    lines += [".control", "set numdgt=10", "save v(out) v(xdut.c2)", f"tran {setting.step} {STOP:.6e}"]
+    lines += [".control", "set numdgt=10", "save v(out) v(xdut.c2)", f"tran {setting.step} {eng(STOP)}"]
     # meas keeps seven digits, which is 0.1 uV at these levels
     for name, at in read_times().items():
         node = "v(xdut.c2)" if name.startswith("c2") else "v(out)"
-        lines += [f"meas tran {name} find {node} at={at:.6e}",
+        lines += [f"meas tran {name} find {node} at={eng(at)}",
                   f"let {name}_uv = 1e6 * ({name} - {VREFL})", f"print {name}_uv"]
-    lines += ["rusage all", ".endc", ".end", ""]
+    # accepted points in the clocks that convert, for the iterations of each kind of clock
+    spans = " + ".join(f"(time ge {eng(start)}) * (time lt {eng(stop)})" for start, stop in converting_spans())
+    lines += [f"let converting = {spans}", "let points_converting = mean(converting) * length(converting)",
+              "print points_converting", "rusage all", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-STATISTICS = {
-    "points": "Accepted timepoints",
-    "rejected": "Rejected timepoints",
-    "iterations": "Transient iterations",
-    "seconds": "Transient analysis time",
-}
+STATISTICS = RUSAGE | {"converting": "points_converting"}
 STALLED = re.compile(r"timestep too small", re.I)
 FAILED = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|doAnalyses:", re.I | re.M)
 
 
 def statistics(text):
-    """{points, rejected, iterations, seconds} from the rusage of a run; every one must be there once, as a number."""
-    found = {}
-    for key, label in STATISTICS.items():
-        lines = re.findall(rf"^{label}\s*=\s*(.*?)\s*$", text, re.M)
-        if len(lines) != 1:
-            raise StudyError(f"ngspice printed {len(lines)} lines '{label}', not one")
-        try:
-            value = float(lines[0])
-        except ValueError:
-            raise StudyError(f"cannot read '{label} = {lines[0]}'") from None
-        if not math.isfinite(value) or value < 0:
-            raise StudyError(f"'{label} = {lines[0]}' is not a count or a time")
-        found[key] = value
+    """{points, rejected, iterations, seconds, converting} from a run's log; every one there once, as a number."""
+    found = rusage(text, STATISTICS, StudyError)
+    if found["converting"] > found["points"]:
+        raise StudyError(f"{found['converting']:.0f} points of the converting clocks, more than the "
+                         f"{found['points']:.0f} accepted")
     return found
+
+
+def by_kind(record):
+    """{kind: iterations per clock}, the run's iterations split between the kinds of clock by their accepted points."""
+    share = record["converting"] / record["points"]
+    return {"converting": record["iterations"] * share / CONVERTING_CLOCKS,
+            "hold": record["iterations"] * (1 - share) / HOLD_CLOCKS}
 
 
 def printed_levels(text):
@@ -239,9 +251,11 @@ def simulate(setting, folder, header, netlist):
     return record
 
 
-def deviation(levels_of, reference):
-    """Largest |level - reference| in uV over the levels of one corner."""
-    return max(abs(levels_of[name] - reference[name]) for name in reference)
+def deviations(levels_of, reference):
+    """{quantity: largest |level - reference| in uV} over the C2 levels and over the OUT levels of one corner."""
+    return {quantity: max(abs(levels_of[name] - reference[name]) for name in reference
+                          if name.startswith(f"{quantity}_"))
+            for quantity in TOLERANCES_UV}
 
 
 def run_corner(names):
@@ -263,12 +277,11 @@ def run_corner(names):
         print(f"study: the reference failed ({FAILURES[reference['failed']]}); see {folder / REFERENCE.name}",
               file=sys.stderr)
         return 1
+    # signoff sim prints 30 figures at most, so the levels stay in the record
     for name, record in records.items():
         print(f"{name}_failed = {record['failed']}")
         if record["failed"] == 0:
-            print(f"{name}_rate = {record['seconds'] / (STOP * 1e6):.6g}")
-            if name != REFERENCE.name:
-                print(f"{name}_deviation_uv = {deviation(record['levels'], reference['levels']):.6g}")
+            print(f"{name}_iterations = {record['iterations']:.0f}")
     return 0
 
 
@@ -281,11 +294,13 @@ def checked_levels(found, where):
     return {name: number(found[name], f"{where} {name}") for name in levels()}
 
 
-def choose(reference, candidates, tolerance=TOLERANCE_UV):
-    """The fastest candidate whose every level is within tolerance of the reference at every corner.
+def choose(reference, candidates, tolerances=TOLERANCES_UV):
+    """The candidate with the fewest iterations over the corners whose C2 and OUT levels all lie within their
+    tolerances of the reference at every corner.
 
     reference is {corner: {level: uV}}, and candidates {name: {corner: record}}, where a record holds failed
-    (0 when the run finished), seconds and, when it finished, levels. Returns (name, {name: largest difference}).
+    (0 when the run finished), iterations and, when it finished, levels. Returns (name, {name: {quantity: largest
+    difference in uV}}), with infinite differences for a candidate whose run failed at any corner.
     """
     corners = list(reference)
     if not corners:
@@ -299,42 +314,58 @@ def choose(reference, candidates, tolerance=TOLERANCE_UV):
         if any(type(flag) is not int for flag in flags):
             raise StudyError(f"{name} has a record without a failure code")
         if any(flags):
-            differences[name] = math.inf
+            differences[name] = {quantity: math.inf for quantity in tolerances}
             continue
-        largest = 0.0
+        largest = {quantity: 0.0 for quantity in tolerances}
         for corner in corners:
-            found = checked_levels(records[corner].get("levels"), f"{name} at {corner}")
-            largest = max(largest, deviation(found, expected[corner]))
+            found = deviations(checked_levels(records[corner].get("levels"), f"{name} at {corner}"),
+                               expected[corner])
+            largest = {quantity: max(largest[quantity], found[quantity]) for quantity in tolerances}
         differences[name] = largest
-        if largest <= tolerance:
-            seconds = sum(number(records[corner].get("seconds"), f"{name} seconds at {corner}") for corner in corners)
-            kept.append((seconds, name))
+        if all(largest[quantity] <= tolerances[quantity] for quantity in tolerances):
+            iterations = sum(number(records[corner].get("iterations"), f"{name} iterations at {corner}")
+                             for corner in corners)
+            kept.append((iterations, name))
     if not kept:
-        raise StudyError(f"no candidate is within {tolerance:g} uV of the reference at every corner")
+        bounds = " and ".join(f"{value:g} uV on {quantity.upper()}" for quantity, value in tolerances.items())
+        raise StudyError(f"no candidate is within {bounds} of the reference at every corner")
     return min(kept)[1], differences
 
 
 def rate(record):
-    """Core seconds of the transient for each us of simulated tile."""
-    return record["seconds"] / (STOP * 1e6)
+    """Core ms of the transient for each Newton iteration."""
+    return 1e3 * record["seconds"] / record["iterations"]
 
 
-# CI clocks as the plan counts them, with 10-bit words for dac10
+# CI as the plan counts it: runs, then clocks in which the control clock runs and clocks of hold (the lead clock
+# among them); a hold after a word starts with one running clock, for the offset step and the join
 CI_BENCHES = (
-    ("dac", 61, 56, "fit words 255 and 0 and verification words 255, 127, 128 and 0, with four hold clocks each"),
-    ("carry", 7, 116, "seven corners"),
-    ("frame", 54, 32, "seven corners, seven runs under the widened-tail fault and 40 mismatch samples"),
-    ("fft", 1, 64 * 11, "64 words of 11 clocks at tt"),
-    ("dac10", 7, 2 * 10 + 4 + 4 * 10 + 4, "the dac run in 10-bit words at seven corners"),
+    ("dac", 49, 50, 7, "7 corners, 40 samples and the two dac faults at tt: fit words 255 and 0, then verification "
+                       "words 255, 127, 128 and 0, each group followed by four hold clocks"),
+    ("frame", 8, 18, 15, "7 corners and the widened-tail fault at tt: a frame of code 0 and a frame of code 255"),
+    ("carry", 7, 114, 4, "7 corners: the fit words and their hold, then codes 1 to 64 of the major carries"),
+    ("dac10", 7, 62, 7, "7 corners: the dac run in 10-bit words"),
+    ("fft", 1, 725, 4, "tt: the fit in 10-bit words and its hold, then 64 words of 11 clocks"),
 )
-CI_FIXED = (("noise and inject", 5.0), ("builds, DRC, LVS, extraction and tests", 15.0))
+# trnoise sets a breakpoint at every sample, so these two take the plan's counts
+CI_COUNTED = (("ktc", 0.4e6, "tt: a word of 120 bits with trnoise sources and the run without them (the plan's "
+                             "count)"),
+              ("inject", 0.03e6, "four clocks of a word at tt (the plan's count)"))
+CI_FIXED = (("builds, DRC, LVS, extraction, tests and the noise bench", 15.0),)
 
 
-def ci_minutes(seconds_per_us):
-    """[(bench, runs, clocks, core-minutes)] and the total in core-minutes at a rate in core s per us."""
-    rows = [(name, runs, clocks, runs * clocks * PERIOD * 1e6 * seconds_per_us / 60)
-            for name, runs, clocks, _ in CI_BENCHES]
-    return rows, sum(row[3] for row in rows) + sum(minutes for _, minutes in CI_FIXED)
+def ci_count(per_clock):
+    """[(bench, runs, converting clocks, hold clocks, iterations)] and the total iterations of CI, at
+    per_clock = {kind: iterations per clock}."""
+    rows = [(name, runs, running, hold, runs * (running * per_clock["converting"] + hold * per_clock["hold"]))
+            for name, runs, running, hold, _ in CI_BENCHES]
+    rows += [(name, 1, None, None, iterations) for name, iterations, _ in CI_COUNTED]
+    return rows, sum(row[4] for row in rows)
+
+
+def ci_minutes(iterations, ms_per_iteration):
+    """Core-minutes of CI: the iterations at a cost in core ms each, and the fixed stages."""
+    return iterations * ms_per_iteration / 6e4 + sum(minutes for _, minutes in CI_FIXED)
 
 
 def signoff_corner(corner, names):
@@ -373,6 +404,15 @@ def options_text(options):
     return f"``{options}``" if options else "(none)"
 
 
+def verdict(name, kept, difference, tolerances=TOLERANCES_UV):
+    if math.isinf(difference["c2"]):
+        return "rejected, a run failed"
+    missed = [quantity.upper() for quantity in tolerances if difference[quantity] > tolerances[quantity]]
+    if missed:
+        return f"rejected on {' and '.join(missed)}"
+    return "kept" if name == kept else "within both bounds"
+
+
 def report(results, corners, names, kept, differences, wall, command):
     reference = {corner: results[corner][REFERENCE.name] for corner in corners}
     core = sum(record["cpu"] for corner in corners for record in results[corner].values()) / 60
@@ -391,16 +431,21 @@ def report(results, corners, names, kept, differences, wall, command):
         f"frame, so every run gives {len(levels())} levels.",
         "",
         f"The reference runs with a step argument of ``{REFERENCE.step}``, which in ngspice also caps the time step, "
-        f"and {options_text(REFERENCE.options)}. A candidate is kept when every level lies within "
-        f"{TOLERANCE_UV:.1f} uV (0.02 LSB) of the reference at {spoken(corners)}, and the fastest such candidate, "
-        "by the sum of its transient CPU seconds over the corners, is the setting of every deck and test of the tile "
-        "and the control. A candidate that stalls (timestep too small), fails or times out is rejected. "
-        + WHY,
+        f"and {options_text(REFERENCE.options)}. Each candidate is judged by the quantity it reads. Every C2 level, "
+        f"which gives DNL, INL and the carry steps, must lie within {TOLERANCES_UV['c2']:.1f} uV (0.02 LSB) of the "
+        f"reference, and every OUT level, which gives the offset and the settling, within "
+        f"{TOLERANCES_UV['out']:.2f} uV (0.05 LSB), at {spoken(corners)}. Of the candidates within both bounds, "
+        "the one with the fewest Newton iterations summed over the corners is the setting of every deck and test of "
+        "the tile and the control. Iterations do not depend on the machine, while core seconds do. A candidate that "
+        "stalls (timestep too small), fails or times out is rejected. " + WHY,
         "",
         "Each setting runs as its own ngspice process with one thread in its own folder, and no more than "
         f"{WORKERS} processes run at once over the whole study. Time points, iterations and CPU seconds are those of "
-        "the transient as ngspice's rusage gives them, and the rate is the CPU seconds for each us of simulated tile "
-        f"({STOP * 1e6:.4f} us per run).",
+        f"the transient as ngspice's rusage gives them, over {STOP * 1e6:.4f} us of tile. Of the {CLOCKS * len(CODES) + 1} "
+        f"clocks of a run, {CONVERTING_CLOCKS} convert (clocks 1 to {RUNNING} of each frame, in which the control "
+        f"clock runs) and {HOLD_CLOCKS} hold with the control clock stopped (the lead clock and clocks {RUNNING + 1} "
+        f"to {CLOCKS}). The iterations of each kind of clock are the run's iterations shared out in proportion to "
+        "the accepted points that fall in it, which the deck counts.",
         "",
         "Settings",
         "--------",
@@ -413,66 +458,82 @@ def report(results, corners, names, kept, differences, wall, command):
     lines += table(["setting", "step", "options"], rows)
 
     lines += ["Results", "-------", "",
-              "Time points are the accepted ones, and the difference is the largest over the levels of the corner "
-              "against the reference.", ""]
+              "Time points are the accepted ones, and each difference is the largest over the C2 or the OUT levels of "
+              "the corner against the reference.", ""]
     for corner in corners:
         rows = []
         for name in [REFERENCE.name, *names]:
             record = results[corner][name]
             if record["failed"]:
-                rows.append([name, FAILURES[record["failed"]], "", "", ""])
+                rows.append([name, FAILURES[record["failed"]], "", "", "", ""])
                 continue
-            difference = ""
+            c2 = out = ""
             if name != REFERENCE.name:
-                difference = f"{deviation(record['levels'], reference[corner]['levels']):.1f}"
-            rows.append([name, f"{record['points']:.0f}", f"{record['iterations']:.0f}", f"{rate(record):.1f}",
-                         difference])
+                found = deviations(record["levels"], reference[corner]["levels"])
+                c2, out = f"{found['c2']:.1f}", f"{found['out']:.1f}"
+            rows.append([name, f"{record['points']:.0f}", f"{record['iterations']:.0f}", f"{rate(record):.2f}", c2,
+                         out])
         lines += [f"At {corner}:", ""]
-        lines += table(["setting", "time points", "iterations", "core s per us", "difference (uV)"], rows)
+        lines += table(["setting", "time points", "iterations", "core ms per iteration", "C2 difference (uV)",
+                        "OUT difference (uV)"], rows)
 
-    rows = [[name, "rejected" if math.isinf(value) else f"{value:.1f}"] for name, value in differences.items()]
+    rows = []
+    for name in names:
+        difference = differences[name]
+        finished = all(results[corner][name]["failed"] == 0 for corner in corners)
+        iterations = f"{sum(results[corner][name]['iterations'] for corner in corners):.0f}" if finished else ""
+        if math.isinf(difference["c2"]):
+            rows.append([name, iterations, "", "", verdict(name, kept, difference)])
+        else:
+            rows.append([name, iterations, f"{difference['c2']:.1f}", f"{difference['out']:.1f}",
+                         verdict(name, kept, difference)])
     lines += ["Over all corners:", ""]
-    lines += table(["setting", "largest difference (uV)"], rows)
+    lines += table(["setting", "iterations", "largest C2 difference (uV)", "largest OUT difference (uV)", "verdict"],
+                   rows)
 
     setting = SETTINGS[kept]
     tt = "tt" if "tt" in corners else corners[0]
-    kept_rate = rate(results[tt][kept])
+    record = results[tt][kept]
+    per_clock = by_kind(record)
     lines += ["Kept setting", "------------", "",
               f"The kept setting is {kept}, which rangetrim/simulation.py holds as:", "",
               ".. code-block:: python", "",
               f'   STEP = "{setting.step}"', f'   OPTIONS = "{setting.options}"', "",
-              f"At {tt} the tile takes {kept_rate:.1f} core s per us at this setting, against the {BUDGET:.0f} s of "
-              f"the plan, and it is {'within' if kept_rate <= BUDGET else 'over'} that budget."]
+              f"At {tt} a run at this setting took {record['iterations']:.0f} iterations for {STOP * 1e6:.4f} us of "
+              f"tile, about {per_clock['converting']:.0f} for each clock that converts and {per_clock['hold']:.0f} "
+              f"for each clock of hold, against the plan's {PLAN_ITERATIONS['converting']} and "
+              f"{PLAN_ITERATIONS['hold']}. An iteration cost {rate(record):.2f} core ms on this machine, against the "
+              f"plan's {PLAN_MS} ms on a quiet one."]
     default = results[tt].get("default")
     if default is not None and default["failed"] == 0:
-        lines.append(f"At ngspice's default settings (step argument 1 ns, no options) the same tile takes "
-                     f"{rate(default):.1f} core s per us.")
+        lines.append(f"At ngspice's default settings (step argument 1 ns, no options) the same run takes "
+                     f"{default['iterations']:.0f} iterations.")
     elif default is not None:
-        lines.append(f"At ngspice's default settings the run {FAILURES[default['failed']]}, so it gives no rate.")
+        lines.append(f"At ngspice's default settings the run {FAILURES[default['failed']]}, so it gives no count.")
     lines.append("")
 
-    rows, total = ci_minutes(kept_rate)
-    plan_rows, plan_total = ci_minutes(BUDGET)
+    rows, total = ci_count(per_clock)
+    measured, planned = ci_minutes(total, rate(record)), ci_minutes(total, PLAN_MS)
     lines += ["Projected CI time", "-----------------", "",
-              "The benches of the plan are counted in clocks of 62.5 ns, at the rate of the kept setting at "
-              f"{tt} and at the plan's {BUDGET:.0f} s per us.", ""]
+              f"The transient benches of the plan are counted in clocks of 62.5 ns of each kind, at the iterations "
+              f"per clock of the kept setting at {tt}.", ""]
     body = []
-    for (name, runs, clocks, minutes), (_, _, _, planned), (_, _, _, what) in zip(rows, plan_rows, CI_BENCHES):
-        body.append([name, what, str(runs), str(clocks), f"{minutes:.1f}", f"{planned:.1f}"])
-    for name, minutes in CI_FIXED:
-        body.append([name, "", "", "", f"{minutes:.0f}", f"{minutes:.0f}"])
-    body.append(["total", "", "", "", f"{total:.1f}", f"{plan_total:.1f}"])
-    lines += table(["bench", "what is run", "runs", "clocks per run", "core-minutes at the kept rate",
-                    f"core-minutes at {BUDGET:.0f} s per us"], body)
-    if total > CI_LIMIT:
-        lines.append(f"At the kept rate the CI total is {total:.0f} core-minutes, over the {CI_LIMIT:.0f} core-minutes "
-                     "that CI allows.")
+    what = {name: text for name, *_, text in CI_BENCHES} | {name: text for name, _, text in CI_COUNTED}
+    for name, runs, running, hold, iterations in rows:
+        body.append([name, what[name], str(runs), "" if running is None else str(running),
+                     "" if hold is None else str(hold), f"{iterations / 1e6:.2f}"])
+    body.append(["total", "", "", "", "", f"{total / 1e6:.2f}"])
+    lines += table(["bench", "what is run", "runs", "converting clocks per run", "hold clocks per run",
+                    "iterations (millions)"], body)
+    fixed = sum(minutes for _, minutes in CI_FIXED)
+    lines.append(f"With {fixed:.0f} core-minutes for the {CI_FIXED[0][0]}, CI comes to {measured:.0f} core-minutes at "
+                 f"the {rate(record):.2f} ms per iteration measured here and {planned:.0f} core-minutes at the "
+                 f"plan's {PLAN_MS} ms, against the {CI_LIMIT:.0f} core-minutes that CI allows.")
+    over = [label for label, minutes in (("measured", measured), ("planned", planned)) if minutes > CI_LIMIT]
+    if over:
+        lines.append(f"At the {' and the '.join(over)} cost CI is over that budget.")
     else:
-        lines.append(f"At the kept rate the CI total is {total:.0f} core-minutes, within the {CI_LIMIT:.0f} "
-                     "core-minutes that CI allows.")
-    if plan_total > CI_LIMIT:
-        lines.append(f"Counted this way, the plan's own {BUDGET:.0f} s per us gives {plan_total:.0f} core-minutes, "
-                     "which is also over.")
+        lines.append("Both are within that budget.")
     lines += ["", "Run", "---", "",
               f"This file was generated by ``{command}`` at commit {commit()}, from runs of the extracted rt_dac8 "
               f"through ``signoff sim {CONFIG} study``. Rerun the generator rather than editing it. The study took "
@@ -480,8 +541,8 @@ def report(results, corners, names, kept, differences, wall, command):
     loads = [record["load"] for corner in corners for record in results[corner].values() if "load" in record]
     if loads:
         lines.append(f"The machine's one-minute load average lay between {min(loads):.1f} and {max(loads):.1f} "
-                     f"at the ends of the runs, on {os.cpu_count()} cores, and the rates include what other work "
-                     "took from the shared cores.")
+                     f"at the ends of the runs, on {os.cpu_count()} cores, and the core times include what other "
+                     "work took from the shared cores.")
     lines.append("")
     return "\n".join(lines)
 

@@ -14,7 +14,8 @@ On a fresh machine, from the project's root:
     make test     # installs the Python packages, then runs the tests
 
 Both need Python 3.11, `pip` and the machine tools below. `make signoff` builds the views and runs
-`signoff run signoff/dac8.toml`; `.ci/run` does all of it, as CI runs it.
+`signoff run signoff/dac8.toml`; `.ci/run` does all of it, as CI runs it, and prints the wall and core
+time of each stage and the Newton iterations and core seconds of every transient run of the tile.
 
 ## Tools
 
@@ -34,7 +35,7 @@ not built or not met yet.
 | path | contents |
 |---|---|
 | rangetrim/ | the package: tech.py (layers and rules), draw.py, lef.py, route.py (channel routing), rings.py (ring continuity), primitives/, tiles/, cells.py, sizing/ (with the gm/ID tables), benches/, spice.py, simulation.py (the transient settings of every deck of the tile and the control) |
-| benches/ | the ngspice decks of the signoff benches (loop, slew and window of rt_buffer, ratio, convert and frame of rt_dac8; the frame deck is the bench named dac, whose figures the settle and supply rows name) |
+| benches/ | the ngspice decks of the signoff benches (loop, slew and window of rt_buffer, ratio, convert and frame of rt_dac8; the settle and supply rows name the figures of the frame bench) |
 | views/ | the committed SPICE netlists and LEF abstracts, which signoff compares with the rebuilt ones |
 | signoff/ | dac8.toml, the locked specification dac8.limits.toml, and pending |
 | tests/ | pytest files, with cases/ for inputs the project writes, fixtures/ for files from elsewhere and faults/ for the planted faults |
@@ -44,7 +45,8 @@ After a change to a generator, `make refresh` copies the rebuilt netlists and ab
 `make tables` regenerates the gm/ID tables, `make sizing` the sizing documents and the capacitor budget,
 `make window` the window document, and `make convert` the conversion run of a few codes on the extracted
 tile. `make study` compares transient settings of the extracted tile with a tight reference at tt,
-ss_cold and ff_hot, writes doc/simulation.rst and prints the kept STEP and OPTIONS, which
+ss_cold and ff_hot, keeps the one with the fewest Newton iterations whose C2 and OUT levels stay within
+their bounds, writes doc/simulation.rst and prints the kept STEP and OPTIONS, which
 rangetrim/simulation.py holds. `make currents` prints the supply current of the bias, the buffer, the
 control and the rest of the tile at tt and ff_hot, against their budgets, with the core time of each run.
 Each generated document names the commit that made it. `make rings` checks that every guard ring of the
