@@ -6,9 +6,9 @@ Design
 
 Every setting converts words 0, 127, 128 and 255 on the extracted tile, one frame of 16 clocks at 16 MHz each, LSB first, with DIN, SYNC and CONV changing on the falling CLK edge as in the convert bench. VREFL is 0.25 V, VREFH is 0.41 V, 1 uA is fed into IBIAS, OUT drives 2 pF, and the ratio and offset codes are 16 and 0. C2 is read 1 ns before the rising CLK edge of clock 9, at the end of the P2 of bit 8 and before the buffer input is joined, and OUT is read 1 ns before the end of the frame, so every run gives 8 levels.
 
-The reference runs with a step argument of ``0.05n``, which in ngspice also caps the time step, and ``klu reltol=1e-4 chgtol=1e-16``. A candidate is kept when every level lies within 12.5 uV (0.02 LSB) of the reference at tt, ss_cold and ff_hot, and the fastest such candidate, by the sum of its transient CPU seconds over the corners, is the setting of every deck and test of the tile and the control. A candidate that stalls (timestep too small), fails or times out is rejected. The candidates start from ngspice as shipped, add KLU and the charge tolerance of 1e-16 that the earlier 70 uV shift of code 255 calls for, and from there change one setting at a time (a 5 ns step cap, gear, reltol=1e-4), with SPARSE at 1e-16 kept to show what the solver alone is worth.
+The reference runs with a step argument of ``0.05n``, which in ngspice also caps the time step, and ``klu reltol=1e-4 chgtol=1e-16``. Each candidate is judged by the quantity it reads. Every C2 level, which gives DNL, INL and the carry steps, must lie within 12.5 uV (0.02 LSB) of the reference, and every OUT level, which gives the offset and the settling, within 31.25 uV (0.05 LSB), at tt, ss_cold and ff_hot. Of the candidates within both bounds, the one with the fewest Newton iterations summed over the corners is the setting of every deck and test of the tile and the control. Iterations do not depend on the machine, while core seconds do. A candidate that stalls (timestep too small), fails or times out is rejected. The candidates start from ngspice as shipped, add KLU and the charge tolerance of 1e-16 that the earlier 70 uV shift of code 255 calls for, and from there change one setting at a time (a 5 ns step cap, gear, reltol=1e-4, and a charge tolerance of 1e-15 with either rule), with SPARSE at 1e-16 kept to show what the solver alone is worth.
 
-Each setting runs as its own ngspice process with one thread in its own folder, and no more than 4 processes run at once over the whole study. Time points, iterations and CPU seconds are those of the transient as ngspice's rusage gives them, and the rate is the CPU seconds for each us of simulated tile (4.0625 us per run).
+Each setting runs as its own ngspice process with one thread in its own folder, and no more than 4 processes run at once over the whole study. Time points, iterations and CPU seconds are those of the transient as ngspice's rusage gives them, over 4.0625 us of tile. Of the 65 clocks of a run, 36 convert (clocks 1 to 9 of each frame, in which the control clock runs) and 29 hold with the control clock stopped (the lead clock and clocks 10 to 16). The iterations of each kind of clock are the run's iterations shared out in proportion to the accepted points that fall in it, which the deck counts.
 
 Settings
 --------
@@ -43,11 +43,17 @@ Settings
    * - klu_charge_reltol
      - 1n
      - ``klu chgtol=1e-16 reltol=1e-4``
+   * - klu_charge15
+     - 1n
+     - ``klu chgtol=1e-15``
+   * - klu_charge15_gear
+     - 1n
+     - ``klu chgtol=1e-15 method=gear``
 
 Results
 -------
 
-Time points are the accepted ones, and the difference is the largest over the levels of the corner against the reference.
+Time points are the accepted ones, and each difference is the largest over the C2 or the OUT levels of the corner against the reference.
 
 At tt:
 
@@ -57,48 +63,69 @@ At tt:
    * - setting
      - time points
      - iterations
-     - core s per us
-     - difference (uV)
+     - core ms per iteration
+     - C2 difference (uV)
+     - OUT difference (uV)
    * - reference
-     - 91313
-     - 240541
-     - 73.6
+     - 91282
+     - 240137
+     - 1.50
+     - 
      - 
    * - default
-     - 5706
-     - 23528
-     - 8.2
-     - 270.2
+     - 5707
+     - 23520
+     - 1.92
+     - 19.1
+     - 268.6
    * - klu
      - 5707
-     - 23534
-     - 6.4
-     - 270.3
+     - 23520
+     - 1.24
+     - 19.1
+     - 268.6
    * - charge
-     - 11076
-     - 45292
-     - 15.4
-     - 20.1
+     - 11069
+     - 45188
+     - 1.50
+     - 0.5
+     - 12.4
    * - klu_charge
-     - 11095
-     - 45292
-     - 11.8
-     - 20.9
+     - 11061
+     - 45247
+     - 1.57
+     - 0.4
+     - 18.6
    * - klu_charge_5n
-     - 8454
-     - 39219
-     - 10.4
-     - 19.3
+     - 8482
+     - 39167
+     - 1.37
+     - 0.4
+     - 23.1
    * - klu_charge_gear
-     - 15851
-     - 65015
-     - 18.7
-     - 5.4
+     - 15846
+     - 64984
+     - 1.34
+     - 2.9
+     - 6.1
    * - klu_charge_reltol
-     - 25279
-     - 107346
-     - 30.1
-     - 0.9
+     - 25286
+     - 107407
+     - 1.34
+     - 0.3
+     - 2.7
+   * - klu_charge15
+     - 8008
+     - 33614
+     - 1.36
+     - 6.9
+     - 58.4
+   * - klu_charge15_gear
+     - 9894
+     - 41994
+     - 1.37
+     - 8.0
+     - 9.9
 
 At ss_cold:
 
@@ -108,48 +135,69 @@ At ss_cold:
    * - setting
      - time points
      - iterations
-     - core s per us
-     - difference (uV)
+     - core ms per iteration
+     - C2 difference (uV)
+     - OUT difference (uV)
    * - reference
-     - 90819
-     - 241202
-     - 80.6
+     - 90832
+     - 240997
+     - 1.51
+     - 
      - 
    * - default
      - 5639
-     - 22879
-     - 8.8
-     - 241.8
+     - 22877
+     - 1.47
+     - 29.3
+     - 240.3
    * - klu
      - 5639
-     - 22879
-     - 6.8
-     - 241.8
+     - 22877
+     - 1.46
+     - 29.3
+     - 240.3
    * - charge
-     - 11575
-     - 48640
-     - 16.8
-     - 4.9
-   * - klu_charge
-     - 11581
-     - 49012
-     - 13.3
-     - 12.6
-   * - klu_charge_5n
-     - 8992
-     - 42916
-     - 14.3
-     - 18.0
-   * - klu_charge_gear
-     - 16443
-     - 69959
-     - 22.4
-     - 11.7
-   * - klu_charge_reltol
-     - 25803
-     - 111397
-     - 31.9
+     - 11580
+     - 48726
+     - 1.73
      - 1.2
+     - 9.8
+   * - klu_charge
+     - 11616
+     - 48959
+     - 1.25
+     - 1.3
+     - 16.0
+   * - klu_charge_5n
+     - 8987
+     - 42803
+     - 1.63
+     - 1.5
+     - 8.9
+   * - klu_charge_gear
+     - 16451
+     - 70013
+     - 1.44
+     - 6.6
+     - 10.2
+   * - klu_charge_reltol
+     - 25829
+     - 111398
+     - 1.57
+     - 0.4
+     - 0.9
+   * - klu_charge15
+     - 8015
+     - 35078
+     - 1.74
+     - 2.6
+     - 61.1
+   * - klu_charge15_gear
+     - 10195
+     - 44297
+     - 1.37
+     - 10.4
+     - 24.1
 
 At ff_hot:
 
@@ -159,48 +207,69 @@ At ff_hot:
    * - setting
      - time points
      - iterations
-     - core s per us
-     - difference (uV)
+     - core ms per iteration
+     - C2 difference (uV)
+     - OUT difference (uV)
    * - reference
-     - 91261
-     - 238006
-     - 70.1
+     - 91229
+     - 237451
+     - 1.43
+     - 
      - 
    * - default
-     - 5650
-     - 21920
-     - 7.3
-     - 218.7
+     - 5649
+     - 21904
+     - 1.68
+     - 23.2
+     - 217.4
    * - klu
-     - 5650
-     - 21921
-     - 6.7
-     - 218.7
+     - 5649
+     - 21904
+     - 1.30
+     - 23.2
+     - 217.4
    * - charge
-     - 10457
-     - 41303
-     - 16.0
-     - 5.2
-   * - klu_charge
-     - 10466
-     - 41234
-     - 12.2
-     - 5.2
-   * - klu_charge_5n
-     - 7717
-     - 34957
-     - 10.1
+     - 10461
+     - 41357
+     - 1.41
+     - 1.1
      - 6.0
+   * - klu_charge
+     - 10440
+     - 41279
+     - 1.31
+     - 1.1
+     - 7.7
+   * - klu_charge_5n
+     - 7722
+     - 34815
+     - 1.22
+     - 1.5
+     - 4.7
    * - klu_charge_gear
-     - 15289
-     - 62593
-     - 19.6
-     - 9.9
+     - 15303
+     - 62751
+     - 1.34
+     - 0.8
+     - 11.1
    * - klu_charge_reltol
-     - 24360
-     - 103575
-     - 28.7
-     - 1.8
+     - 24341
+     - 103600
+     - 1.33
+     - 0.3
+     - 1.0
+   * - klu_charge15
+     - 7762
+     - 32184
+     - 1.14
+     - 0.6
+     - 46.2
+   * - klu_charge15_gear
+     - 9558
+     - 39765
+     - 1.22
+     - 5.6
+     - 11.5
 
 Over all corners:
 
@@ -208,39 +277,73 @@ Over all corners:
    :header-rows: 1
 
    * - setting
-     - largest difference (uV)
+     - iterations
+     - largest C2 difference (uV)
+     - largest OUT difference (uV)
+     - verdict
    * - default
-     - 270.2
+     - 68301
+     - 29.3
+     - 268.6
+     - rejected on C2 and OUT
    * - klu
-     - 270.3
+     - 68301
+     - 29.3
+     - 268.6
+     - rejected on C2 and OUT
    * - charge
-     - 20.1
+     - 135271
+     - 1.2
+     - 12.4
+     - within both bounds
    * - klu_charge
-     - 20.9
+     - 135485
+     - 1.3
+     - 18.6
+     - within both bounds
    * - klu_charge_5n
-     - 19.3
+     - 116785
+     - 1.5
+     - 23.1
+     - kept
    * - klu_charge_gear
-     - 11.7
+     - 197748
+     - 6.6
+     - 11.1
+     - within both bounds
    * - klu_charge_reltol
-     - 1.8
+     - 322405
+     - 0.4
+     - 2.7
+     - within both bounds
+   * - klu_charge15
+     - 100876
+     - 6.9
+     - 61.1
+     - rejected on OUT
+   * - klu_charge15_gear
+     - 126056
+     - 10.4
+     - 24.1
+     - within both bounds
 
 Kept setting
 ------------
 
-The kept setting is klu_charge_gear, which rangetrim/simulation.py holds as:
+The kept setting is klu_charge_5n, which rangetrim/simulation.py holds as:
 
 .. code-block:: python
 
-   STEP = "1n"
-   OPTIONS = "klu chgtol=1e-16 method=gear"
+   STEP = "5n"
+   OPTIONS = "klu chgtol=1e-16"
 
-At tt the tile takes 18.7 core s per us at this setting, against the 15 s of the plan, and it is over that budget.
-At ngspice's default settings (step argument 1 ns, no options) the same tile takes 8.2 core s per us.
+At tt a run at this setting took 39167 iterations for 4.0625 us of tile, about 887 for each clock that converts and 249 for each clock of hold, against the plan's 1000 and 185. An iteration cost 1.37 core ms on this machine, against the plan's 1.1 ms on a quiet one.
+At ngspice's default settings (step argument 1 ns, no options) the same run takes 23520 iterations.
 
 Projected CI time
 -----------------
 
-The benches of the plan are counted in clocks of 62.5 ns, at the rate of the kept setting at tt and at the plan's 15 s per us.
+The transient benches of the plan are counted in clocks of 62.5 ns of each kind, at the iterations per clock of the kept setting at tt.
 
 .. list-table::
    :header-rows: 1
@@ -248,63 +351,63 @@ The benches of the plan are counted in clocks of 62.5 ns, at the rate of the kep
    * - bench
      - what is run
      - runs
-     - clocks per run
-     - core-minutes at the kept rate
-     - core-minutes at 15 s per us
+     - converting clocks per run
+     - hold clocks per run
+     - iterations (millions)
    * - dac
-     - fit words 255 and 0 and verification words 255, 127, 128 and 0, with four hold clocks each
-     - 61
-     - 56
-     - 66.5
-     - 53.4
-   * - carry
-     - seven corners
+     - 7 corners, 40 samples and the two dac faults at tt: fit words 255 and 0, then verification words 255, 127, 128 and 0, each group followed by four hold clocks
+     - 49
+     - 50
      - 7
-     - 116
-     - 15.8
-     - 12.7
+     - 2.26
    * - frame
-     - seven corners, seven runs under the widened-tail fault and 40 mismatch samples
-     - 54
-     - 32
-     - 33.6
-     - 27.0
-   * - fft
-     - 64 words of 11 clocks at tt
-     - 1
-     - 704
-     - 13.7
-     - 11.0
-   * - dac10
-     - the dac run in 10-bit words at seven corners
+     - 7 corners and the widened-tail fault at tt: a frame of code 0 and a frame of code 255
+     - 8
+     - 18
+     - 15
+     - 0.16
+   * - carry
+     - 7 corners: the fit words and their hold, then codes 1 to 64 of the major carries
      - 7
-     - 68
-     - 9.3
-     - 7.4
-   * - noise and inject
+     - 114
+     - 4
+     - 0.71
+   * - dac10
+     - 7 corners: the dac run in 10-bit words
+     - 7
+     - 62
+     - 7
+     - 0.40
+   * - fft
+     - tt: the fit in 10-bit words and its hold, then 64 words of 11 clocks
+     - 1
+     - 725
+     - 4
+     - 0.64
+   * - ktc
+     - tt: a word of 120 bits with trnoise sources and the run without them (the plan's count)
+     - 1
      - 
      - 
+     - 0.40
+   * - inject
+     - four clocks of a word at tt (the plan's count)
+     - 1
      - 
-     - 5
-     - 5
-   * - builds, DRC, LVS, extraction and tests
      - 
-     - 
-     - 
-     - 15
-     - 15
+     - 0.03
    * - total
      - 
      - 
      - 
-     - 158.8
-     - 131.5
+     - 
+     - 4.60
 
-At the kept rate the CI total is 159 core-minutes, over the 110 core-minutes that CI allows.
-Counted this way, the plan's own 15 s per us gives 132 core-minutes, which is also over.
+With 15 core-minutes for the builds, DRC, LVS, extraction, tests and the noise bench, CI comes to 120 core-minutes at the 1.37 ms per iteration measured here and 99 core-minutes at the plan's 1.1 ms, against the 110 core-minutes that CI allows.
+At the measured cost CI is over that budget.
 
 Run
 ---
 
-This file was generated by ``python3 -m rangetrim.benches.study doc/simulation.rst`` at commit 2ffa638, from runs of the extracted rt_dac8 through ``signoff sim signoff/dac8.toml study``. Rerun the generator rather than editing it. The study took 11 minutes of wall time and 37 core-minutes of ngspice.
-The machine's one-minute load average lay between 1.7 and 4.1 at the ends of the runs, on 8 cores, and the rates include what other work took from the shared cores.
+This file was generated by ``python3 -m rangetrim.benches.study doc/simulation.rst`` at commit 31aa579, from runs of the extracted rt_dac8 through ``signoff sim signoff/dac8.toml study``. Rerun the generator rather than editing it. The study took 13 minutes of wall time and 49 core-minutes of ngspice.
+The machine's one-minute load average lay between 2.6 and 4.1 at the ends of the runs, on 8 cores, and the core times include what other work took from the shared cores.

@@ -1,14 +1,13 @@
 """Transient settings of every deck and test that simulates the tile or its control, kept by the simulator study."""
 
-# the step argument of tran also caps the time step in ngspice; with a 0.1 ns cap ngspice stalls ("timestep too
-# small") on a CLK edge after a long quiet hold, where the summed steps fall just short of the edge
-STEP = "1n"
-# ngspice 45 here solves with SPARSE unless klu is given; at the default charge tolerance the levels of the
-# extracted tile move by up to 0.4 LSB, and with the trapezoidal rule by up to 21 uV
-OPTIONS = "klu chgtol=1e-16 method=gear"
-
-
 from .spice import eng
+
+# the step argument of tran also caps the time step in ngspice; with a 0.1 ns cap ngspice stalled ("timestep too
+# small") on a CLK edge after a long quiet hold, and the edges are resolved by the error control at any cap
+STEP = "5n"
+# ngspice 45 here solves with SPARSE unless klu is given; at the default charge tolerance the OUT levels of the
+# extracted tile move by up to 0.4 LSB
+OPTIONS = "klu chgtol=1e-16"
 
 
 def options_line():
