@@ -1,8 +1,9 @@
 Design review
 =============
 
-Each finding of the review of the plan keeps its number (DR1 to DR9). Findings made while the
-cells were built are numbered B1 onwards. A row names the test or run that covers it once the part
+Each finding of the review of the plan keeps its number (DR1 to DR9), and so does each finding of
+the reviews of its revisions (R1 onwards). Findings made while the cells were built are numbered B1
+onwards. A row names the test or run that covers it once the part
 it concerns is built, and says "not built yet" before that.
 
 .. list-table::
@@ -31,11 +32,12 @@ it concerns is built, and says "not built yet" before that.
        at -4.9 to -9.5 LSB over the ratio codes.
      - C2 is drawn about 8 % below the effective C1, so the whole node spans -2 % to +2 %, and
        the sizing code prints the C2 node at ratio codes 0 and 31. On the extracted tile the
-       wiring and switches of C2 outweigh those of C1 by about 2.3 % of C1, so C2 is drawn 10.4 %
-       below C1 (B8).
-     - The capacitor budget document (``make sizing``, regenerated at commit e4c2a89 on the tile with
-       the redrawn control) gives the C2 node from the ratio bench on the extracted rt_dac8 at every
-       corner, 1.88 % or more below C1 at ratio code 0 and 1.61 % or more above it at code 31.
+       wiring and switches of C2 outweigh those of C1 by about 2.3 % of C1, and the node is centred
+       on the conversion ratio (R2), so C2 is drawn 9.8 % below C1 (B8).
+     - The capacitor budget document (``python -m rangetrim.sizing.dac``, regenerated at commit
+       30b863c) gives the C2 node from the ratio bench, reduced free of the SH and SR pedestals (R3),
+       on the extracted rt_dac8 at every corner, 2.88 % or more below C1 at ratio code 0 (ff_cold) and
+       0.43 % or more above it at code 31 (ss_hot).
        ``tests/test_dac_sizing.py`` checks the bracket and compares the bench at tt with the drawn
        capacitors. trim_at_end waits for the dac bench.
    * - DR3
@@ -57,27 +59,23 @@ it concerns is built, and says "not built yet" before that.
        ``signoff run signoff/dac8.toml``, which gives a loop unity-gain frequency of 7.0 MHz or
        more at 125 C with nominal passives and 67.4 deg or more at every corner after extraction.
        ``tests/test_buffer.py`` compares the loop bench at tt with the hand estimate from gm1, gm2,
-       Cc and CL. The settle row is measured at every corner by the frame bench, which is the dac
-       bench of signoff/dac8.toml: 94 to 160 ns (ss_hot) in ``signoff run signoff/dac8.toml`` at
-       commit f51ed64. ``tests/test_frame.py`` compares its settle_ns at tt with the same step read
+       Cc and CL. The settle row is measured at every corner by the frame bench: 94 to 161 ns
+       (ss_hot) in ``signoff run signoff/dac8.toml`` at commit 30b863c. ``tests/test_frame.py`` compares its settle_ns at tt with the same step read
        again on a resampled record.
    * - DR5
      - serious
      - The CI on 2 cores runs past 75 minutes with 90 s dac runs.
      - CI is budgeted at 100 core-minutes, the dac bench at 60 s a run, and the 10-bit figures,
        the noise and the FFT run without Monte Carlo at few corners.
-     - .ci/run prints the wall and core time of each stage. On a clean clone of commit 0a14b6e with
-       an empty HOME it took 590 s of wall time and 43 core-minutes on 8 cores, and 1568 s and 45
-       core-minutes pinned to two cores (``taskset -c 0,1``), of which the signoff run took 1383 s
-       and 41 core-minutes, most of it the frame bench at seven corners, in 40 mismatch samples and
-       under the widened-tail fault. The conversion run (``make convert``)
-       timed one extracted run of the first tile at commit a8ca600 at 56 s a frame. With the
-       control redrawn, the simulator study (doc/simulation.rst) gives the tile 18.7 core s per us
-       at tt at the kept settings. In ``signoff run signoff/dac8.toml`` at commit f51ed64 the frame
-       bench took 40.8 s of CPU at tt for its 2.06 us (7,911 time points), with the other runs of
-       the check sharing the 8 cores. The dac bench is not built yet; at the
-       kept rate its 61 runs of 56 clocks come to 67 core-minutes and the whole plan to 159, over
-       the 110 of CI (R1).
+     - .ci/run prints the wall and core time of each stage, and the Newton iterations and core
+       seconds of every run of the tile. On a clean clone of commit 30b863c with an empty HOME it took
+       200 s of wall time and 7.4 core-minutes on 8 cores, and 229 s and 6.0 core-minutes pinned to
+       two cores (``taskset -c 0,1``), with the frame bench at seven corners and once under the
+       widened-tail fault at tt, 156,023 iterations in all. At commit 0a14b6e, with the frame bench
+       also in 40 mismatch samples and under the fault at every corner, it took 1568 s pinned to two
+       cores. The conversion run (``make convert``) timed one extracted run of the first tile at
+       commit a8ca600 at 56 s a frame. The dac bench is not built yet. The simulator study projects
+       the plan's CI at 4.6 million iterations, 99 core-minutes at 1.1 ms an iteration (R6).
    * - DR6
      - serious
      - Under the sharing capacitor fault the ratio estimate falls outside the trim range, where
@@ -90,9 +88,10 @@ it concerns is built, and says "not built yet" before that.
      - Doubling the tail mirror adds only 4 uA, so that fault still passes the supply row.
      - The fault draws the tail mirror output four times as wide, about 38 uA in all.
      - The widened_tail fault of signoff/dac8.toml (tests/faults/widened_tail.patch) draws 8 tail
-       units against 2, which sets the tail to 16 uA instead of 4 uA. ``signoff run
-       signoff/dac8.toml`` at commit f51ed64 catches it by spec:supply at every corner, with 37.6 to
-       39.6 uA against 26.1 to 27.4 uA without it.
+       units against 2, which sets the tail to 16 uA instead of 4 uA. It is aimed at supply_typical,
+       the supply row held at tt (R6). ``signoff run signoff/dac8.toml`` at commit 30b863c catches it
+       with 38.7 uA at tt against 26.7 uA without it. At commit f51ed64, aimed at the supply row, it
+       read 37.6 to 39.6 uA over the seven corners.
    * - DR8
      - moderate
      - With offset probes close to the optimum, a calibration that keeps the worst code can pass.
@@ -170,7 +169,7 @@ it concerns is built, and says "not built yet" before that.
      - On the extracted tile the C2 node carries about 2.3 % of C1 more wiring and switch
        capacitance than C1 (the long C2 bus of channel B, the offset array's C2 bar, and SS, SR, SD
        and five trim switches).
-     - C2 is drawn with units of 10.43 um against 11.03 um for C1.
+     - C2 is drawn with units of 10.47 um against 11.03 um for C1 (10.43 um before R2).
      - The capacitor budget document and ``tests/test_dac_sizing.py``.
    * - B9
      - minor
@@ -223,8 +222,9 @@ it concerns is built, and says "not built yet" before that.
        the hold ("timestep too small" at 1e-22 s), because the summed steps of the quiet hold fall
        just short of the edge. The trapezoidal rule at 0.1 ns also stopped on the schematic control
        at ff_hot.
-     - Every deck of the tile and the control takes a 1 ns step cap from rangetrim/simulation.py,
-       the setting kept by the simulator study.
+     - Every deck of the tile and the control takes its step cap from rangetrim/simulation.py, the
+       setting kept by the simulator study, 1 ns until commit 31aa579 and 5 ns since. No run at either
+       cap has stalled.
      - ``tests/test_control.py`` and the frame bench, which run at the kept settings at every
        corner they use.
    * - B14
@@ -235,7 +235,7 @@ it concerns is built, and says "not built yet" before that.
        share of its current, and replacing its slow inverters by plain ones saves only about 0.3 uA
        while the non-overlap falls from 0.95 ns to 0.2 ns at ff_hot, so that was not done.
      - None yet. The row is met at every corner with 2.6 uA to spare.
-     - The supply row of ``signoff run signoff/dac8.toml`` at commit f51ed64.
+     - The supply row of ``signoff run signoff/dac8.toml`` at commit 30b863c (26.1 to 27.4 uA).
    * - R1
      - serious
      - The bench lengths were counted short, so CI came to about 126 core-minutes at 20 s per us
@@ -245,7 +245,57 @@ it concerns is built, and says "not built yet" before that.
      - doc/simulation.rst (``make study`` at commit 2ffa638) keeps KLU, chgtol=1e-16 and gear at a
        1 ns step cap, 18.7 core s per us at tt against the plan's 15 s, and projects CI at 159
        core-minutes, over the 110 that CI allows. Nothing within 12.5 uV of the reference ran
-       faster. .ci/run prints the wall and core time of each stage.
+       faster. The study has since been judged by the rule of R6. .ci/run prints the wall and core
+       time of each stage.
+   * - R2
+     - serious
+     - The trim range in conversion terms was about -3.3 % to +1.7 % at tt, so the sharing
+       capacitor fault, clamped to code 0, would pass the dnl row at tt.
+     - The C2 node is centred on the conversion ratio. The conversion run at commit 0a14b6e gave a
+       carry step of 1.78 LSB at ratio code 16, 0.63 % of C1 below centre, and the C2 units are
+       drawn at 10.47 um instead of 10.43 um, 0.68 % of C1 more.
+     - The conversion run (``make convert`` at commit 30b863c) gives a carry step from code 127 to
+       128 on C2 of 600 uV, 0.97 LSB of its endpoint line, at ratio code 16 and tt. The sharing
+       capacitor fault is not built yet.
+   * - R3
+     - serious
+     - The single-share ratio bench was biased by the pedestals of SH and SR, and the fit of a
+       pedestal slope for each bit is ill-conditioned.
+     - The ratio bench reads C1 and C2 after SH and SR open and before SS closes, and gives
+       a = (C2 after - C2 before) / (C1 before - C2 before). The fit of one pedestal slope for both
+       bits waits for the dac bench.
+     - The capacitor budget document at commit 30b863c gives the pedestals at every corner, -285
+       to -454 uV for SH and -954 to -1158 uV for SR, against about 0.5 mV each in the plan. The
+       reduction moves the reading at ratio code 0 by 1.50 to 1.94 % of C1.
+       ``tests/test_dac_sizing.py`` recomputes the bench's reduced figure at tt from its plain
+       reading and the two pedestals, and checks the reduction on made-up levels. The comparison
+       with the fit is not built yet.
+   * - R6
+     - serious
+     - A converting clock costs about 1,000 iterations and a clock of hold about 185, so a CI
+       budgeted by time per us of mixed frames ran 124 to 139 core-minutes against 110.
+     - Clocks are budgeted by kind in iterations. The faults on the dac and supply rows run at tt
+       only, through the rows dnl_typical, offset_typical and supply_typical of signoff/dac8.toml.
+       The simulator study keeps the setting with the fewest iterations whose C2 levels lie within
+       12.5 uV and OUT levels within 31.25 uV of the reference.
+     - doc/simulation.rst (``make study`` at commit 31aa579) keeps the trapezoidal rule at a 5 ns
+       step cap with KLU and chgtol=1e-16, within 1.5 uV on C2 and 23.1 uV on OUT, at 887
+       iterations for a converting clock and 249 for a clock of hold at tt. It projects CI at 4.6
+       million iterations, 99 core-minutes at the plan's 1.1 ms an iteration and 120 at the 1.37 ms
+       measured on the study's loaded machine. .ci/run lists the iterations and core seconds of
+       every run of the tile, 17,266 to 21,570 iterations for a frame run at commit 30b863c.
+   * - B15
+     - moderate
+     - The reduced ratio bench puts the C2 node at -0.97 % of C1 at ratio code 16 and tt, while the
+       conversion run at the same code gives a carry step of 0.97 LSB, which is about +0.02 %. The
+       bench reads the share while SS is still closed, so the channel charge of SS is in its
+       reading, and the conversion also carries the pedestal that SS leaves at each share. The two
+       effects have not been separated.
+     - None yet. The centre is set by the conversion, which is the reference of the plan, and the
+       range still brackets C1 at every corner. The dac bench's fit of the sharing ratio and the
+       pedestal slope must be compared with this bench (R3).
+     - A probe of the ratio deck at ratio code 16 at tt, outside the repository, at commit 30b863c,
+       and the conversion run at the same commit.
 
 The review also found that the switches' on-resistance at ss and 125 C is about 1.9 kOhm um.
 The sizing table gives 1876 ohm um for a 1 um nfet_01v8 at the top of the window, and
