@@ -3,7 +3,7 @@
 from .spice import eng
 
 # the step argument of tran also caps the time step in ngspice; with a 0.1 ns cap ngspice stalled ("timestep too
-# small") on a CLK edge after a long quiet hold, and the edges are resolved by the error control at any cap
+# small") on a CLK edge after a long quiet hold; at the 1 ns and 5 ns caps the error control resolves the edges
 STEP = "5n"
 # ngspice 45 here solves with SPARSE unless klu is given; at the default charge tolerance the OUT levels of the
 # extracted tile move by up to 0.4 LSB
