@@ -1,7 +1,7 @@
 PYTHON ?= python3
 BUILD ?= build
 
-.PHONY: views test signoff sizing tables window rings convert study currents refresh clean
+.PHONY: views test signoff sizing tables window rings convert settle study currents refresh clean
 
 $(BUILD)/.installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
@@ -10,7 +10,8 @@ $(BUILD)/.installed: pyproject.toml
 views: $(BUILD)/.installed
 	$(PYTHON) -m rangetrim.build $(BUILD)
 
-test: $(BUILD)/.installed
+# the tests read the built views, so they are built first
+test: views
 	$(PYTHON) -m pytest -q
 
 signoff: views
@@ -33,6 +34,10 @@ window: views
 # codes 0, 1, 127, 128 and 255 at tt on the extracted tile
 convert: views
 	$(PYTHON) -m rangetrim.benches.convert doc/dac_conversion.rst
+
+# codes 1, 16, 85, 128 and 255, each after a frame of code 0, at every corner on the extracted tile
+settle: views
+	$(PYTHON) -m rangetrim.benches.settle doc/dac_settle.rst
 
 # transient settings of the extracted tile against a tight reference at tt, ss_cold and ff_hot
 study: views

@@ -284,6 +284,33 @@ it concerns is built, and says "not built yet" before that.
        million iterations, 99 core-minutes at the plan's 1.1 ms an iteration and 120 at the 1.37 ms
        measured on the study's loaded machine. .ci/run lists the iterations and core seconds of
        every run of the tile, 17,266 to 21,570 iterations for a frame run at commit 30b863c.
+   * - R7
+     - serious
+     - A trnoise source sets a breakpoint at every sample and filters the noise by its linear
+       interpolation, so a transient at NT of 1 ns reads kT/C 26 % low and one at 0.1 ns costs seven
+       times its budget.
+     - The noise row takes its sampled part from .noise of the closed switch networks, and the
+       trnoise transient runs at tt only, in the ktc bench at NT of 0.5 ns with the loss divided out.
+     - Not built yet (the noise and ktc benches).
+   * - R8
+     - serious
+     - signoff runs only the benches that a row names, so goals on carry.dnl_lsb and
+       model_error_lsb would never have been measured.
+     - The locked rows carry_codes, model_error, model_error_mc and model_error10 replace the goals.
+     - Not built yet (the dac, carry and dac10 benches). signoff/pending carries the four rows.
+   * - R9
+     - serious
+     - 56 correlated reads of C2 give the variance a spread of 24 %, so a 20 % band in rms failed a
+       correct circuit at one corner in four, and kT/C at ss_hot is 56 uV for the extracted C1.
+     - The ktc bench reads C2 112 times or more against a run without sources, within 0.75 to 1.25
+       of .noise at the corner's capacitances.
+     - Not built yet (the ktc bench).
+   * - R10
+     - moderate
+     - signoff gives a run 30 minutes unless its bench sets minutes, and one FFT run can take 25 to
+       64 minutes on a busy machine.
+     - The fft and ktc benches set minutes = 90.
+     - Not built yet (the fft and ktc benches).
    * - B15
      - moderate
      - The reduced ratio bench puts the C2 node at -0.97 % of C1 at ratio code 16 and tt, while the

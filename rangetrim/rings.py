@@ -139,12 +139,13 @@ def check(path, name=None, out=print):
 
     # every tap polygon is taken for a ring, since the library draws no other tap; one with n holes is n rings
     # sharing a tap, each judged on its own
-    rings = []
+    rings, taps = [], []
     for polygon in layers["tap"].each():
         band = db.Region(polygon)
         kind, reason = kind_of(band, layers)
         cells = sorted({cell for cell, shape in owners if not (band & db.Region(shape)).is_empty()})
         found = holes(band)
+        taps.append((kind, cells, polygon, found, len(rings)))
         if not found:
             where = breaks(band, None, dbu)
             reason = reason or (f"tap broken at {where}" if where else "tap is not a loop")
@@ -156,9 +157,30 @@ def check(path, name=None, out=print):
             box = polygon.bbox() if len(found) == 1 else sum(strips, db.Region(hole)).bbox()
             rings.append((kind, cells, box, hole, reason or why, shared, None))
 
-    # guarding: a closed ring must hold a device or another ring; a strip of tap with no hole is a well or
-    # substrate tie, which passes only inside a closed ring
-    closed = db.Region([ring[3] for ring in rings if ring[4] is None])
+    shut = [ring[3] for ring in rings if ring[4] is None]
+    closed = db.Region(shut)
+
+    # a tap whose box holds a device, other than in its own holes or in a closed ring within that box, was drawn
+    # to guard that device and must close around it; a strip cut open by a slot too wide to bridge would
+    # otherwise pass as a tie
+    for kind, cells, polygon, found, index in taps:
+        box = polygon.bbox()
+        # picked by box, since closed is merged and a ring nested in another would vanish into the outer hole
+        within = db.Region([hole for hole in shut if hole.bbox().inside(box)])
+        loose = devices.inside(db.Region(box)).not_inside(db.Region(found)).not_inside(within)
+        if loose.is_empty():
+            continue
+        first = min((device.bbox() for device in loose.each()), key=lambda extent: (extent.left, extent.bottom))
+        centre = first.center()
+        ring = (kind, cells, box, None,
+                f"tap does not go around the device at {centre.x * dbu:.3f}, {centre.y * dbu:.3f}", "", None)
+        if found:
+            rings.append(ring)
+        elif rings[index][4] == "tap is not a loop":
+            rings[index] = ring
+
+    # guarding: a closed ring must hold a device or another ring; a strip of tap with no hole that guards no
+    # device is a well or substrate tie, which passes only inside a closed ring
     passed = True
     for kind, cells, box, hole, reason, shared, strip in sorted(rings, key=lambda ring: (ring[2].left, ring[2].bottom)):
         if strip is not None and (reason == "tap is not a loop") and not closed.is_empty() \

@@ -194,6 +194,12 @@ def commit():
         return "unknown"
 
 
+def spoken(items):
+    """Items of a report sentence, the last joined by 'and'."""
+    items = [str(item) for item in items]
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
 def waves(deck, folder, names, minutes=5):
     """Runs a transient deck that must 'write result.raw' the names; returns {'time': [...], name: [...]}."""
     data = _raw(deck, folder, minutes)
@@ -237,19 +243,22 @@ def _timed(command, cwd):
         return process.returncode, log.read(), usage.ru_utime + usage.ru_stime
 
 
-def sim(bench, corner, config="signoff/dac8.toml", error=SimulationError):
-    """(exit code, output, core seconds) of signoff sim of one bench at one corner, without mismatch samples."""
+def sim(bench, corner, config="signoff/dac8.toml", error=SimulationError, out=None):
+    """(exit code, output, core seconds) of signoff sim of one bench at one corner, without mismatch samples.
+
+    Runs of the same bench side by side need an out folder each, since signoff sim locks its default one."""
     if shutil.which("signoff") is None:
         raise error("signoff is not installed")
-    return _timed(["signoff", "sim", config, bench, "--corner", corner, "--samples", "0"], ROOT)
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0"]
+    return _timed(command + (["--out", str(out)] if out else []), ROOT)
 
 
-def signoff_sim(bench, corner, figures, error=SimulationError, config="signoff/dac8.toml", timed=False):
+def signoff_sim(bench, corner, figures, error=SimulationError, config="signoff/dac8.toml", timed=False, out=None):
     """Runs one bench at one corner on the extracted netlists through signoff sim; with timed, (figures, core s).
 
     signoff sim exits non-zero when a row of the bench is missed or not measured, so the exit code is ignored
     once every figure asked for has been printed."""
-    code, text, seconds = sim(bench, corner, config, error)
+    code, text, seconds = sim(bench, corner, config, error, out)
     try:
         values = parse_sim(text, bench, corner, figures, error)
     except error as failure:

@@ -1,4 +1,5 @@
 import math
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -8,6 +9,13 @@ from rangetrim.benches.logic import CLOCKS, PERIOD, LogicError, bits, gap, input
 NS = 1e-9
 STEP = 0.1 * NS
 CODES = [64, 128]
+CORNERS = ["ss_cold", "ff_hot"]
+
+# gap and slow-inverter delay in ns from the runs below at 05e43a3, ratios 0.932 at ss_cold and 0.880 at ff_hot
+MEASURED = {"ss_cold": (1.003, 1.077), "ff_hot": (0.949, 1.079)}
+# one window for both corners, so that half or twice either measured ratio falls outside it
+RATIO_LOW = 0.65
+RATIO_HIGH = 1.3
 
 
 def ideal(codes, otrim=0b100101, width=8, gap_ns=1.0, extra=0):
@@ -173,22 +181,66 @@ echo "slow = $&mean"
 """
 
 
+def ratio_in_window(gap_ns, slow_ns, low=RATIO_LOW, high=RATIO_HIGH):
+    """True when both figures are finite, the delay is positive and gap / delay lies strictly between low and high."""
+    if gap_ns is None or slow_ns is None:
+        return False
+    if not (math.isfinite(gap_ns) and math.isfinite(slow_ns)) or slow_ns <= 0:
+        return False
+    return low < gap_ns / slow_ns < high
+
+
+@pytest.mark.parametrize("ratio, passes", [(RATIO_LOW * 0.99, False), (RATIO_LOW * 1.01, True),
+                                           (RATIO_HIGH * 0.99, True), (RATIO_HIGH * 1.01, False)])
+def test_ratio_window_ends(ratio, passes):
+    assert ratio_in_window(ratio * 1.07, 1.07) is passes
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_measured_ratio_passes_and_half_or_twice_fails(corner):
+    gap_ns, slow_ns = MEASURED[corner]
+    assert ratio_in_window(gap_ns, slow_ns)
+    assert not ratio_in_window(gap_ns / 2, slow_ns)
+    assert not ratio_in_window(2 * gap_ns, slow_ns)
+
+
+@pytest.mark.parametrize("gap_ns, slow_ns", [(None, 1.0), (1.0, None), (math.nan, 1.0), (1.0, math.nan),
+                                             (math.inf, 1.0), (1.0, math.inf), (1.0, 0.0), (-1.0, -1.0)])
+def test_missing_or_unusable_figures_fail(gap_ns, slow_ns):
+    assert not ratio_in_window(gap_ns, slow_ns)
+
+
 @pytest.fixture(scope="module")
 def frames(tmp_path_factory):
     from rangetrim.cells import CONTROL
     from rangetrim.spice import corners
 
-    from concurrent.futures import ThreadPoolExecutor
-
     folder = tmp_path_factory.mktemp("control")
-    names = ("ss_cold", "ff_hot")
     # one ngspice process a corner, side by side
-    with ThreadPoolExecutor(len(names)) as pool:
-        runs = {name: pool.submit(logic.run, CONTROL, corners()[name], CODES, folder / name) for name in names}
+    with ThreadPoolExecutor(len(CORNERS)) as pool:
+        runs = {name: pool.submit(logic.run, CONTROL, corners()[name], CODES, folder / name) for name in CORNERS}
         return {name: run.result() for name, run in runs.items()}
 
 
-@pytest.mark.parametrize("corner", ["ss_cold", "ff_hot"])
+@pytest.fixture(scope="module")
+def slow_delays(tmp_path_factory):
+    from rangetrim import simulation
+    from rangetrim.cells import CONTROL
+    from rangetrim.spice import bench, corners, header
+
+    folder = tmp_path_factory.mktemp("slow")
+
+    def delay(name):
+        deck = SLOW_DECK.format(header=header(corners()[name]), cell=CONTROL.slow.spice(),
+                                options=simulation.options_line(), tran=simulation.tran(40e-9))
+        return bench(deck, folder / name, ["slow"])["slow"] * 1e9
+
+    with ThreadPoolExecutor(len(CORNERS)) as pool:
+        runs = {name: pool.submit(delay, name) for name in CORNERS}
+        return {name: run.result() for name, run in runs.items()}
+
+
+@pytest.mark.parametrize("corner", CORNERS)
 def test_control_frames_at_corners(frames, corner):
     findings, figures = frames[corner]
     assert findings == []
@@ -196,18 +248,15 @@ def test_control_frames_at_corners(frames, corner):
     assert figures["park_read_ns"] > 0.5
 
 
-def test_nonoverlap_against_slow_inverter_delay(frames, tmp_path):
-    """P2 waits for P1 through an inverter, a NAND, a slow inverter and an inverter.
+@pytest.mark.parametrize("corner", CORNERS)
+def test_nonoverlap_against_slow_inverter_delay(frames, slow_delays, corner):
+    """The P1 and P2 gap against the delay of rt_inv_slow measured on its own.
 
-    Here the slow inverter drives another slow one, a heavier load than in the generator, so the gap lies between
-    half and twice the delay measured here.
+    The P1B edge that turns P1 off reaches P2 through a NAND, a slow inverter and two inverters, and P1 itself
+    falls one inverter after P1B. P1 follows P2 the same way. The gap is therefore about a NAND, a slow inverter
+    and one inverter, and most of it is the rising output of the slow inverter driving a plain inverter. The
+    deck above times a slow inverter that drives another slow one, with about four times the gate area, and
+    averages its rise and fall, which brings its delay close to the gap rather than below it.
     """
-    from rangetrim import simulation
-    from rangetrim.cells import CONTROL
-    from rangetrim.spice import bench, corners, header
-
-    corner = corners()["ss_cold"]
-    deck = SLOW_DECK.format(header=header(corner), cell=CONTROL.slow.spice(), options=simulation.options_line(),
-                            tran=simulation.tran(40e-9))
-    slow = bench(deck, tmp_path, ["slow"])["slow"] * 1e9
-    assert 0.5 * slow < frames["ss_cold"][1]["nonoverlap_ns"] < 2.0 * slow
+    gap_ns, slow_ns = frames[corner][1]["nonoverlap_ns"], slow_delays[corner]
+    assert ratio_in_window(gap_ns, slow_ns), f"gap {gap_ns:.3f} ns, slow inverter {slow_ns:.3f} ns"

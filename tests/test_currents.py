@@ -36,17 +36,19 @@ def test_garbled_capacitor_fails():
 
 
 def test_rise_counts_only_upward_steps_inside_the_frames():
-    time = np.linspace(0, frame.END, 6601)
+    time = np.linspace(0, frame.END, 200 * round(frame.END / PERIOD) + 1)
+    clocks = round((frame.END - frame.FIRST) / PERIOD)
     phase = time % PERIOD
     clock = np.where((phase >= PERIOD / 4) & (phase < 3 * PERIOD / 4), 1.8, 0.0)
-    assert currents.rise(time, clock) == pytest.approx(32 * 1.8)
-    assert currents.rise(time, 1.8 - clock) == pytest.approx(32 * 1.8)
+    assert currents.rise(time, clock) == pytest.approx(clocks * 1.8)
+    assert currents.rise(time, 1.8 - clock) == pytest.approx(clocks * 1.8)
 
 
 def test_switched_capacitance_of_a_net_that_rises_every_clock():
     # 10 fF charged to 1.8 V once a clock at 16 MHz is 0.288 uA
     seconds = frame.END - frame.FIRST
-    current, capacity = currents.switched({"p1": 10e-15, "hold": 50e-15}, {"p1": 32 * 1.8, "hold": 0.0}, seconds)
+    clocks = round(seconds / PERIOD)
+    current, capacity = currents.switched({"p1": 10e-15, "hold": 50e-15}, {"p1": clocks * 1.8, "hold": 0.0}, seconds)
     assert current * 1e6 == pytest.approx(0.288)
     assert capacity * 1e15 == pytest.approx(10.0)
 
@@ -86,14 +88,58 @@ def printed(figures):
 def test_a_run_without_its_figure_fails_the_split(monkeypatch):
     outputs = {"frame": "frame tt: settle_ns=96.2\n", "control": "control tt: supply_ua=13.4, cvf_ua=11, switched_pf=1\n",
                "follower": "follower tt: supply_ua=21.1\n"}
-    monkeypatch.setattr(spice, "sim", lambda bench, corner, config, error: (1, outputs[bench], 1.0))
+    monkeypatch.setattr(spice, "sim", lambda bench, corner, config, error, out=None: (1, outputs[bench], 1.0))
     monkeypatch.setattr("sys.argv", ["currents", "--corner", "tt"])
     with pytest.raises(SystemExit, match="supply_ua"):
         currents.main()
 
 
 def test_a_run_that_prints_no_result_fails_the_split(monkeypatch):
-    monkeypatch.setattr(spice, "sim", lambda bench, corner, config, error: (1, "ngspice failed\n", 1.0))
+    monkeypatch.setattr(spice, "sim", lambda bench, corner, config, error, out=None: (1, "ngspice failed\n", 1.0))
     monkeypatch.setattr("sys.argv", ["currents", "--corner", "tt"])
     with pytest.raises(SystemExit, match="failed"):
         currents.main()
+
+
+# the tile less the follower against C V f of the control
+
+TT = {"tile": 26.68, "follower": 21.10, "cvf": 4.533}
+
+
+def test_control_share_at_tt():
+    assert currents.control_share(**TT) == pytest.approx((26.68 - 21.10) / 4.533)
+
+
+@pytest.mark.parametrize("scale", [0.5, 2.0])
+def test_halved_or_doubled_cvf_fails(scale):
+    with pytest.raises(currents.CurrentError, match="outside"):
+        currents.control_share(TT["tile"], TT["follower"], TT["cvf"] * scale)
+
+
+def test_record_without_the_control_current_fails():
+    # the tile less the 4.39 uA that the control alone draws
+    with pytest.raises(currents.CurrentError, match="outside"):
+        currents.control_share(TT["tile"] - 4.39, TT["follower"], TT["cvf"])
+
+
+@pytest.mark.parametrize("end, factor, passes", [(0, 0.99, False), (0, 1.01, True), (1, 0.99, True),
+                                                 (1, 1.01, False)])
+def test_control_share_just_inside_and_past_each_end(end, factor, passes):
+    tile = TT["follower"] + currents.CONTROL_SHARE[end] * factor * TT["cvf"]
+    if passes:
+        currents.control_share(tile, TT["follower"], TT["cvf"])
+    else:
+        with pytest.raises(currents.CurrentError):
+            currents.control_share(tile, TT["follower"], TT["cvf"])
+
+
+@pytest.mark.parametrize("name", ["tile", "follower", "cvf"])
+@pytest.mark.parametrize("value", [None, math.nan, math.inf])
+def test_control_share_without_a_figure_fails(name, value):
+    with pytest.raises(currents.CurrentError):
+        currents.control_share(**(TT | {name: value}))
+
+
+def test_control_share_without_control_switching_fails():
+    with pytest.raises(currents.CurrentError):
+        currents.control_share(TT["tile"], TT["follower"], 0.0)

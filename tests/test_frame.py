@@ -11,10 +11,8 @@ import numpy as np
 import pytest
 
 from rangetrim import simulation, spice
-from rangetrim.benches import frame
+from rangetrim.benches import currents, frame
 from rangetrim.benches.logic import PERIOD
-from rangetrim.cells import BUFFER
-from rangetrim.sizing.buffer import currents
 
 ROOT = frame.ROOT
 STEP = 0.1e-9
@@ -74,8 +72,10 @@ def test_deck_takes_its_transient_settings_from_one_place():
 
 
 def test_frame_times():
-    assert frame.END == pytest.approx(33 * PERIOD)
-    assert frame.EOC == pytest.approx(25 * PERIOD)
+    assert frame.CODES == (0, 128, 255)
+    assert frame.END == pytest.approx(49 * PERIOD)
+    assert frame.EOC == pytest.approx(41 * PERIOD)
+    assert frame.STEPS == (pytest.approx((25 * PERIOD, 33 * PERIOD)), pytest.approx((41 * PERIOD, 49 * PERIOD)))
     assert frame.BAND == pytest.approx(312.5e-6)
 
 
@@ -112,22 +112,66 @@ def test_exponential_step_settles_at_its_hand_value():
     assert frame.settle_time(wave["time"], wave["out"]) == pytest.approx(expected, abs=0.05e-9)
 
 
+@pytest.mark.parametrize("delays", [(60e-9, 140e-9), (140e-9, 60e-9)])
+def test_slowest_step_is_taken(delays):
+    final = record()["out"][0]
+    (first, _), (second, _) = frame.STEPS
+
+    def out(t):
+        late = first <= t < first + delays[0] or second <= t < second + delays[1]
+        return final + 2 * frame.BAND if late else final
+
+    wave = record(out=out)
+    assert frame.slowest_step(wave) * 1e9 == pytest.approx(max(delays) * 1e9, abs=0.1)
+
+
 def test_level_before_the_end_of_conversion_is_ignored():
     final = record()["out"][0]
     wave = record(out=lambda t: frame.VREFL if t < frame.EOC else final)
     assert frame.settle_time(wave["time"], wave["out"]) == 0.0
 
 
+# hand estimate of the settling
+
+def test_estimate_of_a_single_pole_without_slewing():
+    # a margin of 90 deg leaves one pole at the unity-gain frequency
+    unity = 10e6
+    expected = math.log(0.1 / frame.BAND) / (2 * math.pi * unity)
+    assert frame.two_pole_settle(0.1, 1e12, unity, 90.0) == pytest.approx(expected, rel=1e-6)
+
+
+def test_estimate_of_a_complex_pair_decays_at_half_the_second_pole():
+    # at 45 deg the second pole sits at the unity-gain frequency, so the pair decays at w / 2
+    unity = 10e6
+    expected = math.log(0.1 / frame.BAND) / (math.pi * unity)
+    assert frame.two_pole_settle(0.1, 1e12, unity, 45.0) == pytest.approx(expected, rel=1e-6)
+
+
+def test_estimate_at_the_typical_corner_by_hand():
+    # 78.1 deg puts the second pole at 4.745 w, and the slower closed-loop pole at 2 / (1 + sqrt(1 - 4 / 4.745)),
+    # 1.432 w; the output slews at 3.73 V/us until 47 mV remain
+    unity, margin, slew, step = 8.75e6, 78.1, 3.73e6, 0.159375
+    rate = 1.432 * 2 * math.pi * unity
+    linear = slew / rate
+    expected = (step - linear) / slew + math.log(linear / frame.BAND) / rate
+    assert frame.two_pole_settle(step, slew, unity, margin) == pytest.approx(expected, rel=2e-3)
+    assert expected * 1e9 == pytest.approx(93.8, abs=0.5)
+
+
+def test_step_inside_the_band_needs_no_time():
+    assert frame.two_pole_settle(0.9 * frame.BAND, 3.7e6, 8.75e6, 78.0) == 0.0
+
+
 # supply
 
 def test_supply_average_of_unequal_frames():
-    # 10 uA in the first frame and 40 uA in the second, with the first sampled ten times as finely
+    # 10 uA in the first frame and 40 uA in the others, with the first sampled ten times as finely
     middle = frame.FIRST + 16 * PERIOD
     first = np.linspace(0.0, middle, 20001)
-    second = np.linspace(middle, frame.END, 2001)[1:]
-    time = np.concatenate((first, second))
+    rest = np.linspace(middle, frame.END, 4001)[1:]
+    time = np.concatenate((first, rest))
     current = np.where(time <= middle, 10e-6, 40e-6)
-    assert frame.average(time, current) * 1e6 == pytest.approx(25.0, abs=0.01)
+    assert frame.average(time, current) * 1e6 == pytest.approx(30.0, abs=0.01)
 
 
 def test_supply_average_leaves_out_the_idle_clock():
@@ -237,44 +281,63 @@ def test_post_prints_both_figures(tmp_path):
 
 # the bench on the extracted tile at tt, against second methods
 
+TILE_RUNS = {"frame": ["settle_ns", "supply_ua"], "control": ["cvf_ua"], "follower": ["supply_ua"],
+             "loop": ["pm_deg", "gbw_mhz"], "slew": ["rise_v_per_us"]}
+
+
 @pytest.fixture(scope="module")
 def tile():
-    with ThreadPoolExecutor(2) as pool:
-        runs = {name: pool.submit(spice.sim, name, "tt") for name in ("frame", "control")}
+    with ThreadPoolExecutor(len(TILE_RUNS)) as pool:
+        runs = {name: pool.submit(spice.sim, name, "tt") for name in TILE_RUNS}
         done = {name: run.result() for name, run in runs.items()}
-    _, text, _ = done["frame"]
-    values = spice.parse_sim(text, "frame", "tt", ["settle_ns", "supply_ua"])
-    control = spice.parse_sim(done["control"][1], "control", "tt", ["cvf_ua"])
-    wave = frame.load(spice.sim_folder(text, "frame", "tt") / frame.WAVES)
-    return values, control, wave
+    values = {name: spice.parse_sim(done[name][1], name, "tt", figures) for name, figures in TILE_RUNS.items()}
+    wave = frame.load(spice.sim_folder(done["frame"][1], "frame", "tt") / frame.WAVES)
+    return values, wave
 
 
-def resampled_settle(wave, step):
+def resampled_settle(wave, step, start=frame.EOC, end=frame.END):
     """The step on a uniform grid from the end of conversion: the first point after which no error passes the band."""
-    grid = np.arange(frame.EOC, frame.END + step / 2, step)
+    grid = np.arange(start, end + step / 2, step)
     out = np.interp(grid, wave["time"], wave["out"])
     error = np.abs(out - out[-1])
     later = np.maximum.accumulate(error[::-1])[::-1]
-    return grid[np.argmax(later <= frame.BAND)] - frame.EOC, out[0], out[-1]
+    return grid[np.argmax(later <= frame.BAND)] - start, out[0], out[-1]
+
+
+def resampled_steps(wave, step=0.25e-9):
+    """(settling time, start, final) of every step of the frame bench on a uniform grid."""
+    return [resampled_settle(wave, step, start, end) for start, end in frame.STEPS]
 
 
 @pytest.mark.simulates
-def test_settle_time_against_the_step_on_a_resampled_record(tile):
-    values, _, wave = tile
+def test_settle_time_against_the_steps_on_a_resampled_record(tile):
+    values, wave = tile
     step = 0.25e-9
-    settle, start, final = resampled_settle(wave, step)
-    # the step runs from the parked level to code 255
-    assert start == pytest.approx(frame.VREFL, abs=2e-3)
-    assert final == pytest.approx(frame.VREFL + 255 * frame.LSB, abs=8 * frame.LSB)
-    assert values["settle_ns"] == pytest.approx(settle * 1e9, abs=step * 1e9 + 0.5)
+    steps = resampled_steps(wave, step)
+    # each step runs from the parked level to its code
+    for code, (_, start, final) in zip(frame.CODES[1:], steps):
+        assert start == pytest.approx(frame.VREFL, abs=2e-3)
+        assert final == pytest.approx(frame.VREFL + code * frame.LSB, abs=8 * frame.LSB)
+    slowest = max(settle for settle, _, _ in steps)
+    assert values["frame"]["settle_ns"] == pytest.approx(slowest * 1e9, abs=step * 1e9 + 0.5)
 
 
 @pytest.mark.simulates
-def test_supply_against_bias_currents_and_control_cvf(tile):
-    """The frame average against the buffer's mirror currents and C V f of the extracted control alone."""
-    values, control, _ = tile
-    branches = currents(BUFFER)
-    buffer = sum(branches[name] for name in ("bias", "pbias", "tail", "second")) * 1e6
-    expected = buffer + control["cvf_ua"]
-    # the estimate leaves out the switch gates and the tile wiring that the control drives, so it reads low
-    assert values["supply_ua"] == pytest.approx(expected, rel=0.15)
+def test_settle_time_against_the_two_pole_estimate(tile):
+    """The step to code 255 against the hand estimate from the loop and slew benches at tt."""
+    values, wave = tile
+    start, end = frame.STEPS[-1]
+    measured = frame.settle_time(wave["time"], wave["out"], start, end)
+    step = float(np.interp(end, wave["time"], wave["out"])) - frame.VREFL
+    estimate = frame.two_pole_settle(step, values["slew"]["rise_v_per_us"] * 1e6, values["loop"]["gbw_mhz"] * 1e6,
+                                     values["loop"]["pm_deg"])
+    assert 0.7 < measured / estimate < 1.4
+
+
+@pytest.mark.simulates
+def test_supply_against_control_cvf(tile):
+    """The tile less the follower against C V f of the extracted control alone."""
+    values, _ = tile
+    ratio = currents.control_share(values["frame"]["supply_ua"], values["follower"]["supply_ua"],
+                                   values["control"]["cvf_ua"])
+    assert currents.CONTROL_SHARE[0] <= ratio <= currents.CONTROL_SHARE[1]

@@ -316,3 +316,91 @@ def test_every_ring_and_tie_of_the_control_is_closed(tmp_path):
 def test_check_raises_on_a_missing_file(tmp_path):
     with pytest.raises(RingError, match="no such GDS file"):
         check(tmp_path / "absent.gds")
+
+
+def slotted(slot):
+    """A pfet in an n ring whose left side is cut by a slot of the given height, inside a closed p ring."""
+    def draw(cell):
+        GuardRing("p", (0.0, 0.0, 5.0, 5.0)).draw_into(cell)
+        GuardRing("n", (1.0, 1.0, 4.0, 4.0)).draw_into(cell)
+        device(cell, 2.0, 2.0, "pfet")
+        for name in ("tap", "li1", "met1"):
+            cut(cell, name, 0.5, 1.9, 1.1, round(1.9 + slot, 3))
+    return draw
+
+
+def test_slotted_ring_inside_a_closed_ring_is_open(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "rangetrim.rings", str(write(tmp_path, slotted(1.2)))],
+                          capture_output=True, text=True)
+    assert done.returncode == 1
+    assert done.stdout.splitlines() == [
+        "rt_probe: p ring rt_probe at (-0.410, -0.410, 5.410, 5.410): ring closed",
+        "rt_probe: n ring rt_probe at (0.590, 0.590, 4.410, 4.410): "
+        "ring open: tap does not go around the device at 2.385, 2.210",
+    ]
+
+
+# 0.5 um is the widest break that closing by REACH bridges, so the narrower slot is located
+@pytest.mark.parametrize("slot, reason", [
+    (0.5, "tap broken at 0.795, 2.150"),
+    (0.505, "tap does not go around the device at 2.385, 2.210"),
+])
+def test_slot_either_side_of_the_bridged_width_opens_the_ring(tmp_path, capsys, slot, reason):
+    code, lines, _ = run(capsys, write(tmp_path, slotted(slot)))
+    assert code == 1
+    assert lines[1] == f"rt_probe: n ring rt_probe at (0.590, 0.590, 4.410, 4.410): ring open: {reason}"
+    assert not any(" tie " in line for line in lines)
+
+
+def cornered(top):
+    """A p-tap L in the corner of a closed ring, its upright arm ending at top, below and left of an nfet."""
+    def draw(cell):
+        GuardRing("p", (0.0, 0.0, 5.0, 5.0)).draw_into(cell)
+        device(cell, 2.0, 2.0)
+        for left, bottom, right, upper in ((1.0, 1.0, 3.0, 1.41), (1.0, 1.0, 1.41, top)):
+            rect(cell, "tap", left, bottom, right, upper)
+            rect(cell, "psdm", left - 0.125, bottom - 0.125, right + 0.125, upper + 0.125)
+    return draw
+
+
+# the nfet gate spans 2.000 to 2.420 um in y
+@pytest.mark.parametrize("top, code, line", [
+    (2.415, 0, "p tie rt_probe at (1.000, 1.000, 3.000, 2.415): inside a closed ring"),
+    (2.42, 1, "p ring rt_probe at (1.000, 1.000, 3.000, 2.420): "
+              "ring open: tap does not go around the device at 2.385, 2.210"),
+])
+def test_tie_is_a_ring_once_its_box_holds_a_device(tmp_path, capsys, top, code, line):
+    lines = run(capsys, write(tmp_path, cornered(top)))
+    assert lines[0] == code
+    assert lines[1] == ["rt_probe: p ring rt_probe at (-0.410, -0.410, 5.410, 5.410): ring closed",
+                        f"rt_probe: {line}"]
+
+
+def test_tie_around_a_closed_ring_stays_a_tie(tmp_path, capsys):
+    def draw(cell):
+        GuardRing("p", (0.0, 0.0, 8.0, 8.0)).draw_into(cell)
+        GuardRing("n", (3.0, 3.0, 6.0, 6.0)).draw_into(cell)
+        device(cell, 4.0, 4.0, "pfet")
+        for left, bottom, right, upper in ((1.0, 1.0, 7.0, 1.41), (1.0, 1.0, 1.41, 7.0)):
+            rect(cell, "tap", left, bottom, right, upper)
+            rect(cell, "psdm", left - 0.125, bottom - 0.125, right + 0.125, upper + 0.125)
+
+    code, lines, _ = run(capsys, write(tmp_path, draw))
+    assert code == 0
+    assert lines == ["rt_probe: p ring rt_probe at (-0.410, -0.410, 8.410, 8.410): ring closed",
+                     "rt_probe: p tie rt_probe at (1.000, 1.000, 7.000, 7.000): inside a closed ring",
+                     "rt_probe: n ring rt_probe at (2.590, 2.590, 6.410, 6.410): ring closed"]
+
+
+def test_slotted_ring_sharing_a_side_is_open(tmp_path, capsys):
+    def draw(cell):
+        GuardRing("p", (-1.0, -1.0, 7.8, 4.0)).draw_into(cell)
+        ringed(cell, 0.0)
+        ringed(cell, 3.41)
+        for name in ("tap", "li1", "met1"):
+            cut(cell, name, 6.3, 0.9, 6.9, 2.1)
+
+    code, lines, _ = run(capsys, write(tmp_path, draw))
+    assert code == 1
+    assert "rt_probe: p ring rt_probe at (-0.410, -0.410, 6.820, 3.410): " \
+           "ring open: tap does not go around the device at 4.795, 1.210" in lines

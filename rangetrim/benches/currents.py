@@ -22,6 +22,9 @@ FOLLOWER_INPUT = 0.33
 COX = 8.3e-15
 BUDGETS = {"bias": 1.0, "buffer": 20.0, "control": 5.0}
 TARGET, LIMIT = 26.0, 30.0
+# the tile less the follower over C V f of the control alone; above 1 by the switch gates and tile wiring that
+# the control drives, 1.23 at tt
+CONTROL_SHARE = (0.85, 1.75)
 PARTS = ("bias", "buffer", "control", "rest", "tile")
 RUNS = {"frame": ("supply_ua",), "control": ("supply_ua", "cvf_ua", "switched_pf"), "follower": ("supply_ua",)}
 CONTROL_INPUTS = {"CLK", "DIN", "SYNC", "CONV", *(f"RTRIM{k}" for k in range(5)), *(f"OTRIM{k}" for k in range(6))}
@@ -166,6 +169,22 @@ def split(tile, control, follower):
     bias = IBIAS * 1e6
     return {"bias": bias, "buffer": follower - bias, "control": control, "rest": tile - follower - control,
             "tile": tile}
+
+
+def control_share(tile, follower, cvf, band=CONTROL_SHARE):
+    """(tile - follower) / cvf, all in uA; raises CurrentError unless every figure is a number and the ratio lies
+    within band."""
+    values = {"tile": tile, "follower": follower, "cvf": cvf}
+    for name, value in values.items():
+        if value is None or not np.isfinite(value):
+            raise CurrentError(f"no {name} current")
+    if cvf <= 0:
+        raise CurrentError(f"C V f of the control is {cvf:g} uA")
+    ratio = (tile - follower) / cvf
+    if not band[0] <= ratio <= band[1]:
+        raise CurrentError(f"the tile draws {tile - follower:.3f} uA beside the follower, {ratio:.2f} times C V f "
+                           f"of the control, outside {band[0]:g} to {band[1]:g}")
+    return ratio
 
 
 def budget(part):

@@ -16,7 +16,7 @@ import subprocess
 import sys
 import time
 
-from ..spice import ROOT, RUSAGE, SimulationError, commit, eng, parse_sim, rusage
+from ..spice import ROOT, RUSAGE, SimulationError, commit, eng, parse_sim, rusage, spoken
 from .logic import CLOCKS, PERIOD
 from .tile import RTRIM, VREFH, VREFL, sources
 
@@ -386,11 +386,6 @@ def signoff_corner(corner, names):
         if name not in record or record[name]["failed"] != flags[f"{name}_failed"]:
             raise SimulationError(f"the record of {name} at {corner} does not match what signoff sim printed")
     return record
-
-
-def spoken(items):
-    items = [str(item) for item in items]
-    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
 
 
 def table(header, rows):
