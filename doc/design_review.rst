@@ -59,23 +59,24 @@ it concerns is built, and says "not built yet" before that.
        ``signoff run signoff/dac8.toml``, which gives a loop unity-gain frequency of 7.0 MHz or
        more at 125 C with nominal passives and 67.4 deg or more at every corner after extraction.
        ``tests/test_buffer.py`` compares the loop bench at tt with the hand estimate from gm1, gm2,
-       Cc and CL. The settle row is measured at every corner by the frame bench: 94 to 161 ns
-       (ss_hot) in ``signoff run signoff/dac8.toml`` at commit 30b863c. ``tests/test_frame.py`` compares its settle_ns at tt with the same step read
-       again on a resampled record.
+       Cc and CL. The settle row is measured at every corner by the frame bench, as the slower of
+       the steps to codes 128 and 255 (B16): 97.6 to 160.8 ns (ss_hot) in ``signoff run
+       signoff/dac8.toml`` at commit fd3ad65. ``tests/test_frame.py`` compares the step to code 255
+       at tt with a two-pole estimate from the loop and slew benches (B18).
    * - DR5
      - serious
      - The CI on 2 cores runs past 75 minutes with 90 s dac runs.
      - CI is budgeted at 100 core-minutes, the dac bench at 60 s a run, and the 10-bit figures,
        the noise and the FFT run without Monte Carlo at few corners.
      - .ci/run prints the wall and core time of each stage, and the Newton iterations and core
-       seconds of every run of the tile. On a clean clone of commit 30b863c with an empty HOME it took
-       200 s of wall time and 7.4 core-minutes on 8 cores, and 229 s and 6.0 core-minutes pinned to
-       two cores (``taskset -c 0,1``), with the frame bench at seven corners and once under the
-       widened-tail fault at tt, 156,023 iterations in all. At commit 0a14b6e, with the frame bench
+       seconds of every run of the tile. On a clean clone of commit fd3ad65 with an empty HOME,
+       pinned to two cores (``taskset -c 0,1``), it took 403 s of wall time and 10.7 core-minutes,
+       with the frame bench at seven corners and once under the widened-tail fault at tt, 233,729
+       iterations in all. At commit 0a14b6e, with the frame bench
        also in 40 mismatch samples and under the fault at every corner, it took 1568 s pinned to two
        cores. The conversion run (``make convert``) timed one extracted run of the first tile at
        commit a8ca600 at 56 s a frame. The dac bench is not built yet. The simulator study projects
-       the plan's CI at 4.6 million iterations, 99 core-minutes at 1.1 ms an iteration (R6).
+       the plan's CI in R6.
    * - DR6
      - serious
      - Under the sharing capacitor fault the ratio estimate falls outside the trim range, where
@@ -89,7 +90,7 @@ it concerns is built, and says "not built yet" before that.
      - The fault draws the tail mirror output four times as wide, about 38 uA in all.
      - The widened_tail fault of signoff/dac8.toml (tests/faults/widened_tail.patch) draws 8 tail
        units against 2, which sets the tail to 16 uA instead of 4 uA. It is aimed at supply_typical,
-       the supply row held at tt (R6). ``signoff run signoff/dac8.toml`` at commit 30b863c catches it
+       the supply row held at tt (R6). ``signoff run signoff/dac8.toml`` at commit fd3ad65 catches it
        with 38.7 uA at tt against 26.7 uA without it. At commit f51ed64, aimed at the supply row, it
        read 37.6 to 39.6 uA over the seven corners.
    * - DR8
@@ -215,7 +216,7 @@ it concerns is built, and says "not built yet" before that.
      - The supply row of ``signoff run signoff/dac8.toml`` at commit f51ed64: 26.1 to 27.4 uA at
        the seven corners. ``make currents`` at commit f51ed64 gives the control alone 4.38 uA at tt
        and 4.63 uA at ff_hot against its budget of 5 uA, and ``tests/test_frame.py`` checks the
-       tile's figure against the buffer's bias currents plus C V f of the control.
+       tile less the follower against C V f of the extracted control (B18).
    * - B13
      - moderate
      - With the clock stopped in the hold, ngspice with a 0.1 ns step cap stops on a CLK edge after
@@ -229,13 +230,13 @@ it concerns is built, and says "not built yet" before that.
        corner they use.
    * - B14
      - moderate
-     - The tile draws 27.4 uA at ff_hot (27.2 uA at ss_hot), over the design target of 26 uA but
+     - The tile draws 27.5 uA at ff_hot (27.2 uA at ss_hot), over the design target of 26 uA but
        under the 30 uA of the row. The buffer takes 20.6 uA and the bias 1 uA, which leaves 4.4 uA
        at the target for the control and the switch loads. The control's wiring is still the largest
        share of its current, and replacing its slow inverters by plain ones saves only about 0.3 uA
        while the non-overlap falls from 0.95 ns to 0.2 ns at ff_hot, so that was not done.
-     - None yet. The row is met at every corner with 2.6 uA to spare.
-     - The supply row of ``signoff run signoff/dac8.toml`` at commit 30b863c (26.1 to 27.4 uA).
+     - None yet. The row is met at every corner with 2.5 uA to spare.
+     - The supply row of ``signoff run signoff/dac8.toml`` at commit fd3ad65 (26.1 to 27.5 uA).
    * - R1
      - serious
      - The bench lengths were counted short, so CI came to about 126 core-minutes at 20 s per us
@@ -244,8 +245,8 @@ it concerns is built, and says "not built yet" before that.
        run before the dac bench, and the rate is measured at the kept settings.
      - doc/simulation.rst (``make study`` at commit 2ffa638) keeps KLU, chgtol=1e-16 and gear at a
        1 ns step cap, 18.7 core s per us at tt against the plan's 15 s, and projects CI at 159
-       core-minutes, over the 110 that CI allows. Nothing within 12.5 uV of the reference ran
-       faster. The study has since been judged by the rule of R6. .ci/run prints the wall and core
+       core-minutes. Nothing within 12.5 uV of the reference ran faster. The study has since been
+       judged by the rule of R6, which gives the current budget. .ci/run prints the wall and core
        time of each stage.
    * - R2
      - serious
@@ -283,7 +284,12 @@ it concerns is built, and says "not built yet" before that.
        iterations for a converting clock and 249 for a clock of hold at tt. It projects CI at 4.6
        million iterations, 99 core-minutes at the plan's 1.1 ms an iteration and 120 at the 1.37 ms
        measured on the study's loaded machine. .ci/run lists the iterations and core seconds of
-       every run of the tile, 17,266 to 21,570 iterations for a frame run at commit 30b863c.
+       every run of the tile. At commit fd3ad65 the frame bench converts three frames (B16) and a run
+       takes 25,855 to 31,788 iterations, 233,729 for its eight runs against about 158,000 in the
+       projection, which puts CI at about 4.7 million iterations: 101 core-minutes at 1.1 ms and 126
+       at the 1.43 ms that the frame runs of that CI took pinned to two cores, with 15 core-minutes
+       for the rest, over the 110 allowed at the measured rate.
+       The dac bench is not built yet, so no dac run has been measured.
    * - R7
      - serious
      - A trnoise source sets a breakpoint at every sample and filters the noise by its linear
@@ -323,6 +329,38 @@ it concerns is built, and says "not built yet" before that.
        pedestal slope must be compared with this bench (R3).
      - A probe of the ratio deck at ratio code 16 at tt, outside the repository, at commit 30b863c,
        and the conversion run at the same commit.
+   * - B16
+     - moderate
+     - The frame bench converted code 255 only, but the step to code 128 settles in 112.4 ns at tt
+       against 94.2 ns for 255, and is also the slower at ss_cold and sf_cold, so the settle row did
+       not see the slowest step at three corners.
+     - The frame bench converts codes 128 and 255 after a frame of code 0 and takes the slower step
+       at each corner. Code 255 stays the slowest at the hot corners and ff_cold.
+     - doc/dac_settle.rst (``make settle`` at commit fd3ad65) over codes 1, 16, 85, 128 and 255 at
+       every corner. ``tests/test_frame.py`` checks that the slower step is taken, in both orders.
+   * - B17
+     - moderate
+     - The ring check passed an inner guard ring cut by a 1.2 um slot as a tie when it lay inside a
+       closed outer ring. Any slot wider than the 0.5 um that the check bridges did the same.
+     - A tap shape whose extent holds a device is a ring and must close, and a tie is a tap that
+       guards no device on its own.
+     - ``tests/test_rings.py`` (the slotted ring inside a closed ring, slots of 0.5 and 0.505 um, an
+       L-shaped tie one grid step either side of a device, and a slotted ring that shares a side).
+       ``make rings`` on the built cells is unchanged, with 44 rings closed and 88 ties in rt_dac8.
+   * - B18
+     - moderate
+     - Three of the project's own cross-checks were too loose. The supply check (15 % on the total)
+       passed a C V f of the control anywhere from 2.2 to 10.3 uA, and a record without the
+       control's current. The settling check read the same record with the same band. The
+       non-overlap window had been widened to 0.5 to 2 times the slow-inverter delay.
+     - The tile less the follower must lie within 0.85 to 1.75 times C V f of the extracted control
+       (1.24 at tt). The step to code 255 at tt must lie within 0.7 to 1.4 times a two-pole estimate
+       from the loop and slew benches (1.005 at tt). The ratio of the non-overlap gap to the
+       slow-inverter delay must lie within 0.65 to 1.3 (0.93 at ss_cold and 0.88 at ff_hot).
+     - ``tests/test_currents.py`` and ``tests/test_frame.py`` (C V f halved or doubled and a record
+       without the control's current fail, the estimate against a hand value), and
+       ``tests/test_control.py``. The figures of the first two come from their run at commit fd3ad65
+       and those of the third from its run at commit 05e43a3.
 
 The review also found that the switches' on-resistance at ss and 125 C is about 1.9 kOhm um.
 The sizing table gives 1876 ohm um for a 1 um nfet_01v8 at the top of the window, and

@@ -11,7 +11,7 @@ Miller buffer, which stimulates a biopotential front end from stored test vector
 On a fresh machine, from the project's root:
 
     make views    # installs the Python packages, then writes build/gds, build/spice and build/lef
-    make test     # installs the Python packages, then runs the tests
+    make test     # installs the Python packages, builds the views, then runs the tests
 
 Both need Python 3.11, `pip` and the machine tools below. `make signoff` builds the views and runs
 `signoff run signoff/dac8.toml`; `.ci/run` does all of it, as CI runs it, and prints the wall and core
@@ -35,7 +35,7 @@ not built or not met yet.
 | path | contents |
 |---|---|
 | rangetrim/ | the package: tech.py (layers and rules), draw.py, lef.py, route.py (channel routing), rings.py (ring continuity), primitives/, tiles/, cells.py, sizing/ (with the gm/ID tables), benches/, spice.py, simulation.py (the transient settings of every deck of the tile and the control) |
-| benches/ | the ngspice decks of the signoff benches (loop, slew and window of rt_buffer, ratio, convert and frame of rt_dac8; the settle and supply rows name the figures of the frame bench) |
+| benches/ | the ngspice decks of the signoff benches (loop, slew and window of rt_buffer, ratio, convert, frame and settle of rt_dac8; the settle and supply rows name the figures of the frame bench) |
 | views/ | the committed SPICE netlists and LEF abstracts, which signoff compares with the rebuilt ones |
 | signoff/ | dac8.toml, the locked specification dac8.limits.toml, and pending |
 | tests/ | pytest files, with cases/ for inputs the project writes, fixtures/ for files from elsewhere and faults/ for the planted faults |
@@ -43,8 +43,8 @@ not built or not met yet.
 
 After a change to a generator, `make refresh` copies the rebuilt netlists and abstracts into views/.
 `make tables` regenerates the gm/ID tables, `make sizing` the sizing documents and the capacitor budget,
-`make window` the window document, and `make convert` the conversion run of a few codes on the extracted
-tile. `make study` compares transient settings of the extracted tile with a tight reference at tt,
+`make window` the window document, `make convert` the conversion run of a few codes on the extracted
+tile, and `make settle` the settling time of codes 1, 16, 85, 128 and 255 at every corner (doc/dac_settle.rst). `make study` compares transient settings of the extracted tile with a tight reference at tt,
 ss_cold and ff_hot, keeps the one with the fewest Newton iterations whose C2 and OUT levels stay within
 their bounds, writes doc/simulation.rst and prints the kept STEP and OPTIONS, which
 rangetrim/simulation.py holds. `make currents` prints the supply current of the bias, the buffer, the
