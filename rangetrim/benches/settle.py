@@ -19,7 +19,7 @@ COMMAND = "python -m rangetrim.benches.settle"
 
 
 def frames(codes=CODES):
-    """Every code after a frame of code 0, as the frame bench runs its pair."""
+    """Every code after a frame of code 0, as in the frame bench."""
     return [code for pair in ((0, code) for code in codes) for code in pair]
 
 
@@ -53,7 +53,7 @@ def figures(codes=CODES):
 
 
 def settle_times(wave, codes=CODES):
-    """{settle_CODE_ns: ns} of every code, read as the frame bench reads its second frame."""
+    """{settle_CODE_ns: ns} of every code, each step read as the frame bench reads its own."""
     found = spans(codes)
     frame.check(wave, frame.FIRST, max(end for _, end in found.values()))
     return {f"settle_{code}_ns": frame.settle_time(wave["time"], wave["out"], start, end) * 1e9
