@@ -1,7 +1,7 @@
 PYTHON ?= python3
 BUILD ?= build
 
-.PHONY: views test signoff sizing tables window rings convert settle study currents refresh clean
+.PHONY: views test signoff sizing tables window rings convert settle linearity study currents refresh clean
 
 $(BUILD)/.installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
@@ -38,6 +38,10 @@ convert: views
 # codes 1, 16, 85, 128 and 255, each after a frame of code 0, at every corner on the extracted tile
 settle: views
 	$(PYTHON) -m rangetrim.benches.settle doc/dac_settle.rst
+
+# the dac and carry benches at every corner on the extracted tile, and the tt record that the tests read
+linearity: views
+	$(PYTHON) -m rangetrim.benches.dac_report doc/dac_linearity.rst
 
 # transient settings of the extracted tile against a tight reference at tt, ss_cold and ff_hot
 study: views

@@ -1,5 +1,6 @@
 """ngspice runs with the kit's models: one thread, one folder, results read back from a raw file."""
 
+import math
 import os
 import pathlib
 import re
@@ -272,3 +273,84 @@ def sim_folder(text, bench, corner):
     if len(found) != 1:
         raise SimulationError("signoff sim did not say where it ran")
     return ROOT / found[0] / bench / corner
+
+
+class Session:
+    """One interactive ngspice process on a deck, so that a run can change its sources and temperature between
+    analyses and keep its mismatch draw."""
+
+    MARKER = "@@ready"
+
+    def __init__(self, deck, folder):
+        if shutil.which("ngspice") is None:
+            raise SimulationError("ngspice is not installed")
+        self.folder = pathlib.Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / "deck.sp").write_text(deck)
+        self.log = open(self.folder / "ngspice.log", "w")
+        environment = dict(os.environ, OMP_NUM_THREADS="1")
+        self.process = subprocess.Popen(["ngspice", "-p", "deck.sp"], cwd=self.folder, env=environment, text=True,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                        bufsize=1)
+        self.send([])
+
+    def send(self, commands):
+        """What ngspice printed for the commands; an error, a failed measure or an early exit raises."""
+        self.process.stdin.write("\n".join([*commands, f"echo {self.MARKER}"]) + "\n")
+        self.process.stdin.flush()
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("".join(lines))
+                raise SimulationError(f"ngspice stopped in {self.folder}: see ngspice.log")
+            if line.strip() == self.MARKER:
+                break
+            lines.append(line)
+        text = "".join(lines)
+        self.log.write(text)
+        self.log.flush()
+        found = ERRORS.search(text) or re.search(r"^.*\bfailed\b.*$|^\s*Warning.*not available.*$", text,
+                                                 re.M | re.I)
+        if found:
+            raise SimulationError(f"ngspice reported {found[0].strip()!r} in {self.folder}: see ngspice.log")
+        return text
+
+    def close(self):
+        """Ends ngspice and returns its exit code."""
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            pass
+        self.process.stdin.close()
+        code = self.process.wait()
+        self.log.write(self.process.stdout.read())
+        self.log.close()
+        return code
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+        if not self.log.closed:
+            self.log.close()
+
+
+def values(text, names, error=SimulationError):
+    """{name: value} of lines 'name = number' in ngspice's output; each name there once, as a finite number."""
+    found = {}
+    for name in names:
+        lines = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", text, re.M)
+        if len(lines) != 1:
+            raise error(f"ngspice printed {len(lines)} values of {name}, not one")
+        try:
+            found[name] = float(lines[0])
+        except ValueError:
+            raise error(f"{name} = {lines[0]!r} is not a number") from None
+        if not math.isfinite(found[name]):
+            raise error(f"{name} = {lines[0]} is not finite")
+    return found

@@ -36,14 +36,27 @@ def inputs(codes, width=8):
     return clocks
 
 
-def pwl(values, delay=0.0):
-    """A PWL source whose value for clock k is set at the falling edge of clock k - 1, with EDGE edges."""
+def words(codes, width=8, hold=4):
+    """(DIN, SYNC, CONV) for every clock: one idle clock, the words back to back, then hold clocks."""
+    clocks = [(0, 0, 0)]
+    for code in codes:
+        clocks += [(bit, int(k == 0), 1) for k, bit in enumerate(bits(code, width))]
+    return clocks + [(0, 0, 0)] * hold
+
+
+def edges(values, delay=0.0):
+    """[(time, value)] of a PWL whose value for clock k is set at the falling edge of clock k - 1."""
     points = [(0.0, values[0])]
     for k in range(1, len(values)):
         if values[k] != values[k - 1]:
             at = (k - 1) * PERIOD + PERIOD / 2 + delay
             points += [(at, values[k - 1]), (at + EDGE, values[k])]
-    return "pwl(" + " ".join(f"{eng(t)} {'{vdd}' if level else 0}" for t, level in points) + ")"
+    return points
+
+
+def pwl(values, delay=0.0):
+    """The PWL source of a digital input, with EDGE edges."""
+    return "pwl(" + " ".join(f"{eng(t)} {'{vdd}' if level else 0}" for t, level in edges(values, delay)) + ")"
 
 
 def level(bit):

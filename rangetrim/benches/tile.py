@@ -7,9 +7,10 @@ VREFL, VREFH = 0.25, 0.41
 RTRIM = 16
 
 
-def sources(codes, rtrim=RTRIM, otrim=0, width=8):
-    """Deck lines from the supply to the 2 pF load: a frame per code, inputs changing on the falling CLK edge."""
-    clocks = inputs(codes, width)
+def sources(codes, rtrim=RTRIM, otrim=0, width=8, clocks=None):
+    """Deck lines from the supply to the 2 pF load: a frame per code unless clocks are given, inputs changing on
+    the falling CLK edge."""
+    clocks = clocks or inputs(codes, width)
     lines = [
         "vdd vdd 0 {vdd}",
         f"vrefl vrefl 0 {VREFL}",

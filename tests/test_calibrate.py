@@ -1,0 +1,161 @@
+import math
+
+import pytest
+
+from rangetrim import calibrate
+from rangetrim.calibrate import CalibrationError, best, fit, nearest, offset_code, ratio_code, with_offset
+from rangetrim.model import SPAN, Loop, carry_step
+
+LSB = SPAN / 256
+# binary ratio bits of about 0.13 % of the node each, and an offset unit of about 0.5 LSB
+TRIMS = (0.0013, 0.0026, 0.0052, 0.0118, 0.0236)
+KNOWN = Loop(ratio=0.4998, slope=-4e-4, pedestal=7e-4, charge=(-3.5e-4, -3.2e-4), start=5e-4, trims=TRIMS,
+             ratio_code=16, step=3.1e-4, buffer=-4e-4)
+
+
+def readings(loop, codes=(255, 0), ratios=None):
+    """Shares and C1 charge of some words, with a sharing ratio for each bit when ratios is given."""
+    shares, charge = {}, {0: [], 1: []}
+    for code in codes:
+        held, found = loop.start, []
+        for k in range(8):
+            bit = (code >> k) & 1
+            ratio = ratios[bit] if ratios else loop.ratio
+            shared = ratio * (loop.span * bit + loop.charge[bit]) + (1 - ratio) * held
+            found.append(shared)
+            charge[bit].append(loop.charge[bit])
+            held = shared * (1 + loop.slope) + loop.pedestal
+        shares[code] = found
+    return shares, charge
+
+
+def test_fit_returns_known_parameters():
+    shares, charge = readings(KNOWN)
+    found = fit(shares, charge)
+    assert found.ratio == pytest.approx(KNOWN.ratio, abs=1e-9)
+    assert found.slope == pytest.approx(KNOWN.slope, abs=1e-8)
+    assert found.pedestal == pytest.approx(KNOWN.pedestal, abs=1e-9)
+    assert found.start == pytest.approx(KNOWN.start, abs=1e-9)
+    assert found.charge == pytest.approx(KNOWN.charge, abs=1e-12)
+    assert max(abs(value) for value in calibrate.residuals(found, shares).values()) < 1e-9
+
+
+def test_fit_keeps_each_word_start():
+    """A start that differs between the words leaves the other parameters as they were."""
+    shares, charge = readings(KNOWN)
+    moved = Loop(**{**KNOWN.__dict__, "start": KNOWN.start + 9e-4})
+    shares[0] = readings(moved, (0,))[0][0]
+    found = fit(shares, charge)
+    assert found.ratio == pytest.approx(KNOWN.ratio, abs=1e-9)
+    assert found.slope == pytest.approx(KNOWN.slope, abs=1e-8)
+    assert found.start == pytest.approx(KNOWN.start + 4.5e-4, abs=1e-9)
+
+
+def test_word_127_checks_a_zero_share_at_a_high_level():
+    """Word 0 shares a 0 only near VREFL, so words 255 and 0 cannot tell a 0 share that differs from a 1 share at a
+    high level; word 127 ends on one at about 79 mV."""
+    same, charge = readings(KNOWN, (255, 0, 127))
+    loop = fit({code: same[code] for code in (255, 0)}, charge)
+    assert abs(loop.level(127) - same[127][-1]) / LSB < 0.001
+
+    split, charge = readings(KNOWN, (255, 0, 127), ratios=(KNOWN.ratio + 0.002, KNOWN.ratio))
+    loop = fit({code: split[code] for code in (255, 0)}, charge)
+    assert abs(loop.level(127) - split[127][-1]) / LSB > 0.5
+
+
+@pytest.mark.parametrize("shares, charge", [
+    ({255: [0.08] * 8}, {0: [0.0], 1: [0.0]}),
+    ({255: [0.08] * 8, 0: [0.0] * 7}, {0: [0.0], 1: [0.0]}),
+    ({255: [0.08] * 8, 0: [0.0] * 7 + [math.nan]}, {0: [0.0], 1: [0.0]}),
+    ({255: [0.08] * 8, 0: [0.0] * 7 + ["0.0"]}, {0: [0.0], 1: [0.0]}),
+    ({255: [0.08] * 8, 0: [0.0] * 8}, {0: [], 1: [0.0]}),
+    ({255: [0.08] * 8, 0: [0.0] * 8}, {1: [0.0]}),
+    ({255: [0.08] * 8, 256: [0.0] * 8}, {0: [0.0], 1: [0.0]}),
+    ({255: [0.08] * 8, 0: [0.0] * 8}, {0: [None], 1: [0.0]}),
+])
+def test_missing_or_garbled_levels_fail(shares, charge):
+    with pytest.raises(CalibrationError):
+        fit(shares, charge)
+
+
+def test_words_that_cannot_separate_the_parameters_fail():
+    """Word 1 has its 1 in the first share only, which its own start absorbs, so a and the pedestal merge."""
+    shares, charge = readings(KNOWN, (0, 1))
+    with pytest.raises(CalibrationError, match="separate"):
+        fit(shares, charge)
+
+
+def test_ratio_code_brings_the_carry_to_one_lsb():
+    choice = ratio_code(KNOWN)
+    assert 0 < choice.code < 31 and not choice.at_end
+    step = abs(carry_step(KNOWN.at(choice.code)) - 1)
+    for neighbour in (choice.code - 1, choice.code + 1):
+        assert step <= abs(carry_step(KNOWN.at(neighbour)) - 1)
+    assert abs(choice.estimate - choice.code) <= 1
+    assert set(choice.compared) >= {8, 24, choice.code - 1, choice.code, choice.code + 1}
+
+
+@pytest.mark.parametrize("ratio, end", [(0.49, 0), (0.51, 31)])
+def test_ratio_estimate_outside_the_range_is_clamped(ratio, end):
+    """A node far too large puts the estimate below 0, one far too small above 31."""
+    loop = Loop(**{**KNOWN.__dict__, "ratio": ratio})
+    choice = ratio_code(loop)
+    assert (choice.estimate < 0) if end == 0 else (choice.estimate > 31)
+    assert choice.code == end and choice.at_end
+    assert set(choice.compared) == {end, end + (1 if end == 0 else -1), 8, 24}
+
+
+def test_offset_code_brings_out_to_vrefl():
+    loop = with_offset(KNOWN, 1.8 * LSB)
+    choice = offset_code(loop)
+    assert choice.code < 0 and not choice.at_end
+    assert abs(loop.out(0, choice.code)) <= abs(loop.out(0, choice.code - 1))
+    assert abs(loop.out(0, choice.code)) <= abs(loop.out(0, choice.code + 1))
+    assert abs(loop.out(0, choice.code)) / LSB < 0.26
+
+
+@pytest.mark.parametrize("out, end", [(20 * LSB, -31), (-20 * LSB, 31)])
+def test_offset_estimate_beyond_the_range_is_clamped(out, end):
+    choice = offset_code(with_offset(KNOWN, out))
+    assert abs(choice.estimate) > 31
+    assert choice.code == end and choice.at_end
+
+
+def test_with_offset_matches_out():
+    loop = with_offset(KNOWN, 1e-3, offset_code=-4)
+    assert loop.out(0, -4) == pytest.approx(1e-3, abs=1e-15)
+
+
+@pytest.mark.parametrize("scores, centre, expected", [
+    ({4: 0.3, 5: 0.2, 6: 0.1}, 5, 6),
+    ({4: 0.1, 5: 0.2, 6: 0.3}, 5, 4),
+    ({4: 0.2, 5: 0.1, 6: 0.2}, 5, 5),
+    ({4: 0.1, 5: 0.2, 6: 0.1}, 5, 4),
+])
+def test_neighbours_in_both_orders(scores, centre, expected):
+    assert best(scores.get, centre, 0, 31)[0] == expected
+
+
+@pytest.mark.parametrize("centre, low, high, compared", [(0, 0, 31, {0, 1}), (31, 0, 31, {30, 31}),
+                                                         (-31, -31, 31, {-31, -30})])
+def test_end_code_compared_with_its_one_neighbour(centre, low, high, compared):
+    assert set(best(lambda code: 1.0, centre, low, high)[1]) == compared
+
+
+@pytest.mark.parametrize("estimate, code, outside", [(-0.4, 0, True), (-3.0, 0, True), (31.2, 31, True),
+                                                     (30.6, 31, False), (12.5, 13, False), (12.49, 12, False)])
+def test_nearest(estimate, code, outside):
+    assert nearest(estimate, 0, 31) == (code, outside)
+
+
+def test_estimate_not_a_number_fails():
+    with pytest.raises(CalibrationError):
+        nearest(math.nan, 0, 31)
+
+
+def test_trims_without_sensitivity_fail():
+    flat = Loop(**{**KNOWN.__dict__, "trims": (0.0,) * 5})
+    with pytest.raises(CalibrationError):
+        ratio_code(flat)
+    with pytest.raises(CalibrationError):
+        offset_code(Loop(**{**KNOWN.__dict__, "step": 0.0}))

@@ -1,0 +1,255 @@
+import json
+import math
+import pathlib
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from rangetrim import calibrate
+from rangetrim.benches import dac
+from rangetrim.benches.logic import PERIOD
+from rangetrim.model import Loop, carry_step
+from rangetrim.spice import Session, SimulationError, corners, values
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASE = ROOT / "tests" / "cases" / "dac_tt.json"
+FAULTS = ROOT / "tests" / "faults"
+LSB = dac.LSB
+
+
+def loop_of(fields):
+    return Loop(**{**fields, "charge": tuple(fields["charge"]), "trims": tuple(fields["trims"])})
+
+
+@pytest.fixture(scope="module")
+def case():
+    return json.loads(CASE.read_text())
+
+
+@pytest.fixture(scope="module")
+def ratio_bench():
+    from rangetrim.sizing.dac import measure
+
+    return measure("tt")
+
+
+def test_read_times_and_names():
+    words = dac.Words((255, 0), (0, 1))
+    lines = words.measures()
+    assert len(lines) == 2 * 8 * 2 + 1
+    # word 0 starts in clock 9, after the idle clock and word 255, and its first P2 ends as clock 10 begins at 625 ns
+    assert lines["c2_1_1"] == "meas tran c2_1_1 find v(xdut.c2) at=624n"
+    assert lines["c1_1_8"].endswith("when v(xdut.sse)=0.2 rise=16")
+    assert lines["out"] == "meas tran out find v(out) at=1.3115u"
+    assert words.stop() == pytest.approx(21 * PERIOD)
+
+    checked = dac.CHECK_WORDS.measures()
+    assert "c2_1_8" in checked and "c2_1_7" not in checked and "c1_1_8" not in checked
+    assert checked["c2_2_8"] == f"meas tran c2_2_8 find v(xdut.c2) at={dac.eng(25 * PERIOD - 1e-9)}"
+    assert "out" not in dac.CARRY_WORDS.measures()
+
+
+def test_every_run_does_the_same_work():
+    """The fit, then the verification words: 21 and 37 clocks, two of them idle, and the same at every corner."""
+    clocks = len(dac.FIT_WORDS.clocks()) + len(dac.CHECK_WORDS.clocks())
+    assert clocks == 58
+    assert len(dac.CARRY_WORDS.clocks()) == 1 + 14 * 8
+
+
+def test_signed_offset_words():
+    assert dac.word(8) == 8 and dac.word(-8) == 40 and dac.word(0) == 0 and dac.word(-31) == 63
+
+
+def test_analysis_sets_trims_inputs_and_temperature():
+    commands = dac.analysis(dac.CHECK_WORDS, 125.0, 1.8, ratio_code=0b10110, otrim=-5)
+    assert "alter vr0 dc=0" in commands and "alter vr1 dc=1.8" in commands and "alter vr4 dc=1.8" in commands
+    assert "alter vo0 dc=1.8" in commands and "alter vo1 dc=0" in commands and "alter vo5 dc=1.8" in commands
+    assert commands.index("option temp=125.0") < next(k for k, line in enumerate(commands) if line.startswith("tran"))
+    sync = next(line for line in commands if line.startswith("alter @vsync[pwl]"))
+    # SYNC rises on the falling edge of the idle clock and of clocks 8, 16 and 24
+    assert sync.count(" 1.8 ") == 8
+    assert dac.analysis(dac.FIT_WORDS, 27, 1.8)[0] == "option temp=27"
+
+
+def test_temperature_read_once():
+    assert dac.temperature("Doing analysis at TEMP = 125.000000 and TNOM = 27.000000") == 125.0
+    for text in ("", "Doing analysis at TEMP = 27.0\nDoing analysis at TEMP = 27.0"):
+        with pytest.raises(dac.BenchError):
+            dac.temperature(text)
+
+
+def test_values_read_once_as_numbers():
+    assert values("c2_0_1 = 2.5e-01\nout =  0.25\n", ["c2_0_1", "out"]) == {"c2_0_1": 0.25, "out": 0.25}
+    for text in ("out = 0.25\nout = 0.26", "", "out = nan", "out = failed"):
+        with pytest.raises(SimulationError):
+            values(text, ["out"])
+
+
+NETLIST = """.subckt rt_dac8 VDD VSS
+X1 c1 VSS sky130_fd_pr__cap_mim_m3_1 l=11.03 w=11.03
+X2 c2 VSS sky130_fd_pr__cap_mim_m3_1 l=10.47 w=10.47
+{ratio}
+{offset}
+.ends
+"""
+
+
+def netlist(ratio=(1, 2, 4, 9, 18), offset=(1, 2, 4, 8, 16), square=True):
+    lines = [f"X{k}{n} rt{k} VSS sky130_fd_pr__cap_mim_m3_1 l=1 w={1 if square else 1.2}"
+             for k, count in enumerate(ratio) for n in range(count)]
+    more = [f"Y{k}{n} c2 ob{k} sky130_fd_pr__cap_mim_m3_1 l=1.245 w=1.245"
+            for k, count in enumerate(offset) for n in range(count)]
+    return NETLIST.format(ratio="\n".join(lines), offset="\n".join(more))
+
+
+def test_capacitors_of_the_trims():
+    found = dac.capacitors(netlist(), corners()["tt"])
+    unit = 2e-15 * (1 + 0.15) ** 2
+    assert found["c1"] == pytest.approx(2e-15 * 11.18 ** 2)
+    assert found["ratio"] == pytest.approx([unit * count for count in (1, 2, 4, 9, 18)])
+    assert found["unit"] == pytest.approx(2e-15 * 1.395 ** 2)
+
+
+@pytest.mark.parametrize("text", [netlist(ratio=(1, 2, 4, 9, 0)), netlist(offset=(0, 2, 4, 8, 16)),
+                                  netlist(square=False), "", netlist().replace("c1 VSS", "c3 VSS")])
+def test_capacitors_missing_or_garbled_fail(text):
+    with pytest.raises(dac.BenchError):
+        dac.capacitors(text, corners()["tt"])
+
+
+def test_completed_loop_moves_its_node():
+    caps = {"c1": 2e-12, "ratio": [2.6e-15 * k for k in (1, 2, 4, 9, 18)], "unit": 3.9e-15}
+    loop = dac.completed(Loop(ratio=0.5), caps, 16)
+    assert loop.trims[4] == pytest.approx(18 * 2.6e-15 / 2e-12)
+    assert loop.step == pytest.approx(3.9e-15 * 0.16 / 2e-12)
+    # 1 % of the node more at code 31 than at 16 lowers the ratio as 1 / (1 + 1.0xx)
+    assert loop.at(31).ratio == pytest.approx(1 / (2 + sum(loop.trims[:4])))
+
+
+def test_session_reads_and_fails(tmp_path):
+    deck = "* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.end\n"
+    with Session(deck, tmp_path / "good") as session:
+        text = session.send(["op", "print v(b)"])
+        assert values(text, ["v(b)"]) == {"v(b)": pytest.approx(0.5)}
+        with pytest.raises(SimulationError):
+            session.send(["meas tran missing find v(b) at=1n"])
+        assert session.close() == 0
+    with Session(deck, tmp_path / "bad") as session:
+        with pytest.raises(SimulationError):
+            session.send(["print v(nowhere)"])
+
+
+# the recorded run at tt
+
+def test_case_is_a_whole_run(case):
+    assert case["corner"] == "tt" and case["temp"] == 27
+    for name in dac.FIT_WORDS.measures():
+        assert math.isfinite(case["fit_levels"][name])
+    assert case["figures"]["iterations"] <= 56000
+
+
+def test_refit_of_the_recorded_levels(case):
+    """The fit of the recorded levels gives the recorded loop, and every residual is under 0.01 LSB."""
+    levels = case["fit_levels"]
+    shares = dac.FIT_WORDS.shares(levels)
+    loop = calibrate.fit(shares, dac.FIT_WORDS.charge(levels))
+    assert loop.ratio == pytest.approx(case["fit"]["ratio"], abs=1e-9)
+    assert max(abs(value) for value in calibrate.residuals(loop, shares).values()) / LSB < 0.01
+
+
+@pytest.mark.simulates
+def test_fit_against_the_reduced_ratio_bench(case, ratio_bench):
+    """The reduced ratio bench at ratio codes 0 and 31 against the fitted loop moved there.
+
+    The bench reads one share against C1 read before SS closes, so the channel charge that SS takes from both
+    nodes when it closes (about 2 um x 0.15 um x 8.3 fF/um2 x 0.9 V over 4 pF, up to 0.6 mV) raises its ratio by
+    up to 0.4 %, and the fit counts the MIM units of the ratio array only, not their switches. The ratios agree
+    within 0.004, the bench above the fit, and the span of the trim within 15 %. A ratio error a - 1/2 of the
+    wrong sign at either code, or twice the span, fails."""
+    found = ratio_bench
+    bench = {code: 1 / (2 + found[f"c2_code{code}_pct"] / 100) for code in (0, 31)}
+    loop = loop_of(case["fit"])
+    fitted = {code: loop.at(code).ratio for code in (0, 31)}
+    for code in (0, 31):
+        assert 0 < bench[code] - fitted[code] < 0.004
+    assert (bench[0] - bench[31]) / (fitted[0] - fitted[31]) == pytest.approx(1.0, abs=0.15)
+
+
+@pytest.mark.simulates
+def test_pedestals_against_half_the_channel_charge(case, ratio_bench):
+    """SH and SR leave about half the channel charge of their 2 um NMOS, W L Cox (VDD - V - Vth) / 2C, with a
+    Vth of 0.5 V: 0.55 mV for SH at VREFH on C1 and 0.65 mV for SR at VREFL on C2. The dummies and the gate
+    overlap move it, so the band is 0.5 to 2 times the hand value, and a pedestal of the wrong sign fails."""
+    cox, width, length, threshold = 8.3e-15, 2.0, 0.15, 0.5
+
+    def hand(level, capacitance):
+        return -width * length * cox * (1.8 - level - threshold) / 2 / capacitance
+
+    loop = loop_of(case["fit"])
+    sh = loop.charge[1]
+    sr = ratio_bench["sr_pedestal_uv"] * 1e-6
+    assert 0.5 < sh / hand(0.41, 2e-12) < 2
+    assert 0.5 < sr / hand(0.25, 2e-12 * (1 / loop.ratio - 1)) < 2
+
+
+def test_loop_predicts_the_verification_words(case):
+    """At 27 C the first fit, moved to the chosen ratio code, gives the four verification words within 0.1 LSB."""
+    loop = loop_of(case["fit"]).at(int(case["figures"]["ratio_code"]))
+    levels = dac.CHECK_WORDS.last(case["levels"])
+    for code, level in levels.items():
+        assert abs(loop.level(code) - level) / LSB < 0.1
+
+
+# faults, checked before signoff runs them
+
+def patched(tmp_path, name):
+    shutil.copytree(ROOT / "rangetrim", tmp_path / "rangetrim", ignore=shutil.ignore_patterns("__pycache__"))
+    done = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(FAULTS / f"{name}.patch")],
+                          cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    head = (FAULTS / f"{name}.patch").read_text().split("\n---", 1)[0]
+    assert "deliberate test bug" in head.lower()
+    return head
+
+
+def test_worst_trim_kept_is_off_by_more_than_three_lsb(tmp_path, case):
+    head = patched(tmp_path, "worst_trim_kept")
+    assert "spec:offset_typical" in head
+    script = ("import json, sys\n"
+              "from rangetrim import calibrate\n"
+              "from rangetrim.model import Loop\n"
+              "fields = json.loads(sys.stdin.read())\n"
+              "loop = Loop(**{**fields, 'charge': tuple(fields['charge']), 'trims': tuple(fields['trims'])})\n"
+              "ratio, offset = calibrate.trims(loop)\n"
+              "print(offset.code, loop.at(ratio.code).out(0, offset.code))\n")
+    done = subprocess.run([sys.executable, "-c", script], cwd=tmp_path, input=json.dumps(case["fit"]),
+                          capture_output=True, text=True, env={"PYTHONPATH": str(tmp_path), "PATH": "/usr/bin:/bin"})
+    assert done.returncode == 0, done.stderr
+    code, out = done.stdout.split()
+    assert abs(float(out)) / LSB >= 3.5
+    assert abs(int(code)) == 8
+
+    loop = loop_of(case["fit"])
+    ratio, offset = calibrate.trims(loop)
+    assert abs(loop.at(ratio.code).out(0, offset.code)) / LSB < 0.5
+
+
+def test_sharing_cap_large_lands_beyond_code_zero(tmp_path, case):
+    """The patched C2 units hold 4 % more, so the node at ratio code 0 lies above C1 and the carry DNL at code 0
+    stays past 0.5 LSB."""
+    head = patched(tmp_path, "sharing_cap_large")
+    assert "spec:dnl_typical" in head
+    text = (tmp_path / "rangetrim" / "cells.py").read_text()
+    assert "unit2=10.68" in text
+    grown = (10.68 + 0.15) ** 2 / (10.47 + 0.15) ** 2
+    assert grown == pytest.approx(1.04, abs=0.001)
+
+    loop = loop_of(case["fit"])
+    node = 1 / loop.ratio - 1
+    c2 = 8 * 2e-15 * (10.47 + 0.15) ** 2 / (8 * 2e-15 * (11.03 + 0.15) ** 2)
+    moved = Loop(**{**loop.__dict__, "ratio": 1 / (1 + node + c2 * (grown - 1))})
+    choice = calibrate.ratio_code(moved)
+    assert choice.code == 0 and choice.at_end
+    assert abs(carry_step(moved.at(0)) - 1) > 1.0
