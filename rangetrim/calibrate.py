@@ -86,12 +86,21 @@ def with_offset(loop, out, word=0, offset_code=0, width=8):
     return dataclasses.replace(loop, buffer=out - loop.join * (loop.held(word, width) + loop.step * offset_code))
 
 
+def start_of(loop, code, first):
+    """C2 after SR opens, above VREFL, that gives a word's first share in the loop."""
+    bit = code & 1
+    return (first - loop.ratio * (loop.span * bit + loop.charge[bit])) / (1 - loop.ratio)
+
+
 def residuals(loop, shares, width=8):
-    """{(code, share): model less level} over every share given."""
+    """{(code, share): model less level} over shares 2 to N of each word, the loop run from the word's own first
+    share, which sets its start."""
     found = {}
     for code, levels in shares.items():
-        for k, (model, level) in enumerate(zip(loop.shares(code, width), levels)):
-            found[(code, k + 1)] = model - _level(level, f"share {k + 1} of word {code}")
+        levels = [_level(value, f"share {k + 1} of word {code}") for k, value in enumerate(levels)]
+        model = dataclasses.replace(loop, start=start_of(loop, code, levels[0])).shares(code, width)
+        for k in range(1, width):
+            found[(code, k + 1)] = model[k] - levels[k]
     return found
 
 

@@ -29,6 +29,7 @@ EARLY = 1e-9
 # C1 is read as the SS enable rises through 0.2 V, after SH, SL and SR have opened and before SS closes
 OPENED = 0.2
 RECORD = "dac.json"
+COUNTS = ("trim_at_end", "ratio_code", "offset_code", "iterations", "points")
 
 
 class BenchError(RuntimeError):
@@ -164,15 +165,6 @@ def completed(loop, caps, ratio_code):
                                step=caps["unit"] * SPAN / node)
 
 
-def starts(loop, shares):
-    """{code: C2 after SR opens, above VREFL}, each word's own start given the loop's ratio and charge."""
-    found = {}
-    for code, levels in shares.items():
-        bit = code & 1
-        found[code] = (levels[0] - loop.ratio * (loop.span * bit + loop.charge[bit])) / (1 - loop.ratio)
-    return found
-
-
 def lsb_error(model, levels):
     """{code: model less level in LSB}."""
     return {code: (model[code] - level) / LSB for code, level in levels.items()}
@@ -253,7 +245,8 @@ def run(kind, folder, header, netlist, corner, temp, vdd):
               "offset": dataclasses.asdict(offset) | {"compared": {
                   str(code): value for code, value in offset.compared.items()}},
               "untrimmed_carry_lsb": carry_step(first, WIDTH) - 1, "fit_levels": found, "levels": checked,
-              "starts": {str(code): value for code, value in starts(first, FIT_WORDS.shares(found)).items()},
+              "starts": {str(code): calibrate.start_of(first, code, levels[0])
+                         for code, levels in FIT_WORDS.shares(found).items()},
               "errors_lsb": {str(key): value for key, value in errors.items()}, "statistics": statistics}
     (pathlib.Path(folder) / RECORD).write_text(json.dumps(record, indent=1) + "\n")
     return figures
@@ -277,7 +270,7 @@ def main():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["core_s"] = usage.ru_utime + usage.ru_stime
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.0f}" if name in COUNTS else f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
