@@ -25,7 +25,8 @@ it concerns is built, and says "not built yet" before that.
        codes 64 and 128, with DIN, SYNC and CONV changing exactly on the falling CLK edge, the second
        word after a hold in which the clock has stopped, and finds no overlap of P1 and P2, no SH, SL
        or SR pulse outside P1, no SS pulse outside P2, SS closed in the P2 of the eighth clock, and
-       P1 in the first nine clocks of each frame only. The dac bench is not built yet.
+       P1 in the first nine clocks of each frame only. The dac and carry benches change the inputs
+       the same way at every corner, with words back to back (doc/dac_linearity.rst).
    * - DR2
      - serious
      - The offset array, about 6 % of C2, was left out of the C2 budget, which puts the carry DNL
@@ -39,7 +40,8 @@ it concerns is built, and says "not built yet" before that.
        on the extracted rt_dac8 at every corner, 2.88 % or more below C1 at ratio code 0 (ff_cold) and
        0.43 % or more above it at code 31 (ss_hot).
        ``tests/test_dac_sizing.py`` checks the bracket and compares the bench at tt with the drawn
-       capacitors. trim_at_end waits for the dac bench.
+       capacitors. The dac bench prints trim_at_end, 0 at every corner with ratio codes 11 (ff_cold)
+       to 23 (ss_hot) in doc/dac_linearity.rst (``make linearity`` at commit b5ac870).
    * - DR3
      - serious
      - The input pair's gate charge follows each share and acts as 1 to 1.9 % of extra C2 that
@@ -48,7 +50,9 @@ it concerns is built, and says "not built yet" before that.
        at the start of the hold.
      - ``tests/test_control.py`` checks that SD is closed through the hold and that SP and SD are
        never closed together (1.36 ns apart at ss_cold and 1.34 ns at ff_hot in the run named in
-       the cells document). model_error_lsb waits for the dac bench.
+       the cells document). model_error_lsb of the dac bench is 0.017 LSB or less at every corner,
+       and the carry DNL at -40 C and 125 C with the trims found at 27 C is 0.342 LSB or less
+       (ss_hot) (doc/dac_linearity.rst at commit b5ac870).
    * - DR4
      - serious
      - Settling was budgeted with a single pole, which leaves a 60 deg follower 1.2 LSB from final
@@ -75,15 +79,20 @@ it concerns is built, and says "not built yet" before that.
        iterations in all. At commit 0a14b6e, with the frame bench
        also in 40 mismatch samples and under the fault at every corner, it took 1568 s pinned to two
        cores. The conversion run (``make convert``) timed one extracted run of the first tile at
-       commit a8ca600 at 56 s a frame. The dac bench is not built yet. The simulator study projects
-       the plan's CI in R6.
+       commit a8ca600 at 56 s a frame. A dac run at tt takes 47,435 iterations and 52 core seconds
+       (doc/dac_linearity.rst at commit b5ac870). The CI total is in R6.
    * - DR6
      - serious
      - Under the sharing capacitor fault the ratio estimate falls outside the trim range, where
        raising crashes the run and wrapping measures the wrong codes.
      - A code outside the range is clamped to the end code and compared with its one neighbour,
        and the bench prints trim_at_end.
-     - Not built yet (the calibration).
+     - ``tests/test_calibrate.py`` clamps ratio estimates below 0 and above 31 and offset estimates
+       beyond -31 and +31, compares an end code with its one neighbour and sets trim_at_end. The
+       sharing_cap_large fault (tests/faults/sharing_cap_large.patch) clamps the ratio code to 0 and
+       is caught by spec:dnl_typical with 1.104 LSB at tt in ``signoff run signoff/dac8.toml`` at
+       commit df3b4d8. ``tests/test_dac.py`` checks on the tt record that the patched C2 lands
+       beyond code 0 with a carry DNL over 1 LSB.
    * - DR7
      - moderate
      - Doubling the tail mirror adds only 4 uA, so that fault still passes the supply row.
@@ -97,7 +106,10 @@ it concerns is built, and says "not built yet" before that.
      - moderate
      - With offset probes close to the optimum, a calibration that keeps the worst code can pass.
      - The offset probes are at codes -8 and +8, 4 LSB each side.
-     - Not built yet (the offset calibration).
+     - ``tests/test_dac.py`` applies tests/faults/worst_trim_kept.patch to a copy and runs its
+       calibration on the tt fit of doc/dac_linearity.rst, which keeps offset code +8 at 5.79 LSB
+       from VREFL in the loop, against 3.5 LSB. ``signoff run signoff/dac8.toml`` at commit df3b4d8
+       catches the fault by spec:offset_typical with 5.95 LSB at tt.
    * - DR9
      - moderate
      - The kT/C hand check used 37 uV, the value for 4 pF, where 2 pF at 125 C gives 52 uV.
@@ -257,7 +269,8 @@ it concerns is built, and says "not built yet" before that.
        drawn at 10.47 um instead of 10.43 um, 0.68 % of C1 more.
      - The conversion run (``make convert`` at commit 30b863c) gives a carry step from code 127 to
        128 on C2 of 600 uV, 0.97 LSB of its endpoint line, at ratio code 16 and tt. The sharing
-       capacitor fault is not built yet.
+       capacitor fault draws the C2 units at 10.68 um, 4.0 % more, and spec:dnl_typical catches it
+       at tt with 1.104 LSB (``signoff run signoff/dac8.toml`` at commit df3b4d8).
    * - R3
      - serious
      - The single-share ratio bench was biased by the pedestals of SH and SR, and the fit of a
@@ -269,8 +282,30 @@ it concerns is built, and says "not built yet" before that.
        to -454 uV for SH and -954 to -1158 uV for SR, against about 0.5 mV each in the plan. The
        reduction moves the reading at ratio code 0 by 1.50 to 1.94 % of C1.
        ``tests/test_dac_sizing.py`` recomputes the bench's reduced figure at tt from its plain
-       reading and the two pedestals, and checks the reduction on made-up levels. The comparison
-       with the fit is not built yet.
+       reading and the two pedestals, and checks the reduction on made-up levels. The dac bench fits
+       one slope against the shared level for both bits, a charge of C1 for each bit and a start for
+       each word (rangetrim/calibrate.py). ``tests/test_calibrate.py`` fits levels made from known
+       parameters back within 1e-9 and shows that word 127 sees a 0 share that differs at a high
+       level. ``tests/test_dac.py`` compares the fit at tt with the reduced bench at ratio codes 0
+       and 31 (B15) and the SH and SR pedestals with half their channel charge by hand.
+   * - R4
+     - serious
+     - Words 127 and 128 were read on C2 within 29 ns of the join of SD, 1 to 4 mV below the held
+       level, so model_error_lsb read about 1 LSB.
+     - Words 127 and 128 are read on C2 at the end of the P2 of their eighth clock, before SD joins,
+       and the offset row is taken from OUT of word 0 after four clocks of hold.
+     - ``tests/test_dac.py::test_read_times_and_names``. model_error_lsb is 0.002 to 0.017 LSB over
+       the corners (doc/dac_linearity.rst at commit b5ac870) and 0.021 LSB at most over the 40
+       samples (``signoff run signoff/dac8.toml`` at commit df3b4d8).
+   * - R5
+     - moderate
+     - Away from 27 C, dnl_lsb and inl_lsb came from the loop fitted at 27 C, which cannot see a
+       ratio that moves with temperature.
+     - Word 255 is among the verification words, C2 is read at every P2 of words 255 and 0, and
+       the loop is fitted again at the corner's temperature with the chosen codes.
+     - doc/dac_linearity.rst at commit b5ac870 gives dnl_lsb and inl_lsb of the refitted loop at
+       every corner, 0.350 and 0.175 LSB at most (ss_hot), where the trim found at 27 C leaves a
+       carry DNL of 0.342 LSB at 125 C (B19).
    * - R6
      - serious
      - A converting clock costs about 1,000 iterations and a clock of hold about 185, so a CI
@@ -289,7 +324,14 @@ it concerns is built, and says "not built yet" before that.
        projection, which puts CI at about 4.7 million iterations: 101 core-minutes at 1.1 ms and 126
        at the 1.43 ms that the frame runs of that CI took pinned to two cores, with 15 core-minutes
        for the rest, over the 110 allowed at the measured rate.
-       The dac bench is not built yet, so no dac run has been measured.
+       A dac run is 58 clocks (56 and one idle lead clock for each of its two transients) and takes
+       43,025 to 51,147 iterations over the corners, and a carry run 106,670 to 132,280
+       (doc/dac_linearity.rst at commit b5ac870). ``signoff run signoff/dac8.toml`` at commit df3b4d8,
+       on eight cores, ran 64 tile runs (frame, dac with 40 samples, carry and three faults), 3.40
+       million iterations in 75.7 core-minutes, 1.34 ms an iteration with eight runs side by side.
+       Adding the plan's dac10, FFT, ktc and injection runs (1.7 million) gives about 5.1 million:
+       94 core-minutes at 1.1 ms and 114 at 1.34 ms, with about 15 for the rest, so the whole plan is
+       over the 110 allowed at both rates.
    * - R7
      - serious
      - A trnoise source sets a breakpoint at every sample and filters the noise by its linear
@@ -303,7 +345,9 @@ it concerns is built, and says "not built yet" before that.
      - signoff runs only the benches that a row names, so goals on carry.dnl_lsb and
        model_error_lsb would never have been measured.
      - The locked rows carry_codes, model_error, model_error_mc and model_error10 replace the goals.
-     - Not built yet (the dac, carry and dac10 benches). signoff/pending carries the four rows.
+     - ``signoff run signoff/dac8.toml`` at commit df3b4d8 measures carry_codes at the seven corners
+       (0.162 LSB at most, ss_hot) and model_error over the seven corners and the 40 samples
+       (0.017 and 0.021 LSB at most). model_error10 waits for the dac10 bench.
    * - R9
      - serious
      - 56 correlated reads of C2 give the variance a spread of 24 %, so a 20 % band in rms failed a
@@ -322,13 +366,15 @@ it concerns is built, and says "not built yet" before that.
      - The reduced ratio bench puts the C2 node at -0.97 % of C1 at ratio code 16 and tt, while the
        conversion run at the same code gives a carry step of 0.97 LSB, which is about +0.02 %. The
        bench reads the share while SS is still closed, so the channel charge of SS is in its
-       reading, and the conversion also carries the pedestal that SS leaves at each share. The two
-       effects have not been separated.
-     - None yet. The centre is set by the conversion, which is the reference of the plan, and the
-       range still brackets C1 at every corner. The dac bench's fit of the sharing ratio and the
-       pedestal slope must be compared with this bench (R3).
-     - A probe of the ratio deck at ratio code 16 at tt, outside the repository, at commit 30b863c,
-       and the conversion run at the same commit.
+       reading, and the conversion also carries the pedestal that SS leaves at each share.
+     - None. The fit of the dac bench puts the ratio at codes 0 and 31 at 0.5058 and 0.4946 at tt,
+       against 0.5088 and 0.4963 from the bench. The bench's single share carries the channel charge
+       that SS takes from both nodes when it closes (up to 0.6 mV over 4 pF by hand, up to 0.4 % of
+       the ratio), which the fit puts in the pedestal of SS, and the fit counts only the MIM units of
+       the ratio array, whose span is 10 % under the bench's. The calibration works from the fit.
+     - ``tests/test_dac.py::test_fit_against_the_reduced_ratio_bench`` (the bench above the fit by
+       0.004 or less at codes 0 and 31, and the spans within 15 %) on the tt record of
+       doc/dac_linearity.rst at commit b5ac870.
    * - B16
      - moderate
      - The frame bench converted code 255 only, but the step to code 128 settles in 112.4 ns at tt
@@ -361,6 +407,20 @@ it concerns is built, and says "not built yet" before that.
        without the control's current fail, the estimate against a hand value), and
        ``tests/test_control.py``. The figures of the first two come from their run at commit fd3ad65
        and those of the third from its run at commit 05e43a3.
+   * - B19
+     - moderate
+     - At ss_hot the ratio code found at 27 C (23) leaves a carry DNL of 0.342 LSB at 125 C, against
+       0.133 LSB or less at the other corners, so the sharing ratio in conversion moves with
+       temperature most at ss with low passives. The cause has not been separated.
+     - None yet. The dnl and carry_dnl rows are met with 0.15 LSB to spare.
+     - doc/dac_linearity.rst (``make linearity`` at commit b5ac870).
+   * - B20
+     - minor
+     - SR does not clear C2 entirely in its P1. The start of a word that follows word 255 lies 0.48
+       to 0.63 % of the span above that of a word after the idle clock.
+     - None. The start weighs 2^-8 in the final level of an 8-bit word (under 0.01 LSB) and 2^-10 in
+       a 10-bit word. The fit gives every word its own start.
+     - doc/dac_linearity.rst at commit b5ac870, and ``tests/test_calibrate.py::test_fit_keeps_each_word_start``.
 
 The review also found that the switches' on-resistance at ss and 125 C is about 1.9 kOhm um.
 The sizing table gives 1876 ohm um for a 1 um nfet_01v8 at the top of the window, and
