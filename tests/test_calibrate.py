@@ -13,8 +13,8 @@ KNOWN = Loop(ratio=0.4998, slope=-4e-4, pedestal=7e-4, charge=(-3.5e-4, -3.2e-4)
              ratio_code=16, step=3.1e-4, buffer=-4e-4)
 
 
-def readings(loop, codes=(255, 0), ratios=None):
-    """Shares and C1 charge of some words, with a sharing ratio for each bit when ratios is given."""
+def readings(loop, codes=(255, 0), ratios=None, slopes=None):
+    """Shares and C1 charge of some words, with a sharing ratio or a slope for each bit when given."""
     shares, charge = {}, {0: [], 1: []}
     for code in codes:
         held, found = loop.start, []
@@ -24,7 +24,7 @@ def readings(loop, codes=(255, 0), ratios=None):
             shared = ratio * (loop.span * bit + loop.charge[bit]) + (1 - ratio) * held
             found.append(shared)
             charge[bit].append(loop.charge[bit])
-            held = shared * (1 + loop.slope) + loop.pedestal
+            held = shared * (1 + (slopes[bit] if slopes else loop.slope)) + loop.pedestal
         shares[code] = found
     return shares, charge
 
@@ -60,6 +60,16 @@ def test_word_127_checks_a_zero_share_at_a_high_level():
 
     split, charge = readings(KNOWN, (255, 0, 127), ratios=(KNOWN.ratio + 0.002, KNOWN.ratio))
     loop = fit({code: split[code] for code in (255, 0)}, charge)
+    assert abs(loop.level(127) - split[127][-1]) / LSB > 0.5
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: C2 is read while SS is closed, so the pedestal that SS "
+                   "leaves after the last share of word 127 is never read, and a slope that differs for a 0 share "
+                   "shows only in codes with a 0 share at a high level followed by more shares, such as 191")
+def test_word_127_checks_the_slope_of_a_zero_share():
+    split, charge = readings(KNOWN, (255, 0, 127, 191), slopes=(KNOWN.slope + 0.005, KNOWN.slope))
+    loop = fit({code: split[code] for code in (255, 0)}, charge)
+    assert abs(loop.level(191) - split[191][-1]) / LSB > 0.2
     assert abs(loop.level(127) - split[127][-1]) / LSB > 0.5
 
 

@@ -181,7 +181,9 @@ def test_fit_against_the_reduced_ratio_bench(case, ratio_bench):
 def test_pedestals_against_half_the_channel_charge(case, ratio_bench):
     """SH and SR leave about half the channel charge of their 2 um NMOS, W L Cox (VDD - V - Vth) / 2C, with a
     Vth of 0.5 V: 0.55 mV for SH at VREFH on C1 and 0.65 mV for SR at VREFL on C2. The dummies and the gate
-    overlap move it, so the band is 0.5 to 2 times the hand value, and a pedestal of the wrong sign fails."""
+    overlap move it, so the band is 0.5 to 2 times the hand value. SH reads 0.6 and SR 1.65 times the hand
+    value, so the band fails a pedestal of the wrong sign, SH halved or SR doubled, but not SH doubled or SR
+    halved."""
     cox, width, length, threshold = 8.3e-15, 2.0, 0.15, 0.5
 
     def hand(level, capacitance):
