@@ -329,9 +329,11 @@ it concerns is built, and says "not built yet" before that.
        (doc/dac_linearity.rst at commit b5ac870). ``signoff run signoff/dac8.toml`` at commit df3b4d8,
        on eight cores, ran 64 tile runs (frame, dac with 40 samples, carry and three faults), 3.40
        million iterations in 75.7 core-minutes, 1.34 ms an iteration with eight runs side by side.
-       Adding the plan's dac10, FFT, ktc and injection runs (1.7 million) gives about 5.1 million:
-       94 core-minutes at 1.1 ms and 114 at 1.34 ms, with about 15 for the rest, so the whole plan is
-       over the 110 allowed at both rates.
+       On a clean clone of commit 10ad39c with an empty HOME, pinned to two cores, .ci/run took
+       1988 s of wall time and 63.8 core-minutes, the same 3.40 million iterations in 59.0
+       core-minutes (1.04 ms an iteration). Adding the plan's dac10, FFT, ktc and injection runs (1.7
+       million) gives about 5.1 million iterations, 89 core-minutes at that rate and about 94 with
+       the builds and tests, under 110; at the 1.34 ms of the eight-core run it would be about 119.
    * - R7
      - serious
      - A trnoise source sets a breakpoint at every sample and filters the noise by its linear
