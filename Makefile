@@ -1,7 +1,7 @@
 PYTHON ?= python3
 BUILD ?= build
 
-.PHONY: views test signoff sizing tables window rings convert settle linearity study currents refresh clean
+.PHONY: views test signoff sizing tables window rings convert settle linearity mc study currents refresh clean
 
 $(BUILD)/.installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
@@ -39,9 +39,14 @@ convert: views
 settle: views
 	$(PYTHON) -m rangetrim.benches.settle doc/dac_settle.rst
 
-# the dac and carry benches at every corner on the extracted tile, and the tt record that the tests read
+# the dac, carry and dac10 benches at every corner on the extracted tile, and the tt record that the tests read
 linearity: views
 	$(PYTHON) -m rangetrim.benches.dac_report doc/dac_linearity.rst
+
+# more mismatch samples of the dac bench at tt than CI runs, one process per core; SAMPLES=200 by default
+SAMPLES ?= 200
+mc: views
+	$(PYTHON) -m rangetrim.benches.monte_carlo $(SAMPLES) doc/monte_carlo.rst
 
 # transient settings of the extracted tile against a tight reference at tt, ss_cold and ff_hot
 study: views

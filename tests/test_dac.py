@@ -255,3 +255,51 @@ def test_sharing_cap_large_lands_beyond_code_zero(tmp_path, case):
     choice = calibrate.ratio_code(moved)
     assert choice.code == 0 and choice.at_end
     assert abs(carry_step(moved.at(0)) - 1) > 1.0
+
+
+def levels_of(loop, words_of, offset_code=0):
+    """What the bench would read from a tile that behaves exactly as loop."""
+    found = {}
+    for index, code in enumerate(words_of.codes):
+        shares = loop.shares(code, words_of.width)
+        for k in range(1, words_of.width + 1):
+            found[f"c2_{index}_{k}"] = dac.VREFL + shares[k - 1]
+            bit = (code >> (k - 1)) & 1
+            found[f"c1_{index}_{k}"] = (dac.VREFH if bit else dac.VREFL) + loop.charge[bit]
+    found["out"] = dac.VREFL + loop.out(0, offset_code, words_of.width)
+    return found
+
+
+@pytest.mark.parametrize("kind", ["dac", "dac10"])
+def test_figures_of_a_tile_that_is_the_loop(kind):
+    """A tile that behaves exactly as a loop gives that loop's DNL and INL and no model error, in LSB of its
+    own width."""
+    from rangetrim import linearity
+
+    loop = Loop(ratio=0.5012, slope=-4e-4, pedestal=7e-4, charge=(-3.5e-4, -3.2e-4), start=2e-4,
+                trims=(0.0013, 0.0026, 0.0052, 0.0118, 0.0236), ratio_code=16, step=3.1e-4, buffer=1e-3)
+    fitting, checking = dac.KINDS[kind]
+    ratio, offset = calibrate.trims(loop, fitting.width)
+    moved = loop.at(ratio.code)
+    found = levels_of(moved, checking, offset.code)
+    refit = dac.completed(calibrate.fit(checking.shares(found), checking.charge(found), checking.width),
+                          {"c1": 1.0, "ratio": [value * (1 / moved.ratio - 1) for value in moved.trims],
+                           "unit": moved.step * (1 / moved.ratio - 1) / dac.SPAN}, ratio.code)
+    if kind == "dac":
+        first = levels_of(loop, fitting)
+        figures, _ = dac.dac_figures(loop, ratio, offset, first, refit, found, 27.0)
+        assert figures["carry_dnl_lsb"] < 0.5
+    else:
+        figures, _ = dac.dac10_figures(loop, ratio, offset, refit, found, 27.0)
+    expected = linearity.figures(moved.levels(checking.width))
+    assert figures["dnl_lsb"] == pytest.approx(expected["dnl_lsb"], abs=1e-6)
+    assert figures["inl_lsb"] == pytest.approx(expected["inl_lsb"], abs=1e-6)
+    assert figures["model_error_lsb"] < 1e-6
+    assert figures["ratio_code"] == ratio.code and not figures["trim_at_end"]
+
+
+def test_ten_bit_words():
+    assert len(dac.FIT10_WORDS.clocks()) + len(dac.CHECK10_WORDS.clocks()) == 70
+    lines = dac.CHECK10_WORDS.measures()
+    assert "c2_1_10" in lines and "c2_1_9" not in lines and "c1_3_10" in lines
+    assert lines["c1_3_10"].endswith("rise=40")

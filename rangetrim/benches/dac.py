@@ -43,49 +43,54 @@ class Words:
     codes: tuple
     full: tuple
     hold: int = HOLD
+    width: int = WIDTH
 
     def stop(self):
-        return (1 + len(self.codes) * WIDTH + self.hold) * PERIOD
+        return (1 + len(self.codes) * self.width + self.hold) * PERIOD
 
     def clocks(self):
-        return words(self.codes, WIDTH, self.hold)
+        return words(self.codes, self.width, self.hold)
 
     def measures(self):
         """{name: meas line}: C2 at the end of each P2 read, C1 before each share of a full word, OUT after the
         hold."""
         lines = {}
         for index, code in enumerate(self.codes):
-            first = 1 + index * WIDTH
-            for k in range(1, WIDTH + 1) if index in self.full else (WIDTH,):
+            first = 1 + index * self.width
+            for k in range(1, self.width + 1) if index in self.full else (self.width,):
                 lines[f"c2_{index}_{k}"] = f"find v(xdut.c2) at={eng((first + k) * PERIOD - EARLY)}"
                 if index in self.full:
-                    lines[f"c1_{index}_{k}"] = f"find v(xdut.c1) when v(xdut.sse)={OPENED} rise={index * WIDTH + k}"
+                    lines[f"c1_{index}_{k}"] = f"find v(xdut.c1) when v(xdut.sse)={OPENED} rise={index * self.width + k}"
         if self.hold:
             lines["out"] = f"find v(out) at={eng(self.stop() - EARLY)}"
         return {name: f"meas tran {name} {line}" for name, line in lines.items()}
 
     def shares(self, found):
         """{code: [C2 at each share above VREFL]} of the full words."""
-        return {self.codes[index]: [found[f"c2_{index}_{k}"] - VREFL for k in range(1, WIDTH + 1)]
+        return {self.codes[index]: [found[f"c2_{index}_{k}"] - VREFL for k in range(1, self.width + 1)]
                 for index in self.full}
 
     def charge(self, found):
         """{bit: [C1 before each share less the reference of its bit]} over the full words."""
         charge = {0: [], 1: []}
         for index in self.full:
-            for k in range(1, WIDTH + 1):
+            for k in range(1, self.width + 1):
                 bit = (self.codes[index] >> (k - 1)) & 1
                 charge[bit].append(found[f"c1_{index}_{k}"] - (VREFH if bit else VREFL))
         return charge
 
     def last(self, found):
         """{code: C2 at the last share above VREFL} of every word."""
-        return {code: found[f"c2_{index}_{WIDTH}"] - VREFL for index, code in enumerate(self.codes)}
+        return {code: found[f"c2_{index}_{self.width}"] - VREFL for index, code in enumerate(self.codes)}
 
 
 FIT_WORDS = Words(FIT, (0, 1))
 CHECK_WORDS = Words(CHECK, (0, 3))
 CARRY_WORDS = Words((255, 0, *CARRY), (0, 1), hold=0)
+FIT10_WORDS = Words((1023, 0), (0, 1), width=10)
+CHECK10_WORDS = Words((1023, 511, 512, 0), (0, 3), width=10)
+# the fit and the words at the corner of each bench
+KINDS = {"dac": (FIT_WORDS, CHECK_WORDS), "carry": (FIT_WORDS, CARRY_WORDS), "dac10": (FIT10_WORDS, CHECK10_WORDS)}
 
 
 def word(otrim):
@@ -93,10 +98,10 @@ def word(otrim):
     return abs(otrim) | (32 if otrim < 0 else 0)
 
 
-def deck(corner, header, netlist):
+def deck(corner, header, netlist, fit_words=FIT_WORDS):
     lines = [f"* rt_dac8 dac bench at {corner}, driven one analysis at a time",
              f'.include "{header}"', f'.include "{netlist}"', ""]
-    lines += sources(FIT, FIT_RATIO, 0, WIDTH, FIT_WORDS.clocks())
+    lines += sources(fit_words.codes, FIT_RATIO, 0, fit_words.width, fit_words.clocks())
     lines += ["", simulation.options_line(), ".end", ""]
     return "\n".join(lines)
 
@@ -165,19 +170,20 @@ def completed(loop, caps, ratio_code):
                                step=caps["unit"] * SPAN / node)
 
 
-def lsb_error(model, levels):
-    """{code: model less level in LSB}."""
-    return {code: (model[code] - level) / LSB for code, level in levels.items()}
+def lsb_error(model, levels, width=WIDTH):
+    """{code: model less level in LSB of width bits}."""
+    return {code: (model[code] - level) / (SPAN / 2 ** width) for code, level in levels.items()}
 
 
 # the runs
 
-def calibrated(session, caps, vdd):
+def calibrated(session, caps, vdd, fit_words=FIT_WORDS):
     """(fitted loop at 27 C, ratio choice, offset choice, levels read)."""
-    found = transient(session, FIT_WORDS, FIT_TEMP, vdd)
-    loop = completed(calibrate.fit(FIT_WORDS.shares(found), FIT_WORDS.charge(found), WIDTH), caps, FIT_RATIO)
-    loop = calibrate.with_offset(loop, found["out"] - VREFL)
-    ratio, offset = calibrate.trims(loop, WIDTH)
+    width = fit_words.width
+    found = transient(session, fit_words, FIT_TEMP, vdd)
+    loop = completed(calibrate.fit(fit_words.shares(found), fit_words.charge(found), width), caps, FIT_RATIO)
+    loop = calibrate.with_offset(loop, found["out"] - VREFL, width=width)
+    ratio, offset = calibrate.trims(loop, width)
     return loop, ratio, offset, found
 
 
@@ -202,10 +208,25 @@ def dac_figures(first, ratio, offset, found, refit, checked, temp):
         "dnl_untrimmed_lsb": untrimmed["dnl_lsb"],
         "offset_untrimmed_lsb": linearity.offset(found["out"], VREFL, LSB),
         "model_error_lsb": abs(linearity.worst(errors)[1]),
-        "trim_at_end": int(ratio.at_end or offset.at_end),
-        "ratio_code": ratio.code,
-        "offset_code": offset.code,
+        **trims_of(ratio, offset),
     }, errors
+
+
+def trims_of(ratio, offset):
+    return {"trim_at_end": int(ratio.at_end or offset.at_end), "ratio_code": ratio.code, "offset_code": offset.code}
+
+
+def dac10_figures(first, ratio, offset, refit, checked, temp):
+    """dnl_lsb, inl_lsb and model_error_lsb in LSB of 10 bits, from the refitted loop and words 511 and 512."""
+    levels = CHECK10_WORDS.last(checked)
+    endpoint = linearity.figures(refit.levels(10))
+    errors = lsb_error({code: refit.level(code, 10) for code in (511, 512)}, {k: levels[k] for k in (511, 512)}, 10)
+    if temp == FIT_TEMP:
+        moved = first.at(ratio.code)
+        errors |= {("first", code): value for code, value in
+                   lsb_error({code: moved.level(code, 10) for code in levels}, levels, 10).items()}
+    return {"dnl_lsb": endpoint["dnl_lsb"], "inl_lsb": endpoint["inl_lsb"],
+            "model_error_lsb": abs(linearity.worst(errors)[1]), **trims_of(ratio, offset)}, errors
 
 
 def carry_figures(ratio, offset, refit, checked):
@@ -216,26 +237,28 @@ def carry_figures(ratio, offset, refit, checked):
     return {
         "dnl_lsb": abs(linearity.worst({f"{low}_{high}": value for (low, high), value in steps.items()})[1]),
         "model_error_lsb": abs(linearity.worst(errors)[1]),
-        "trim_at_end": int(ratio.at_end or offset.at_end),
-        "ratio_code": ratio.code,
-        "offset_code": offset.code,
+        **trims_of(ratio, offset),
     }, errors
 
 
 def run(kind, folder, header, netlist, corner, temp, vdd):
-    """Figures and the record of one dac or carry run, in one ngspice process."""
+    """Figures and the record of one dac, carry or dac10 run, in one ngspice process."""
     caps = capacitors(pathlib.Path(netlist).read_text(), corners()[corner])
-    checking = CHECK_WORDS if kind == "dac" else CARRY_WORDS
-    with Session(deck(corner, header, netlist), folder) as session:
-        first, ratio, offset, found = calibrated(session, caps, vdd)
+    fitting, checking = KINDS[kind]
+    width = fitting.width
+    with Session(deck(corner, header, netlist, fitting), folder) as session:
+        first, ratio, offset, found = calibrated(session, caps, vdd, fitting)
         checked = transient(session, checking, temp, vdd, ratio_code=ratio.code, otrim=offset.code)
         statistics = rusage(session.send(["rusage all"]), RUSAGE, BenchError)
         if session.close() != 0:
             raise BenchError(f"ngspice exited with an error in {folder}")
-    refit = completed(calibrate.fit(checking.shares(checked), checking.charge(checked), WIDTH), caps, ratio.code)
+    refit = completed(calibrate.fit(checking.shares(checked), checking.charge(checked), width), caps, ratio.code)
+    if checking.hold:
+        refit = calibrate.with_offset(refit, checked["out"] - VREFL, offset_code=offset.code, width=width)
     if kind == "dac":
-        refit = calibrate.with_offset(refit, checked["out"] - VREFL, offset_code=offset.code)
         figures, errors = dac_figures(first, ratio, offset, found, refit, checked, temp)
+    elif kind == "dac10":
+        figures, errors = dac10_figures(first, ratio, offset, refit, checked, temp)
     else:
         figures, errors = carry_figures(ratio, offset, refit, checked)
     figures |= {"iterations": statistics["iterations"], "points": statistics["points"]}
@@ -244,9 +267,9 @@ def run(kind, folder, header, netlist, corner, temp, vdd):
                   str(code): value for code, value in ratio.compared.items()}},
               "offset": dataclasses.asdict(offset) | {"compared": {
                   str(code): value for code, value in offset.compared.items()}},
-              "untrimmed_carry_lsb": carry_step(first, WIDTH) - 1, "fit_levels": found, "levels": checked,
+              "untrimmed_carry_lsb": carry_step(first, width) - 1, "fit_levels": found, "levels": checked,
               "starts": {str(code): calibrate.start_of(first, code, levels[0])
-                         for code, levels in FIT_WORDS.shares(found).items()},
+                         for code, levels in fitting.shares(found).items()},
               "errors_lsb": {str(key): value for key, value in errors.items()}, "statistics": statistics}
     (pathlib.Path(folder) / RECORD).write_text(json.dumps(record, indent=1) + "\n")
     return figures
@@ -254,7 +277,7 @@ def run(kind, folder, header, netlist, corner, temp, vdd):
 
 def main():
     parser = argparse.ArgumentParser(prog="python -m rangetrim.benches.dac")
-    parser.add_argument("kind", choices=("dac", "carry"))
+    parser.add_argument("kind", choices=tuple(KINDS))
     arguments = parser.parse_args()
     environment = {name: os.environ.get(f"SIGNOFF_{name}") for name in ("DIR", "HEADER", "NETLIST", "CORNER",
                                                                         "TEMP", "VDD")}

@@ -14,6 +14,9 @@ DAC_FIGURES = ("dnl_lsb", "carry_dnl_lsb", "inl_lsb", "inl_methods_lsb", "offset
                "offset_untrimmed_lsb", "model_error_lsb", "trim_at_end", "ratio_code", "offset_code", "iterations",
                "core_s")
 CARRY_FIGURES = ("dnl_lsb", "model_error_lsb", "trim_at_end", "ratio_code", "offset_code", "iterations", "core_s")
+DAC10_FIGURES = ("dnl_lsb", "inl_lsb", "model_error_lsb", "trim_at_end", "ratio_code", "offset_code", "iterations",
+                 "core_s")
+NAMES = {"dac": DAC_FIGURES, "carry": CARRY_FIGURES, "dac10": DAC10_FIGURES}
 CASE = ROOT / "tests" / "cases" / "dac_tt.json"
 LIMITS = {"dnl_lsb": 0.5, "carry_dnl_lsb": 0.5, "inl_lsb": 1.0, "inl_methods_lsb": 0.01, "model_error_lsb": 0.1}
 
@@ -25,9 +28,8 @@ class ReportError(RuntimeError):
 def measure(bench, corner):
     """(figures, record) of one run through signoff sim, in a folder of its own."""
     code, text, _ = sim(bench, corner, error=ReportError, out=ROOT / "build" / "linearity" / f"{bench}_{corner}")
-    names = DAC_FIGURES if bench == "dac" else CARRY_FIGURES
     try:
-        values = parse_sim(text, bench, corner, names, ReportError)
+        values = parse_sim(text, bench, corner, NAMES[bench], ReportError)
         record = json.loads((sim_folder(text, bench, corner) / RECORD).read_text())
     except (ReportError, SimulationError, OSError, ValueError) as error:
         raise ReportError(f"{bench} at {corner} (exit {code}): {error}\n{text}") from error
@@ -52,7 +54,7 @@ def worst(runs, figure):
     return corner, value
 
 
-def report(dac, carry, command):
+def report(dac, carry, dac10, command):
     names = list(dac)
     lines = [
         "DAC linearity",
@@ -139,13 +141,22 @@ def report(dac, carry, command):
               "word 255, which follows the idle clock, so SR leaves that share of the previous word on C2. "
               "It weighs 2^-8 in the final level, under 0.01 LSB.", ""]
 
+    lines += ["10-bit words", "------------", "",
+              "The dac10 bench does the same in words of ten bit clocks: the fit to words 1023 and 0 at 27 C, "
+              "the calibration with the carry step from 511 to 512, and words 1023, 511, 512 and 0 at the corner. "
+              "Its figures are in LSB of 10 bits, 156 uV.", ""]
+    rows = [[name, *[f"{dac10[name][0][figure]:.3f}" for figure in ("dnl_lsb", "inl_lsb", "model_error_lsb")],
+             f"{dac10[name][0]['ratio_code']:.0f}", f"{dac10[name][0]['offset_code']:+.0f}"] for name in names]
+    lines += table(["corner", "DNL", "INL", "model error", "ratio code", "offset code"], rows)
+
     lines += ["Runs", "----", ""]
-    rows = [[name, f"{dac[name][0]['iterations']:,.0f}", f"{dac[name][0]['core_s']:.0f}",
-             f"{carry[name][0]['iterations']:,.0f}", f"{carry[name][0]['core_s']:.0f}"] for name in names]
-    lines += table(["corner", "dac iterations", "dac core (s)", "carry iterations", "carry core (s)"], rows)
-    total = sum(dac[name][0]["core_s"] + carry[name][0]["core_s"] for name in names)
-    lines += [f"A dac run is 58 clocks, two of them idle lead clocks, and a carry run 133. The {2 * len(names)} "
-              f"runs took {total / 60:.1f} core-minutes, side by side on one machine.", ""]
+    rows = [[name, *[f"{runs[name][0][figure]:,.0f}" for runs in (dac, carry, dac10)
+                     for figure in ("iterations", "core_s")]] for name in names]
+    lines += table(["corner", "dac iterations", "dac core (s)", "carry iterations", "carry core (s)",
+                    "dac10 iterations", "dac10 core (s)"], rows)
+    total = sum(runs[name][0]["core_s"] for runs in (dac, carry, dac10) for name in names)
+    lines += [f"A dac run is 58 clocks, two of them idle lead clocks, a carry run 133 and a dac10 run 70. The "
+              f"{3 * len(names)} runs took {total / 60:.1f} core-minutes, side by side on one machine.", ""]
     return "\n".join(lines)
 
 
@@ -155,15 +166,17 @@ def main():
     arguments = parser.parse_args()
     names = list(corners())
     with ThreadPoolExecutor(8) as pool:
-        jobs = {(bench, name): pool.submit(measure, bench, name) for name in names for bench in ("carry", "dac")}
+        jobs = {(bench, name): pool.submit(measure, bench, name) for name in names for bench in ("carry", "dac10",
+                                                                                                 "dac")}
         try:
             done = {key: job.result() for key, job in jobs.items()}
         except (ReportError, SimulationError) as error:
             raise SystemExit(f"dac_report: {error}")
     dac = {name: done[("dac", name)] for name in names}
     carry = {name: done[("carry", name)] for name in names}
+    dac10 = {name: done[("dac10", name)] for name in names}
     command = " ".join([COMMAND, *map(shlex.quote, sys.argv[1:])])
-    pathlib.Path(arguments.out).write_text(report(dac, carry, command))
+    pathlib.Path(arguments.out).write_text(report(dac, carry, dac10, command))
     case = {"generated": f"{command} at commit {commit()}; rerun it rather than editing this file", **dac["tt"][1]}
     CASE.write_text(json.dumps(case, indent=1) + "\n")
     print(f"wrote {arguments.out} and {CASE.relative_to(ROOT)}")

@@ -39,14 +39,15 @@ not built or not met yet.
 | views/ | the committed SPICE netlists and LEF abstracts, which signoff compares with the rebuilt ones |
 | signoff/ | dac8.toml, the locked specification dac8.limits.toml, and pending |
 | tests/ | pytest files, with cases/ for inputs the project writes, fixtures/ for files from elsewhere and faults/ for the planted faults |
-| doc/ | the sizing tables, the buffer's input window, the capacitor budget, the conversion run, the linearity after trim, the simulator study, the cells and the design review |
+| doc/ | the sizing tables, the buffer's input window, the capacitor budget, the conversion run, the linearity after trim, the Monte Carlo, the simulator study, the cells and the design review |
 
 After a change to a generator, `make refresh` copies the rebuilt netlists and abstracts into views/.
 `make tables` regenerates the gm/ID tables, `make sizing` the sizing documents and the capacitor budget,
 `make window` the window document, `make convert` the conversion run of a few codes on the extracted
 tile, `make settle` the settling time of codes 1, 16, 85, 128 and 255 at every corner (doc/dac_settle.rst),
-and `make linearity` the dac and carry benches at every corner (doc/dac_linearity.rst) with the record at tt
-that tests/test_dac.py reads (tests/cases/dac_tt.json). `make study` compares transient settings of the extracted tile with a tight reference at tt,
+`make linearity` the dac, carry and dac10 benches at every corner (doc/dac_linearity.rst) with the record
+at tt that tests/test_dac.py reads (tests/cases/dac_tt.json), and `make mc SAMPLES=200` that many mismatch
+samples of the dac bench at tt, one process per core (doc/monte_carlo.rst). `make study` compares transient settings of the extracted tile with a tight reference at tt,
 ss_cold and ff_hot, keeps the one with the fewest Newton iterations whose C2 and OUT levels stay within
 their bounds, writes doc/simulation.rst and prints the kept STEP and OPTIONS, which
 rangetrim/simulation.py holds. `make currents` prints the supply current of the bias, the buffer, the
