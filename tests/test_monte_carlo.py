@@ -53,11 +53,19 @@ def record(tmp_path, index, printed=None, fit=True):
 def test_collect_reads_every_sample(tmp_path):
     for index in (1, 2):
         record(tmp_path, index)
-    found = collect(tmp_path, 2)
-    assert set(found) == {1, 2}
+    found, failures = collect(tmp_path, 2)
+    assert set(found) == {1, 2} and not failures
     # an ideal loop before trim
     assert found[1]["carry_untrimmed_lsb"] == pytest.approx(0.0, abs=1e-9)
     assert found[1]["inl_untrimmed_lsb"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_a_sample_whose_bench_stopped_is_a_failure(tmp_path):
+    record(tmp_path, 1)
+    record(tmp_path, 2, printed={})
+    (tmp_path / "spec" / "dac" / "tt_sample_2" / "command.log").write_text("dac: ngspice reported 'Error'\n")
+    found, failures = collect(tmp_path, 2)
+    assert set(found) == {1} and failures == {2: "ngspice reported 'Error'"}
 
 
 def test_a_missing_sample_fails(tmp_path):

@@ -95,17 +95,25 @@ def printed_figures(text):
 
 
 def collect(folder, count):
-    """{sample: figures} of samples 1 to count of a run of signoff sim in folder."""
-    samples = {}
+    """({sample: figures}, {sample: why it failed}) of samples 1 to count of a run of signoff sim in folder.
+
+    A sample whose bench stopped on an error of its own is kept as a failure with the bench's message; a sample
+    without a log, or with a log that is neither, raises."""
+    samples, failures = {}, {}
     for index in range(1, count + 1):
         run = pathlib.Path(folder) / "spec" / "dac" / f"tt_sample_{index}"
         try:
-            printed = printed_figures((run / "command.log").read_text())
+            text = (run / "command.log").read_text()
+            stopped = re.findall(r"^dac: (.+)$", text, re.M)
+            if stopped and not printed_figures(text):
+                failures[index] = stopped[0]
+                continue
+            printed = printed_figures(text)
             record = json.loads((run / RECORD).read_text())
         except (OSError, ValueError) as error:
             raise MonteCarloError(f"sample {index}: {error}") from None
         samples[index] = sample(record, printed)
-    return samples
+    return samples, failures
 
 
 # hand estimates
@@ -163,9 +171,9 @@ def figure_rows(samples, rows):
     return found
 
 
-def report(samples, command, simulated):
-    count = len(samples)
-    ci = {index: samples[index] for index in range(1, CI_SAMPLES + 1)}
+def report(samples, failures, command, simulated):
+    count = len(samples) + len(failures)
+    ci = {index: samples[index] for index in range(1, CI_SAMPLES + 1) if index in samples}
     header = ["figure", "limit", "mean", "sigma", "worst", "outside"]
     tt = corners()["tt"]
     lines = [
@@ -182,6 +190,9 @@ def report(samples, command, simulated):
         "untrimmed ones those of the loop fitted at 27 C, ratio code 16 and offset code 0, with OUT of word 0 "
         "read at offset code 0. LSB is 625 uV.",
         "",
+        *([f"{len(failures)} of the {count} samples failed and are left out of the tables below, which count "
+           f"{len(samples)}: " + "; ".join(f"sample {index}, {why}" for index, why in failures.items()) + ".", ""]
+          if failures else [f"Every one of the {count} samples ran.", ""]),
         f"The {CI_SAMPLES} samples of CI",
         "-" * len(f"The {CI_SAMPLES} samples of CI"),
         "",
@@ -253,8 +264,11 @@ def main():
     try:
         if not arguments.reuse:
             run(arguments.count, arguments.cores)
-        samples = collect(OUT, arguments.count)
-        text = report(samples, " ".join([COMMAND, *map(shlex.quote, sys.argv[1:])]), simulated)
+        samples, failures = collect(OUT, arguments.count)
+        missing = [index for index in range(1, CI_SAMPLES + 1) if index not in samples]
+        if missing:
+            raise MonteCarloError(f"samples {missing} of CI failed")
+        text = report(samples, failures, " ".join([COMMAND, *map(shlex.quote, sys.argv[1:])]), simulated)
     except (MonteCarloError, gmid.TableError, linearity.LinearityError) as error:
         raise SystemExit(f"monte_carlo: {error}")
     pathlib.Path(arguments.out).write_text(text)
