@@ -63,9 +63,11 @@ def test_collect_reads_every_sample(tmp_path):
 def test_a_sample_whose_bench_stopped_is_a_failure(tmp_path):
     record(tmp_path, 1)
     record(tmp_path, 2, printed={})
-    (tmp_path / "spec" / "dac" / "tt_sample_2" / "command.log").write_text("dac: ngspice reported 'Error'\n")
+    folder = tmp_path / "spec" / "dac" / "tt_sample_2"
+    (folder / "command.log").write_text(f"dac: ngspice reported 'Error' in {folder}: see ngspice.log\n")
+    (folder / "ngspice.log").write_text("Using KLU\nError: 1e+299, 2 out of range for ^\n")
     found, failures = collect(tmp_path, 2)
-    assert set(found) == {1} and failures == {2: "ngspice reported 'Error'"}
+    assert set(found) == {1} and failures == {2: "ngspice reported 'Error' (Error: 1e+299, 2 out of range for ^)"}
 
 
 def test_a_missing_sample_fails(tmp_path):

@@ -106,7 +106,10 @@ def collect(folder, count):
             text = (run / "command.log").read_text()
             stopped = re.findall(r"^dac: (.+)$", text, re.M)
             if stopped and not printed_figures(text):
-                failures[index] = stopped[0]
+                log = run / "ngspice.log"
+                first = re.findall(r"^Error: .*$", log.read_text(errors="replace"), re.M) if log.is_file() else []
+                failures[index] = re.sub(r" in /\S+: see ngspice.log", "", stopped[0]) + (
+                    f" ({first[0]})" if first else "")
                 continue
             printed = printed_figures(text)
             record = json.loads((run / RECORD).read_text())
@@ -220,7 +223,7 @@ def report(samples, failures, command, simulated):
             ["offset", f"{offset['mean']:+.2f}", f"{offset['sigma']:.2f}",
              f"{min(f['offset_code'] for f in samples.values()):+.0f}",
              f"{max(f['offset_code'] for f in samples.values()):+.0f}", f"{offset_room:.0f} codes"]]),
-        f"trim_at_end is set in {ends} of the {count} samples. The largest offset code used is {largest:.0f}, "
+        f"trim_at_end is set in {ends} of the {len(samples)} samples. The largest offset code used is {largest:.0f}, "
         f"{largest * 0.5:.1f} LSB against the range of 15.5 LSB.",
         "",
     ]
