@@ -349,7 +349,8 @@ it concerns is built, and says "not built yet" before that.
      - The locked rows carry_codes, model_error, model_error_mc and model_error10 replace the goals.
      - ``signoff run signoff/dac8.toml`` at commit df3b4d8 measures carry_codes at the seven corners
        (0.162 LSB at most, ss_hot) and model_error over the seven corners and the 40 samples
-       (0.017 and 0.021 LSB at most). model_error10 waits for the dac10 bench.
+       (0.017 and 0.021 LSB at most). The dac10 bench gives model_error10 of 0.018 to 0.055 LSB of
+       10 bits over the corners (doc/dac_linearity.rst at commit 92f7d55).
    * - R9
      - serious
      - 56 correlated reads of C2 give the variance a spread of 24 %, so a 20 % band in rms failed a
@@ -423,6 +424,38 @@ it concerns is built, and says "not built yet" before that.
      - None. The start weighs 2^-8 in the final level of an 8-bit word (under 0.01 LSB) and 2^-10 in
        a 10-bit word. The fit gives every word its own start.
      - doc/dac_linearity.rst at commit b5ac870, and ``tests/test_calibrate.py::test_fit_keeps_each_word_start``.
+   * - B21
+     - moderate
+     - In 10-bit words the ratio code found at 27 C leaves a DNL of 1.43 LSB of 10 bits at ss_hot,
+       over the 1 LSB of the dnl10 stretch row, and 0.58 at ff_cold. The drift of B19 weighs four
+       times as much at 10 bits, and one ratio code moves the 511 to 512 step by about 0.66 LSB of
+       10 bits.
+     - None yet. dnl10 is a stretch row. A finer ratio step or a trim found at the corner's
+       temperature would be needed.
+     - doc/dac_linearity.rst (``make linearity`` at commit 92f7d55), and the dnl10 stretch row of
+       ``signoff run signoff/dac8.toml``.
+   * - B22
+     - moderate
+     - The untrimmed offset has a sigma of 3.46 mV (5.5 LSB) and a mean of +0.8 mV over 198 mismatch
+       samples, against the 2 mV that the review took, so the offset trim of 15.5 LSB spans about
+       2.6 sigma above the mean. One sample in 198 (15.7 LSB) needs the end code, where its
+       trimmed offset still meets the row. The hand estimate from the kit's threshold mismatch of
+       the input pair and the load mirror gives 3.02 mV.
+     - None yet. The offset_mc row is met by every sample, the 40 of CI included (-0.69 to +0.41
+       LSB). A wider pair or a larger offset unit would widen the cover.
+     - doc/monte_carlo.rst (``make mc SAMPLES=200``, samples run at commit 92f7d55 and reported at
+       commit c23c417), and ``tests/test_monte_carlo.py``, which holds the spread of the 40 samples of CI
+       against the hand estimates of the offset and of the sharing ratio.
+   * - B23
+     - minor
+     - In 2 of 200 mismatch samples ngspice reported "out of range for ^" in the body expression of
+       a res_xhigh_po resistor of the kit during the first operating point, then converged by gmin
+       stepping. The dac bench takes any ngspice error as a failed run, so those samples give no
+       figures.
+     - None. The runs are void and the Monte Carlo report names them. None of the 40 samples of CI
+       is among them. One dac run takes 45,753 to 50,085 iterations and 56 core seconds on average
+       over the 198 samples that ran, side by side on eight cores.
+     - doc/monte_carlo.rst, and ``tests/test_monte_carlo.py::test_a_sample_whose_bench_stopped_is_a_failure``.
 
 The review also found that the switches' on-resistance at ss and 125 C is about 1.9 kOhm um.
 The sizing table gives 1876 ohm um for a 1 um nfet_01v8 at the top of the window, and
