@@ -19,6 +19,7 @@ from ..sizing.buffer import currents
 from ..sizing.dac import mim_values
 from ..spice import ROOT, commit, corners, passives
 from .dac import LSB, RECORD
+from .dac_report import table
 
 COMMAND = "python -m rangetrim.benches.monte_carlo"
 CI_SAMPLES = 40
@@ -155,13 +156,6 @@ def run(count, cores, folder=OUT):
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if "mismatch:" not in done.stdout:
         raise MonteCarloError(f"signoff sim ran no samples (exit {done.returncode}):\n{done.stdout}{done.stderr}")
-
-
-def table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header, *rows]:
-        lines += [f"   * - {row[0]}", *[f"     - {cell}" for cell in row[1:]]]
-    return lines + [""]
 
 
 def figure_rows(samples, rows):
