@@ -331,9 +331,12 @@ it concerns is built, and says "not built yet" before that.
        million iterations in 75.7 core-minutes, 1.34 ms an iteration with eight runs side by side.
        On a clean clone of commit 10ad39c with an empty HOME, pinned to two cores, .ci/run took
        1988 s of wall time and 63.8 core-minutes, the same 3.40 million iterations in 59.0
-       core-minutes (1.04 ms an iteration). Adding the plan's dac10, FFT, ktc and injection runs (1.7
-       million) gives about 5.1 million iterations, 89 core-minutes at that rate and about 94 with
-       the builds and tests, under 110; at the 1.34 ms of the eight-core run it would be about 119.
+       core-minutes (1.04 ms an iteration). With the dac10 bench at seven corners, at commit
+       d0baa2a, it took 2390 s and 77.2 core-minutes pinned to two cores, 71 tile runs of 3.81
+       million iterations in 72.2 core-minutes (1.14 ms an iteration). Adding the plan's FFT, ktc
+       and injection runs (1.2 million) gives about 5.0 million iterations, about 101 core-minutes
+       with the builds and tests at that rate, under 110, and about 53 minutes of wall time on two
+       cores, close to the 60 allowed.
    * - R7
      - serious
      - A trnoise source sets a breakpoint at every sample and filters the noise by its linear
