@@ -1,7 +1,7 @@
 PYTHON ?= python3
 BUILD ?= build
 
-.PHONY: views test signoff sizing tables window rings convert settle linearity mc study currents refresh clean
+.PHONY: views test signoff signoff-rc sizing tables window rings convert settle linearity mc study currents refresh clean
 
 $(BUILD)/.installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
@@ -16,6 +16,12 @@ test: views
 
 signoff: views
 	signoff run signoff/dac8.toml
+
+# the whole sign-off with wire resistance in rt_dac8, outside CI, beside a run with capacitance alone at the same
+# commit; about 7 core-hours
+RC_CORES ?= 8
+signoff-rc: views
+	$(PYTHON) -m rangetrim.benches.signoff_rc doc/signoff_rc.rst --cores $(RC_CORES)
 
 # the switch and buffer sizing tables, from ngspice runs and the gm/id tables at every corner
 sizing: views

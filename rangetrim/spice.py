@@ -22,6 +22,11 @@ class SimulationError(RuntimeError):
 PREFIXES = ((1.0, ""), (1e-3, "m"), (1e-6, "u"), (1e-9, "n"), (1e-12, "p"), (1e-15, "f"))
 
 
+def net_of(name):
+    """The net of a node of an extracted netlist: with wire resistance Magic splits a net into pieces NET__*."""
+    return name.split("__", 1)[0]
+
+
 def eng(value):
     """A value in engineering notation with up to seven digits, as in a written deck: 30.25n, 1.03125u, 2p."""
     if value == 0:

@@ -19,6 +19,15 @@ def test_wiring_counts_on_both_nets_and_gates_by_area():
     assert found["VSS"] == pytest.approx(2e-15)
 
 
+def test_pieces_of_a_split_net_are_summed():
+    split = frame.ROOT / "tests" / "cases" / "extracted" / "pair_rc.spice"
+    found = currents.capacitances(split.read_text(), "rt_pair")
+    whole = currents.capacitances(CASE.read_text(), "rt_pair")
+    assert found.keys() == whole.keys()
+    for net, value in whole.items():
+        assert found[net] == pytest.approx(value)
+
+
 def test_ports_of_the_subcircuit():
     ports, _ = currents.subcircuit(CASE.read_text(), "rt_pair")
     assert ports == ["A", "Y", "VDD", "VSS"]

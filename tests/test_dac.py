@@ -10,7 +10,7 @@ import pytest
 from rangetrim import calibrate
 from rangetrim.benches import dac
 from rangetrim.benches.logic import PERIOD
-from rangetrim.model import Loop, carry_step
+from rangetrim.model import Loop, ModelError, carry_step
 from rangetrim.spice import Session, SimulationError, corners, values
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -119,6 +119,25 @@ def test_capacitors_missing_or_garbled_fail(text):
         dac.capacitors(text, corners()["tt"])
 
 
+EXTRACTED = ROOT / "tests" / "cases" / "extracted"
+
+
+def test_capacitors_of_split_nets_sum_their_pieces():
+    with_resistance = dac.capacitors((EXTRACTED / "dac8_rc.spice").read_text(), corners()["tt"])
+    without = dac.capacitors((EXTRACTED / "dac8_c.spice").read_text(), corners()["tt"])
+    unit = 2e-15 * (1 + 0.15) ** 2
+    for name in ("c1", "ratio", "offset", "unit"):
+        assert with_resistance[name] == pytest.approx(without[name])
+    assert with_resistance["ratio"] == pytest.approx([unit, 2 * unit, unit, unit, unit])
+    assert with_resistance["c1"] == pytest.approx(2e-15 * 11.18 ** 2)
+
+
+def test_a_piece_of_another_net_is_not_counted():
+    text = (EXTRACTED / "dac8_rc.spice").read_text().replace("rt4__a_19913", "rt5__a_19913")
+    with pytest.raises(dac.BenchError, match="lacks"):
+        dac.capacitors(text, corners()["tt"])
+
+
 def test_completed_loop_moves_its_node():
     caps = {"c1": 2e-12, "ratio": [2.6e-15 * k for k in (1, 2, 4, 9, 18)], "unit": 3.9e-15}
     loop = dac.completed(Loop(ratio=0.5), caps, 16)
@@ -139,6 +158,24 @@ def test_session_reads_and_fails(tmp_path):
     with Session(deck, tmp_path / "bad") as session:
         with pytest.raises(SimulationError):
             session.send(["print v(nowhere)"])
+
+
+@pytest.mark.parametrize("error", [ModelError("the loop's full scale does not rise"), KeyError("c2_0_8"),
+                                   dac.BenchError("the netlist lacks C1 or a bit of a trim array")])
+def test_every_failure_is_named_and_exits_non_zero(monkeypatch, capsys, tmp_path, error):
+    def failing(*arguments):
+        raise error
+
+    for name, value in {"DIR": tmp_path, "HEADER": "h.spice", "NETLIST": "n.spice", "CORNER": "tt", "TEMP": "27",
+                        "VDD": "1.8"}.items():
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    monkeypatch.setattr(dac, "run", failing)
+    monkeypatch.setattr(sys, "argv", ["dac", "dac"])
+    with pytest.raises(SystemExit) as stopped:
+        dac.main()
+    assert stopped.value.code == 1
+    named = [line for line in capsys.readouterr().err.splitlines() if line.startswith("dac: ")]
+    assert len(named) == 1 and str(error.args[0]) in named[0]
 
 
 # the recorded run at tt

@@ -1,10 +1,16 @@
+import importlib.util
+import json
 import math
+import pathlib
+import shutil
+import subprocess
 
 import numpy as np
 import pytest
 
 from rangetrim import linearity
 from rangetrim.linearity import LinearityError
+from rangetrim.model import Loop
 
 VREFL = 0.4
 SPAN = 1.024
@@ -189,3 +195,46 @@ def test_offset_of_garbled_levels_raises(level0, vrefl):
 def test_gain_of_garbled_scale_raises(span, bits):
     with pytest.raises(LinearityError):
         linearity.gain(staircase(), span, bits)
+
+
+# a running sum started one code late, planted in a copy
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+
+@pytest.fixture(scope="module")
+def late_sum(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("late_running_sum")
+    (folder / "rangetrim").mkdir()
+    shutil.copy(ROOT / "rangetrim" / "linearity.py", folder / "rangetrim" / "linearity.py")
+    patch = ROOT / "tests" / "faults" / "late_running_sum.patch"
+    assert "deliberate test bug" in patch.read_text().split("\n---", 1)[0].lower()
+    done = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(patch)], cwd=folder,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    spec = importlib.util.spec_from_file_location("late_linearity", folder / "rangetrim" / "linearity.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def recorded_loop(name):
+    fields = json.loads((ROOT / "tests" / "cases" / "dac_tt.json").read_text())[name]
+    return Loop(**{**fields, "charge": tuple(fields["charge"]), "trims": tuple(fields["trims"])})
+
+
+@pytest.mark.parametrize("ratio_code", [0, 31])
+def test_a_late_running_sum_parts_the_methods(late_sum, ratio_code):
+    """The fit at tt moved to either end of the ratio trim has a carry step of about 2 LSB, and a running sum one
+    code late parts from the endpoint INL by about that much."""
+    levels = recorded_loop("fit").at(ratio_code).levels()
+    assert linearity.figures(levels)["inl_methods_lsb"] < 1e-9
+    assert late_sum.figures(levels)["inl_methods_lsb"] > 0.01
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: a running sum one code late parts from the endpoint INL by "
+                                       "the largest DNL, 0.007 LSB on the trimmed levels at tt, under the 0.01 LSB "
+                                       "of the inl_methods row, so that row sees the lag only on a part whose DNL "
+                                       "is over 0.01 LSB")
+def test_a_late_running_sum_on_the_trimmed_levels_at_tt(late_sum):
+    assert late_sum.figures(recorded_loop("refit").levels())["inl_methods_lsb"] > 0.01

@@ -70,6 +70,19 @@ def test_a_sample_whose_bench_stopped_is_a_failure(tmp_path):
     assert set(found) == {1} and failures == {2: "ngspice reported 'Error' (Error: 1e+299, 2 out of range for ^)"}
 
 
+@pytest.mark.parametrize("log, why", [
+    ("dac: the loop's full scale does not rise\n", "the loop's full scale does not rise"),
+    ("dac: KeyError: 'c2_0_8'\nTraceback (most recent call last):\nKeyError: 'c2_0_8'\n", "KeyError: 'c2_0_8'")])
+def test_a_sample_whose_loop_failed_is_named(tmp_path, log, why):
+    record(tmp_path, 1)
+    record(tmp_path, 2, printed={})
+    folder = tmp_path / "spec" / "dac" / "tt_sample_2"
+    (folder / "command.log").write_text(log)
+    (folder / "dac.json").unlink()
+    found, failures = collect(tmp_path, 2)
+    assert set(found) == {1} and failures == {2: why}
+
+
 def test_a_missing_sample_fails(tmp_path):
     record(tmp_path, 1)
     with pytest.raises(MonteCarloError):

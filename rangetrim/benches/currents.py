@@ -10,7 +10,7 @@ import numpy as np
 
 from ..cells import BUFFER, CONTROL
 from ..simulation import options_line, tran
-from ..spice import SimulationError, eng, raw, signoff_sim
+from ..spice import SimulationError, eng, net_of, raw, signoff_sim
 from . import frame
 from .logic import PERIOD, inputs, level, pwl
 
@@ -55,13 +55,14 @@ def _value(word):
 
 
 def capacitances(text, cell):
-    """{net: F} of a cell, every wiring capacitor counted on both its nets and every gate by its area."""
+    """{net: F} of a cell, every wiring capacitor counted on both its nets and every gate by its area, the pieces
+    of a net split by wire resistance summed."""
     _, lines = subcircuit(text, cell)
     found = {}
     for words in lines:
         kind = words[0][0].upper()
         if kind == "C":
-            for net in words[1:3]:
+            for net in map(net_of, words[1:3]):
                 found[net] = found.get(net, 0.0) + _value(words[3])
         elif kind in "XM" and len(words) > 5 and "fet" in words[5]:
             options = dict(word.split("=", 1) for word in words[6:] if "=" in word)
@@ -70,7 +71,8 @@ def capacitances(text, cell):
             except KeyError as error:
                 raise CurrentError(f"device {words[0]} of {cell} has no {error.args[0]}") from error
             area *= float(options.get("m", 1)) * float(options.get("nf", 1))
-            found[words[2]] = found.get(words[2], 0.0) + COX * area
+            gate = net_of(words[2])
+            found[gate] = found.get(gate, 0.0) + COX * area
     return found
 
 

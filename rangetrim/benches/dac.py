@@ -8,11 +8,12 @@ import pathlib
 import re
 import resource
 import sys
+import traceback
 
 from .. import calibrate, linearity, simulation
-from ..model import SPAN, carry_step
+from ..model import SPAN, ModelError, carry_step
 from ..sizing.dac import mim_values, unit
-from ..spice import RUSAGE, Session, SimulationError, corners, eng, passives, rusage, values
+from ..spice import RUSAGE, Session, SimulationError, corners, eng, net_of, passives, rusage, values
 from .logic import PERIOD, edges, words
 from .tile import VREFH, VREFL, sources
 
@@ -139,7 +140,7 @@ def transient(session, words_of, temp, vdd, **trims):
 
 def capacitors(text, corner):
     """{c1, ratio, offset} in F: C1 and each bit of both trims, from the MIM units of the netlist at the corner's
-    passives."""
+    passives, with or without wire resistance."""
     ca, dw = mim_values(passives(corner)[1])
     found = {"c1": 0.0, "ratio": [0.0] * 5, "offset": [0.0] * 5}
     pattern = re.compile(r"^\S+\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\s+(.*)$", re.M | re.I)
@@ -148,7 +149,7 @@ def capacitors(text, corner):
         if options.get("w") != options.get("l"):
             raise BenchError(f"a MIM unit on {first} is not square")
         value = unit(float(options["w"]), ca, dw)
-        nets = {first.lower(), second.lower()}
+        nets = {net_of(first).lower(), net_of(second).lower()}
         if "c1" in nets:
             found["c1"] += value
         for k in range(5):
@@ -287,8 +288,13 @@ def main():
     try:
         figures = run(arguments.kind, environment["DIR"], environment["HEADER"], environment["NETLIST"],
                       environment["CORNER"], float(environment["TEMP"]), float(environment["VDD"]))
-    except (BenchError, SimulationError, calibrate.CalibrationError, linearity.LinearityError) as error:
+    except (BenchError, SimulationError, calibrate.CalibrationError, linearity.LinearityError, ModelError) as error:
         print(f"dac: {error}", file=sys.stderr)
+        raise SystemExit(1)
+    # anything else is a fault of the bench itself, named with its kind so that a sample that hit it is named
+    except Exception as error:
+        print(f"dac: {type(error).__name__}: {error}", file=sys.stderr)
+        traceback.print_exc()
         raise SystemExit(1)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["core_s"] = usage.ru_utime + usage.ru_stime

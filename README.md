@@ -30,6 +30,11 @@ Only a run of `signoff run signoff/dac8.toml` whose last line is `SIGNOFF PASS` 
 line of `SIGNOFF OPEN` means that everything that failed is on signoff/pending, the list of what is
 not built or not met yet.
 
+CI extracts rt_dac8 with wiring capacitance alone (`extraction = "c"` in signoff/dac8.toml) and rt_buffer
+with wire resistance too. `make signoff-rc` runs the whole sign-off again with `-D extraction=rc`, outside
+CI, beside a run with capacitance alone at the same commit, and writes doc/signoff_rc.rst. A release needs
+both runs to pass at one commit.
+
 ## Layout of the repository
 
 | path | contents |
