@@ -4,7 +4,8 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 from rangetrim.benches import logic
-from rangetrim.benches.logic import CLOCKS, PERIOD, LogicError, bits, gap, inputs, intervals, judge
+from rangetrim.benches.logic import LogicError, gap, intervals, judge
+from rangetrim.stimulus import CLOCKS, PERIOD, StimulusError, bits, inputs, pwl
 
 NS = 1e-9
 STEP = 0.1 * NS
@@ -152,12 +153,12 @@ def test_missing_probe_fails():
 def test_inputs_change_on_the_falling_edge():
     clocks = inputs([1])
     assert clocks[1] == (1, 1, 1) and clocks[2] == (0, 0, 1) and clocks[9] == (0, 0, 0)
-    source = logic.pwl([clock[0] for clock in clocks])
+    source = pwl([clock[0] for clock in clocks])
     assert "31.25n 0 32.25n {vdd}" in source
 
 
 def test_code_out_of_range_fails():
-    with pytest.raises(LogicError):
+    with pytest.raises(StimulusError):
         bits(256)
 
 

@@ -5,7 +5,7 @@ import pytest
 
 from rangetrim import spice
 from rangetrim.benches import currents, frame
-from rangetrim.benches.logic import PERIOD
+from rangetrim.stimulus import PERIOD
 
 CASE = frame.ROOT / "tests" / "cases" / "currents" / "inverter_pair.spice"
 MID_GATES = 2 * (0.42 + 0.84) * 0.15

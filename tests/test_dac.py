@@ -9,9 +9,9 @@ import pytest
 
 from rangetrim import calibrate
 from rangetrim.benches import dac
-from rangetrim.benches.logic import PERIOD
 from rangetrim.model import Loop, carry_step
 from rangetrim.spice import Session, SimulationError, corners, values
+from rangetrim.stimulus import PERIOD
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "dac_tt.json"

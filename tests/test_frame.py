@@ -12,7 +12,7 @@ import pytest
 
 from rangetrim import simulation, spice
 from rangetrim.benches import currents, frame
-from rangetrim.benches.logic import PERIOD
+from rangetrim.stimulus import PERIOD
 
 ROOT = frame.ROOT
 STEP = 0.1e-9

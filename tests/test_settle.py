@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from rangetrim.benches import frame, settle
-from rangetrim.benches.logic import PERIOD
+from rangetrim.stimulus import PERIOD
 
 
 def test_committed_deck_is_the_generated_one():
@@ -73,9 +73,10 @@ def test_empty_table_fails():
 
 def test_report_names_the_codes_of_the_frame_bench():
     text = settle.report(table(120.0, 160.0), {"tt": 1.0, "ss_hot": 2.0}, {"tt": 9e4, "ss_hot": 1e5}, "make")
-    assert "to code 128 at tt; to code 255 at ss_hot" in text
+    assert "to code 128 at tt, and to code 255 at ss_hot" in text
     assert "converts codes 128 and 255 after a frame of code 0" in text
-    only = table(40.0, 160.0)
-    only["tt"]["settle_255_ns"] = 100.0
-    text = settle.report(only, {"tt": 1.0, "ss_hot": 2.0}, {"tt": 9e4, "ss_hot": 1e5}, "make")
-    assert "converts code 255 after a frame of code 0." in text
+    assert "include the slowest step at every corner" in text
+    slow = table(40.0, 160.0)
+    slow["tt"]["settle_85_ns"] = 100.0
+    text = settle.report(slow, {"tt": 1.0, "ss_hot": 2.0}, {"tt": 9e4, "ss_hot": 1e5}, "make")
+    assert "They miss the slowest step at tt." in text

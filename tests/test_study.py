@@ -246,8 +246,8 @@ def results(ms_per_iteration, failed=None, iterations=60000):
 NO_DIFFERENCE = {"c2": 0.0, "out": 0.0}
 
 
-@pytest.mark.parametrize("cost, iterations, verdict", [(3.0, 60000, "At the measured and the planned cost CI is over"),
-                                                       (0.8, 60000, "At the planned cost CI is over"),
+@pytest.mark.parametrize("cost, iterations, verdict", [(3.0, 60000, "At the measured and the budgeted cost CI is over"),
+                                                       (0.8, 60000, "At the budgeted cost CI is over"),
                                                        (0.5, 30000, "Both are within that budget")])
 def test_report_says_whether_ci_fits(cost, iterations, verdict):
     text = study.report(results(cost, iterations=iterations), list(CORNERS), ["default", "klu_charge"], "klu_charge",

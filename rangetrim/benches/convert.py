@@ -6,8 +6,7 @@ import time
 
 from .. import simulation
 from ..spice import ROOT, SimulationError, commit, eng, signoff_sim
-from .logic import CLOCKS, PERIOD, inputs
-from .tile import RTRIM, VREFH, VREFL, sources
+from ..stimulus import CLOCKS, PERIOD, RTRIM, VREFH, VREFL, inputs, sources
 
 CODES = (0, 1, 127, 128, 255)
 SETTLE = 250e-9

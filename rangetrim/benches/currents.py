@@ -11,8 +11,8 @@ import numpy as np
 from ..cells import BUFFER, CONTROL
 from ..simulation import options_line, tran
 from ..spice import SimulationError, eng, raw, signoff_sim
+from ..stimulus import PERIOD, inputs, level, pwl
 from . import frame
-from .logic import PERIOD, inputs, level, pwl
 
 CORNERS = ("tt", "ff_hot")
 IBIAS = 1e-6

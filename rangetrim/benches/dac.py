@@ -13,8 +13,7 @@ from .. import calibrate, linearity, simulation
 from ..model import SPAN, carry_step
 from ..sizing.dac import mim_values, unit
 from ..spice import RUSAGE, Session, SimulationError, corners, eng, passives, rusage, values
-from .logic import PERIOD, edges, words
-from .tile import VREFH, VREFL, sources
+from ..stimulus import PERIOD, VREFH, VREFL, edges, sources, words
 
 WIDTH = 8
 HOLD = 4

@@ -4,9 +4,10 @@ import math
 import pathlib
 import shlex
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
-from ..spice import ROOT, SimulationError, commit, corners, parse_sim, sim, sim_folder, spoken
+from ..spice import LIMITS, ROOT, SimulationError, commit, corners, parse_sim, sim, sim_folder, spoken
 from .dac import CARRY, CHECK, LSB, RECORD, VREFL
 
 COMMAND = "python -m rangetrim.benches.dac_report"
@@ -18,11 +19,11 @@ DAC10_FIGURES = ("dnl_lsb", "inl_lsb", "model_error_lsb", "trim_at_end", "ratio_
                  "core_s")
 NAMES = {"dac": DAC_FIGURES, "carry": CARRY_FIGURES, "dac10": DAC10_FIGURES}
 CASE = ROOT / "tests" / "cases" / "dac_tt.json"
-LIMITS = {"dnl_lsb": 0.5, "carry_dnl_lsb": 0.5, "inl_lsb": 1.0, "inl_methods_lsb": 0.01, "model_error_lsb": 0.1}
+SPECIFICATION = ROOT / "signoff" / "dac8.toml"
 
 
 class ReportError(RuntimeError):
-    """A run that printed no figure or left no record."""
+    """A run that printed no figure or left no record, or a specification that cannot be read."""
 
 
 def measure(bench, corner):
@@ -43,15 +44,87 @@ def table(header, rows):
     return lines + [""]
 
 
-def worst(runs, figure):
-    """(corner, value) of the largest figure over the runs."""
-    if not runs:
-        raise ReportError("no run to judge")
-    corner = max(runs, key=lambda name: abs(runs[name][0][figure]))
-    value = runs[corner][0][figure]
-    if not math.isfinite(value):
-        raise ReportError(f"{figure} at {corner} is not a number")
-    return corner, value
+def number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def rules(paths=(LIMITS, SPECIFICATION)):
+    """The [[spec]] rows of the locked specification and of the project's, without the mismatch rows."""
+    rows = []
+    for path in paths:
+        try:
+            specification = tomllib.loads(pathlib.Path(path).read_text())
+        except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+            raise ReportError(f"cannot read {path}: {error}") from error
+        for row in specification.get("spec", []):
+            if not isinstance(row, dict) or not isinstance(row.get("figure"), str):
+                raise ReportError(f"{path} has a spec row without a figure: {row!r}")
+            for key in ("min", "max"):
+                if key in row and not number(row[key]):
+                    raise ReportError(f"{path}: {key} of {row.get('name', row['figure'])} is not a number")
+            if "samples" not in row:
+                rows.append(row)
+    return rows
+
+
+def limit(rows, figure):
+    """(least, most, stretch) of the rows that name the figure, the tightest bound of each kind; None without one."""
+    found = [row for row in rows if row["figure"] == figure and ("min" in row or "max" in row)]
+    if not found:
+        return None
+    least = max((row["min"] for row in found if "min" in row), default=None)
+    most = min((row["max"] for row in found if "max" in row), default=None)
+    return least, most, all(row.get("stretch", False) for row in found)
+
+
+def margin(value, bounds):
+    """Distance inside the nearer bound, negative when past it; minus the magnitude when there is no bound."""
+    if bounds is None:
+        return -abs(value)
+    least, most, _ = bounds
+    return min(math.inf if most is None else most - value, math.inf if least is None else value - least)
+
+
+def worst(values, figure, bounds=None):
+    """(corner, value) nearest its limit, or largest in magnitude without one, over {corner: figures}."""
+    if not values:
+        raise ReportError(f"no run gives {figure}")
+    for corner, figures in values.items():
+        if figure not in figures:
+            raise ReportError(f"{figure} is missing at {corner}")
+        if not number(figures[figure]):
+            raise ReportError(f"{figure} at {corner} is not a number")
+    corner = min(values, key=lambda name: margin(values[name][figure], bounds))
+    return corner, values[corner][figure]
+
+
+def spoken_limit(bounds):
+    if bounds is None:
+        return "none"
+    least, most, stretch = bounds
+    if least is not None and most is not None:
+        text = f"{least:g} to {most:g}"
+    else:
+        text = f"{most:g} max" if most is not None else f"{least:g} min"
+    return text + ", stretch" if stretch else text
+
+
+def limits_table(benches, rows):
+    """Table rows (figure, limit, worst, corner) of every figure in LSB of each bench, from {bench: {corner:
+    figures}}, a worst value past its limit marked as missed."""
+    lines = []
+    for bench, values in benches.items():
+        for figure in NAMES[bench]:
+            if not figure.endswith("_lsb"):
+                continue
+            name = f"{bench}.{figure}"
+            bounds = limit(rows, name)
+            corner, value = worst(values, figure, bounds)
+            text = f"{value:+.3f}" if figure.startswith("offset") else f"{value:.3f}"
+            if bounds is not None and margin(value, bounds) < 0:
+                text += " (missed)"
+            lines.append([name, spoken_limit(bounds), text, corner])
+    return lines
 
 
 def report(dac, carry, dac10, command):
@@ -117,13 +190,13 @@ def report(dac, carry, dac10, command):
               "offset code 0. inl_methods_lsb, the endpoint INL against the running sum of DNL, is "
               f"{max(dac[name][0]['inl_methods_lsb'] for name in names):.1e} LSB at most, since both are taken "
               "from the same endpoint line.", ""]
-    for figure, limit in LIMITS.items():
-        corner, value = worst(dac, figure)
-        lines.append(f"- {figure}: {abs(value):.3f} at {corner}, against {limit:g}.")
-    corner, value = worst(carry, "dnl_lsb")
-    lines.append(f"- carry.dnl_lsb: {value:.3f} at {corner}, against 0.5.")
-    corner, value = worst(carry, "model_error_lsb")
-    lines += [f"- carry.model_error_lsb: {value:.3f} at {corner}.", ""]
+    benches = {bench: {name: runs[name][0] for name in names} for bench, runs in
+               (("dac", dac), ("carry", carry), ("dac10", dac10))}
+    lines += table(["figure", "limit", "worst", "corner"], limits_table(benches, rules()))
+    lines += ["Each limit is the tightest of the specification's rows for the figure, the locked rows and the "
+              "project's own, leaving out the mismatch rows (Monte Carlo). The worst corner is the one nearest the "
+              "limit, or the one of largest magnitude where no row limits the figure, and a worst value past its "
+              "limit is marked as missed. The dac10 figures are in LSB of 10 bits.", ""]
 
     lines += ["Levels", "------", "",
               "C2 at the end of the last P2 of each verification word and OUT of word 0 after the hold, in mV "

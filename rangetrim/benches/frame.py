@@ -8,8 +8,7 @@ from spicelib import RawRead
 
 from ..simulation import options_line, tran
 from ..spice import ROOT, SimulationError, rusage
-from .logic import CLOCKS, PERIOD
-from .tile import RTRIM, VREFH, VREFL, sources
+from ..stimulus import CLOCKS, PERIOD, RTRIM, VREFH, VREFL, sources
 
 # code 128 settles slowest at tt and the cold corners, and 255 at the hot ones (doc/dac_settle.rst)
 CODES = (0, 128, 255)

@@ -6,62 +6,14 @@ import pathlib
 
 from .. import simulation
 from ..spice import corners, eng, header, waves
+from ..stimulus import CLOCKS, EDGE, PERIOD, bits, inputs, level, pwl
 
-PERIOD = 62.5e-9
-EDGE = 1e-9
-CLOCKS = 16
 VDD = 1.8
 PROBES = ["P1", "P2", "SHE", "SLE", "SSE", "SRE", "SPE", "SDE"] + [f"OEN{k}" for k in range(5)]
 
 
 class LogicError(ValueError):
     """A waveform that cannot be judged: empty, of unequal length, not finite, or with time not rising."""
-
-
-def bits(code, width=8):
-    """The word LSB first."""
-    if not 0 <= code < 2 ** width:
-        raise LogicError(f"code {code} does not fit {width} bits")
-    return [(code >> k) & 1 for k in range(width)]
-
-
-def inputs(codes, width=8):
-    """(DIN, SYNC, CONV) for every clock: one idle clock, then a frame of CLOCKS clocks per code, then one idle."""
-    clocks = [(0, 0, 0)]
-    for code in codes:
-        word = bits(code, width)
-        for k in range(CLOCKS):
-            clocks.append((word[k] if k < width else 0, int(k == 0), int(k < width)))
-    clocks.append((0, 0, 0))
-    return clocks
-
-
-def words(codes, width=8, hold=4):
-    """(DIN, SYNC, CONV) for every clock: one idle clock, the words back to back, then hold clocks."""
-    clocks = [(0, 0, 0)]
-    for code in codes:
-        clocks += [(bit, int(k == 0), 1) for k, bit in enumerate(bits(code, width))]
-    return clocks + [(0, 0, 0)] * hold
-
-
-def edges(values, delay=0.0):
-    """[(time, value)] of a PWL whose value for clock k is set at the falling edge of clock k - 1."""
-    points = [(0.0, values[0])]
-    for k in range(1, len(values)):
-        if values[k] != values[k - 1]:
-            at = (k - 1) * PERIOD + PERIOD / 2 + delay
-            points += [(at, values[k - 1]), (at + EDGE, values[k])]
-    return points
-
-
-def pwl(values, delay=0.0):
-    """The PWL source of a digital input, with EDGE edges."""
-    return "pwl(" + " ".join(f"{eng(t)} {'{vdd}' if level else 0}" for t, level in edges(values, delay)) + ")"
-
-
-def level(bit):
-    """A static digital input as the deck writes it."""
-    return "{vdd}" if bit else "0"
 
 
 def deck(control, corner, codes, otrim=0b100101, rtrim=0b01010, width=8):

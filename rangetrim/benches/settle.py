@@ -8,12 +8,10 @@ from concurrent.futures import ThreadPoolExecutor
 
 from ..simulation import options_line, tran
 from ..spice import ROOT, SimulationError, commit, corners, signoff_sim, spoken
+from ..stimulus import CLOCKS, PERIOD, RTRIM, sources
 from . import frame
-from .logic import CLOCKS, PERIOD
-from .tile import RTRIM, sources
 
 CODES = (1, 16, 85, 128, 255)
-REFERENCE_CODE = 255
 DECK = ROOT / "benches" / "settle.sp"
 COMMAND = "python -m rangetrim.benches.settle"
 
@@ -110,15 +108,18 @@ def report(table, seconds, iterations, command, codes=CODES):
     by_code = {}
     for name, value in worst.items():
         by_code.setdefault(value, []).append(name)
-    lines += ["", "The slowest of these steps is " + "; ".join(
-        f"to code {value} at {spoken(by_code[value])}" for value in sorted(by_code)) + ". Over every corner it is "
-        f"the step to code {code}, {table[corner][f'settle_{code}_ns']:.1f} ns at {corner}, against the limit of "
-        "250 ns. Other codes were not run."]
-    if set(by_code) == {REFERENCE_CODE}:
-        lines += ["", f"The frame bench converts code {REFERENCE_CODE} after a frame of code 0."]
-    else:
-        lines += ["", f"The frame bench therefore converts codes {spoken(sorted(by_code))} after a frame of code 0 "
-                  "and takes the slower step at each corner as settle_ns."]
+    steps = [f"to code {value} at {spoken(by_code[value])}" for value in sorted(by_code)]
+    steps = steps[0] if len(steps) == 1 else ", ".join(steps[:-1]) + ", and " + steps[-1]
+    lines += ["", f"The slowest step is {steps}. Over every corner it is the step to code {code}, "
+              f"{table[corner][f'settle_{code}_ns']:.1f} ns at {corner}, against the limit of 250 ns. Codes outside "
+              "the table are not run."]
+
+    stepped = frame.CODES[1:]
+    missed = [name for name in names if worst[name] not in stepped]
+    covered = (f"They miss the slowest step at {spoken(missed)}." if missed else
+               "They include the slowest step at every corner of the table.")
+    lines += ["", f"The frame bench converts codes {spoken(stepped)} after a frame of code 0 and takes the slower "
+              f"step as settle_ns. {covered}"]
     lines += ["", f"Each corner is one ngspice run of {len(frames(codes))} frames, run side by side. They took "
               f"{min(iterations.values()):,.0f} to {max(iterations.values()):,.0f} Newton iterations and "
               f"{sum(seconds.values()):.0f} core seconds in all.", ""]

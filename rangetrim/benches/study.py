@@ -17,8 +17,7 @@ import sys
 import time
 
 from ..spice import ROOT, RUSAGE, SimulationError, commit, eng, parse_sim, rusage, spoken
-from .logic import CLOCKS, PERIOD
-from .tile import RTRIM, VREFH, VREFL, sources
+from ..stimulus import CLOCKS, PERIOD, RTRIM, VREFH, VREFL, sources
 
 CODES = (0, 127, 128, 255)
 WIDTH = 8
@@ -31,8 +30,8 @@ STOP = (1 + len(CODES) * CLOCKS) * PERIOD
 RUNNING = WIDTH + 1
 CONVERTING_CLOCKS = len(CODES) * RUNNING
 HOLD_CLOCKS = 1 + len(CODES) * (CLOCKS - RUNNING)
-PLAN_ITERATIONS = {"converting": 1000, "hold": 185}
-PLAN_MS = 1.1
+# the core ms per iteration that the CI budget takes for a quiet machine
+BUDGET_MS = 1.1
 CI_LIMIT = 110.0
 WORKERS = 4
 SLOTS = ROOT / "build" / "study" / "slots"
@@ -69,10 +68,9 @@ CANDIDATES = (
     Setting("klu_charge15_gear", "1n", "klu chgtol=1e-15 method=gear"),
 )
 SETTINGS = {setting.name: setting for setting in (REFERENCE, *CANDIDATES)}
-WHY = ("The candidates start from ngspice as shipped, add KLU and the charge tolerance of 1e-16 that the earlier "
-       "70 uV shift of code 255 calls for, and from there change one setting at a time (a 5 ns step cap, gear, "
-       "reltol=1e-4, and a charge tolerance of 1e-15 with either rule), with SPARSE at 1e-16 kept to show what the "
-       "solver alone is worth.")
+WHY = ("The candidates start from ngspice as shipped, add KLU and a charge tolerance of 1e-16, and from there "
+       "change one setting at a time (a 5 ns step cap, gear, reltol=1e-4, and a charge tolerance of 1e-15 with "
+       "either rule). The setting charge, SPARSE at 1e-16, shows what the solver alone is worth.")
 
 
 def levels():
@@ -337,8 +335,8 @@ def rate(record):
     return 1e3 * record["seconds"] / record["iterations"]
 
 
-# CI as the plan counts it: runs, then clocks in which the control clock runs and clocks of hold (the lead clock
-# among them); a hold after a word starts with one running clock, for the offset step and the join
+# CI in runs, then clocks in which the control clock runs and clocks of hold (the lead clock among them); a hold
+# after a word starts with one running clock, for the offset step and the join
 CI_BENCHES = (
     ("dac", 49, 50, 7, "7 corners, 40 samples and the two dac faults at tt: fit words 255 and 0, then verification "
                        "words 255, 127, 128 and 0, each group followed by four hold clocks"),
@@ -347,10 +345,10 @@ CI_BENCHES = (
     ("dac10", 7, 62, 7, "7 corners: the dac run in 10-bit words"),
     ("fft", 1, 725, 4, "tt: the fit in 10-bit words and its hold, then 64 words of 11 clocks"),
 )
-# trnoise sets a breakpoint at every sample, so these two take the plan's counts
-CI_COUNTED = (("ktc", 0.4e6, "tt: a word of 120 bits with trnoise sources and the run without them (the plan's "
-                             "count)"),
-              ("inject", 0.03e6, "four clocks of a word at tt (the plan's count)"))
+# trnoise sets a breakpoint at every sample, so these two are estimated rather than counted in clocks
+CI_COUNTED = (("ktc", 0.4e6, "tt: a word of 120 bits with trnoise sources and the run without them (estimated, "
+                             "not written yet)"),
+              ("inject", 0.03e6, "four clocks of a word at tt (estimated, not written yet)"))
 CI_FIXED = (("builds, DRC, LVS, extraction, tests and the noise bench", 15.0),)
 
 
@@ -496,9 +494,7 @@ def report(results, corners, names, kept, differences, wall, command):
               f'   STEP = "{setting.step}"', f'   OPTIONS = "{setting.options}"', "",
               f"At {tt} a run at this setting took {record['iterations']:.0f} iterations for {STOP * 1e6:.4f} us of "
               f"tile, about {per_clock['converting']:.0f} for each clock that converts and {per_clock['hold']:.0f} "
-              f"for each clock of hold, against the plan's {PLAN_ITERATIONS['converting']} and "
-              f"{PLAN_ITERATIONS['hold']}. An iteration cost {rate(record):.2f} core ms on this machine, against the "
-              f"plan's {PLAN_MS} ms on a quiet one."]
+              f"for each clock of hold. An iteration cost {rate(record):.2f} core ms on this machine."]
     default = results[tt].get("default")
     if default is not None and default["failed"] == 0:
         lines.append(f"At ngspice's default settings (step argument 1 ns, no options) the same run takes "
@@ -508,9 +504,9 @@ def report(results, corners, names, kept, differences, wall, command):
     lines.append("")
 
     rows, total = ci_count(per_clock)
-    measured, planned = ci_minutes(total, rate(record)), ci_minutes(total, PLAN_MS)
+    measured, budgeted = ci_minutes(total, rate(record)), ci_minutes(total, BUDGET_MS)
     lines += ["Projected CI time", "-----------------", "",
-              f"The transient benches of the plan are counted in clocks of 62.5 ns of each kind, at the iterations "
+              f"The transient benches of CI are counted in clocks of 62.5 ns of each kind, at the iterations "
               f"per clock of the kept setting at {tt}.", ""]
     body = []
     what = {name: text for name, *_, text in CI_BENCHES} | {name: text for name, _, text in CI_COUNTED}
@@ -522,9 +518,10 @@ def report(results, corners, names, kept, differences, wall, command):
                     "iterations (millions)"], body)
     fixed = sum(minutes for _, minutes in CI_FIXED)
     lines.append(f"With {fixed:.0f} core-minutes for the {CI_FIXED[0][0]}, CI comes to {measured:.0f} core-minutes at "
-                 f"the {rate(record):.2f} ms per iteration measured here and {planned:.0f} core-minutes at the "
-                 f"plan's {PLAN_MS} ms, against the {CI_LIMIT:.0f} core-minutes that CI allows.")
-    over = [label for label, minutes in (("measured", measured), ("planned", planned)) if minutes > CI_LIMIT]
+                 f"the {rate(record):.2f} ms per iteration measured here and {budgeted:.0f} core-minutes at the "
+                 f"{BUDGET_MS} ms that the budget takes for a quiet machine, against the {CI_LIMIT:.0f} core-minutes "
+                 "that CI allows.")
+    over = [label for label, minutes in (("measured", measured), ("budgeted", budgeted)) if minutes > CI_LIMIT]
     if over:
         lines.append(f"At the {' and the '.join(over)} cost CI is over that budget.")
     else:

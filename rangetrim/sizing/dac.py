@@ -5,10 +5,9 @@ import os
 import pathlib
 import re
 
-from ..benches.logic import PERIOD
-from ..benches.tile import VREFH, VREFL, sources
 from ..simulation import options_line, tran
 from ..spice import ROOT, commit, corners, eng, parse_sim, passives, signoff_sim
+from ..stimulus import PERIOD, VREFH, VREFL, sources
 
 CONFIG = "signoff/dac8.toml"
 FIGURES = ("c2_code0_pct", "c2_code31_pct", "c2_unreduced_pct", "c1_c2_split_uv", "sh_pedestal_uv",
