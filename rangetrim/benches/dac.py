@@ -14,8 +14,7 @@ from .. import calibrate, linearity, simulation
 from ..model import SPAN, ModelError, carry_step
 from ..sizing.dac import mim_values, unit
 from ..spice import RUSAGE, Session, SimulationError, corners, eng, net_of, passives, rusage, values
-from .logic import PERIOD, edges, words
-from .tile import VREFH, VREFL, sources
+from ..stimulus import PERIOD, VREFH, VREFL, edges, sources, words
 
 WIDTH = 8
 HOLD = 4
