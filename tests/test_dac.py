@@ -1,5 +1,6 @@
 import json
 import math
+import os
 import pathlib
 import shutil
 import subprocess
@@ -10,8 +11,9 @@ import pytest
 from rangetrim import calibrate
 from rangetrim.benches import dac
 from rangetrim.benches.logic import PERIOD
+from rangetrim.benches.tile import VREFH, VREFL
 from rangetrim.model import Loop, carry_step
-from rangetrim.spice import Session, SimulationError, corners, values
+from rangetrim.spice import Session, SimulationError, corners, parse_sim, values
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "dac_tt.json"
@@ -29,10 +31,15 @@ def case():
 
 
 @pytest.fixture(scope="module")
-def ratio_bench():
+def ratio_folder(tmp_path_factory):
+    return tmp_path_factory.mktemp("ratio")
+
+
+@pytest.fixture(scope="module")
+def ratio_bench(ratio_folder):
     from rangetrim.sizing.dac import measure
 
-    return measure("tt")
+    return measure("tt", out=ratio_folder)
 
 
 def test_read_times_and_names():
@@ -177,23 +184,157 @@ def test_fit_against_the_reduced_ratio_bench(case, ratio_bench):
     assert (bench[0] - bench[31]) / (fitted[0] - fitted[31]) == pytest.approx(1.0, abs=0.15)
 
 
+# pedestals of SH and SR without their dummies
+
+NO_DUMMIES = ROOT / "tests" / "cases" / "no_dummies.patch"
+COX, WIDTH, LENGTH, THRESHOLD = 8.3e-15, 2.0, 0.15, 0.5
+# pedestal over hand value, from the patched ratio bench at tt
+MEASURED = {"sh": 1.55, "sr": 2.55}
+# allowed factor either way from MEASURED, so that half and twice fail
+SPREAD = 1.6
+
+
+class PedestalError(ValueError):
+    """A pedestal lies outside its band, or its figure is missing or not a number."""
+
+
+def hand_pedestal(level, capacitance):
+    return -WIDTH * LENGTH * COX * (1.8 - level - THRESHOLD) / 2 / capacitance
+
+
+def pedestal_ratios(figures, c2):
+    """{switch: pedestal over its hand value, over the ratio measured at tt} from the ratio bench's figures in uV."""
+    hands = {"sh": hand_pedestal(VREFH, 2e-12), "sr": hand_pedestal(VREFL, c2)}
+    found = {}
+    for switch, hand in hands.items():
+        value = figures.get(f"{switch}_pedestal_uv")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise PedestalError(f"{switch}_pedestal_uv is {value!r}, not a number")
+        found[switch] = value * 1e-6 / hand / MEASURED[switch]
+    return found
+
+
+def worst_pedestal(figures, c2):
+    """(switch, ratio) of the pedestal furthest from its measured ratio, where a wrong sign is furthest."""
+    ratios = pedestal_ratios(figures, c2)
+    switch = max(ratios, key=lambda name: abs(math.log(ratios[name])) if ratios[name] > 0 else math.inf)
+    return switch, ratios[switch]
+
+
+def check_pedestals(figures, c2):
+    switch, ratio = worst_pedestal(figures, c2)
+    if not 1 / SPREAD < ratio < SPREAD:
+        raise PedestalError(f"{switch.upper()} is at {ratio:.3f} of its measured ratio to the hand value, outside "
+                            f"1/{SPREAD:g} to {SPREAD:g}")
+    return switch, ratio
+
+
+def copied(folder):
+    """The tracked files of the project, as they stand in the working tree."""
+    listed = subprocess.run(["git", "ls-files", "-z"], cwd=ROOT, capture_output=True, check=True)
+    for name in filter(None, listed.stdout.decode().split("\0")):
+        (folder / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(ROOT / name, folder / name)
+
+
+def transistors(netlist):
+    models = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
+    return sum(1 for line in netlist.read_text().splitlines() if set(line.split()) & set(models))
+
+
 @pytest.mark.simulates
-def test_pedestals_against_half_the_channel_charge(case, ratio_bench):
-    """SH and SR leave about half the channel charge of their 2 um NMOS, W L Cox (VDD - V - Vth) / 2C, with a
-    Vth of 0.5 V: 0.55 mV for SH at VREFH on C1 and 0.65 mV for SR at VREFL on C2. The dummies and the gate
-    overlap move it, so the band is 0.5 to 2 times the hand value. SH reads 0.6 and SR 1.65 times the hand
-    value, so the band fails a pedestal of the wrong sign, SH halved or SR doubled, but not SH doubled or SR
-    halved."""
-    cox, width, length, threshold = 8.3e-15, 2.0, 0.15, 0.5
+def test_pedestals_without_dummies_against_half_the_channel_charge(case, ratio_bench, ratio_folder, tmp_path):
+    """SH and SR without their dummies (tests/cases/no_dummies.patch on a copy of the project) against half the
+    channel charge of their 2 um NMOS, W L Cox (VDD - V - Vth) / 2C with a Vth of 0.5 V, which is 554 uV for SH at
+    VREFH on C1 and 653 uV for SR at VREFL on C2. The hand value leaves out the gate overlap and takes an even split
+    of the channel charge. At tt the patched tile gives -861 uV for SH and -1666 uV for SR, 1.55 and 2.55 times the
+    hand value, and each must stay within a factor of 1.6 of its ratio, so a pedestal halved, doubled or of the
+    wrong sign fails.
 
-    def hand(level, capacitance):
-        return -width * length * cox * (1.8 - level - threshold) / 2 / capacitance
+    With the dummies the pedestals are -353 uV (SH) and -1077 uV (SR), so the dummies take back 508 uV of SH and
+    590 uV of SR, 0.92 and 0.90 times the hand value. The copy is built once, its tile extracted once and the ratio
+    bench run once, about 10 s of wall time on top of the unpatched ratio bench."""
+    from rangetrim.cells import DAC8
+    from rangetrim.sizing.dac import CONFIG, FIGURES
 
-    loop = loop_of(case["fit"])
-    sh = loop.charge[1]
-    sr = ratio_bench["sr_pedestal_uv"] * 1e-6
-    assert 0.5 < sh / hand(0.41, 2e-12) < 2
-    assert 0.5 < sr / hand(0.25, 2e-12 * (1 / loop.ratio - 1)) < 2
+    copy = tmp_path / "project"
+    copied(copy)
+    done = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(NO_DUMMIES)], cwd=copy,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    head = " ".join(NO_DUMMIES.read_text().split("\n---", 1)[0].lower().split())
+    assert "measurement variant, not a fault" in head and "only the pedestal test" in head
+
+    built = subprocess.run([sys.executable, "-m", "rangetrim.build", "build"], cwd=copy, capture_output=True,
+                           text=True, env=dict(os.environ, PYTHONPATH=str(copy)))
+    assert built.returncode == 0, built.stdout + built.stderr
+
+    # the four dummies of SH and SR leave the schematic, and nothing else changes
+    product = set(DAC8.spice().splitlines())
+    patched = set((copy / "build" / "spice" / "rt_dac8.spice").read_text().splitlines()[1:])
+    assert not patched - product
+    assert sorted(line.split()[0] for line in product - patched) == ["XSSH_NDM0", "XSSH_PDM0", "XSSR_NDM0",
+                                                                       "XSSR_PDM0"]
+
+    out = tmp_path / "signoff"
+    ran = subprocess.run(["signoff", "sim", CONFIG, "ratio", "--corner", "tt", "--samples", "0", "--out", str(out)],
+                         cwd=copy, capture_output=True, text=True)
+    assert "ratio tt: " in ran.stdout, ran.stdout + ran.stderr
+    bare = parse_sim(ran.stdout, "ratio", "tt", FIGURES)
+
+    # four transistors fewer in the extracted layout
+    extracted = [transistors(folder / "netlists" / "rt_dac8.spice") for folder in (ratio_folder, out)]
+    assert extracted[0] - extracted[1] == 4
+
+    c2 = 2e-12 * (1 / loop_of(case["fit"]).ratio - 1)
+    ratios = pedestal_ratios(bare, c2)
+    share = {switch: ratio_bench[f"{switch}_pedestal_uv"] - bare[f"{switch}_pedestal_uv"] for switch in ratios}
+    for switch in ratios:
+        print(f"{switch.upper()}: {bare[f'{switch}_pedestal_uv']:.1f} uV without dummies, "
+              f"{ratio_bench[f'{switch}_pedestal_uv']:.1f} uV with them, "
+              f"{ratios[switch] * MEASURED[switch]:.3f} times the hand value, dummies' share {share[switch]:+.1f} uV")
+    check_pedestals(bare, c2)
+
+    # the dummies take back part of each pedestal, never more than all of it
+    for switch, value in share.items():
+        assert 0 < value < -bare[f"{switch}_pedestal_uv"]
+
+
+def bench_figures(sh=1.0, sr=1.0):
+    """Ratio bench figures in uV that put each pedestal at the given multiple of its measured ratio, with C2 = C1."""
+    return {"sh_pedestal_uv": sh * MEASURED["sh"] * hand_pedestal(VREFH, 2e-12) * 1e6,
+            "sr_pedestal_uv": sr * MEASURED["sr"] * hand_pedestal(VREFL, 2e-12) * 1e6}
+
+
+@pytest.mark.parametrize("switch", ["sh", "sr"])
+def test_pedestal_just_past_each_end_fails(switch):
+    for factor in (1 / SPREAD * 1.01, SPREAD / 1.01):
+        assert check_pedestals(bench_figures(**{switch: factor}), 2e-12)[0] == switch
+    for factor in (1 / SPREAD / 1.01, SPREAD * 1.01, 0.5, 2.0, -1.0):
+        with pytest.raises(PedestalError, match=switch.upper()):
+            check_pedestals(bench_figures(**{switch: factor}), 2e-12)
+
+
+def test_worst_pedestal_in_both_orders():
+    assert worst_pedestal(bench_figures(sh=1.2, sr=0.7), 2e-12)[0] == "sr"
+    assert worst_pedestal(bench_figures(sh=0.7, sr=1.2), 2e-12)[0] == "sh"
+    assert worst_pedestal(bench_figures(sh=-0.9, sr=1.5), 2e-12)[0] == "sh"
+    assert worst_pedestal(bench_figures(sh=1.5, sr=-0.9), 2e-12)[0] == "sr"
+    with pytest.raises(PedestalError, match="SR"):
+        check_pedestals(bench_figures(sh=1.5, sr=1.7), 2e-12)
+    with pytest.raises(PedestalError, match="SH"):
+        check_pedestals(bench_figures(sh=1.7, sr=1.5), 2e-12)
+    assert check_pedestals(bench_figures(sh=1.1, sr=0.8), 2e-12) == ("sr", pytest.approx(0.8))
+
+
+@pytest.mark.parametrize("figures", [{"sh_pedestal_uv": -861.0}, {"sr_pedestal_uv": -1666.3}, {},
+                                     {"sh_pedestal_uv": float("nan"), "sr_pedestal_uv": -1666.3},
+                                     {"sh_pedestal_uv": -861.0, "sr_pedestal_uv": float("-inf")},
+                                     {"sh_pedestal_uv": "-861", "sr_pedestal_uv": -1666.3},
+                                     {"sh_pedestal_uv": -861.0, "sr_pedestal_uv": None}])
+def test_pedestal_missing_or_garbled_fails(figures):
+    with pytest.raises(PedestalError):
+        check_pedestals(figures, 2e-12)
 
 
 def test_loop_predicts_the_verification_words(case):

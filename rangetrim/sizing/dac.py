@@ -93,8 +93,8 @@ def parse(text, corner):
     return parse_sim(text, "ratio", corner, FIGURES, SizingError)
 
 
-def measure(corner):
-    return signoff_sim("ratio", corner, FIGURES, SizingError, CONFIG)
+def measure(corner, out=None):
+    return signoff_sim("ratio", corner, FIGURES, SizingError, CONFIG, out=out)
 
 
 def check(rows):
