@@ -57,11 +57,11 @@ def test_worst_sample_in_both_orders(order):
     assert found["offset_mc"][4] == pytest.approx(0.15) and found["offset_mc"][5] == "tt sample 3"
 
 
-def run_folder(tmp_path, name, verdict="OPEN", items=({"name": "pm", "status": "pass"},)):
+def run_folder(tmp_path, name, verdict="OPEN", items=({"name": "pm", "status": "pass"},), at="abc1234"):
     folder = tmp_path / name
     (folder / "spec").mkdir(parents=True)
     (folder / "report.json").write_text(json.dumps({"verdict": verdict, "checks": {"spec": {"items": list(items)}}}))
-    (folder / signoff_rc.TIMES).write_text(json.dumps({"exit": 0, "cores": 8, "wall_s": 10.0, "core_s": 70.0,
+    (folder / signoff_rc.TIMES).write_text(json.dumps({"exit": 0, "commit": at, "cores": 8, "wall_s": 10.0, "core_s": 70.0,
                                                        "last": f"SIGNOFF {verdict} dac8"}))
     return folder
 
@@ -86,3 +86,10 @@ def test_a_report_without_spec_items_fails(tmp_path):
     (folder / "report.json").write_text(json.dumps({"verdict": "FAIL", "checks": {}}))
     with pytest.raises(ReportError):
         signoff_rc.outcome(folder)
+
+
+def test_runs_at_two_commits_fail(tmp_path):
+    outcomes = [signoff_rc.outcome(run_folder(tmp_path, "c")),
+                signoff_rc.outcome(run_folder(tmp_path, "rc", at="def5678"))]
+    with pytest.raises(ReportError, match="not at one"):
+        signoff_rc.report({("pm", "tt"): (70.0, "deg")}, {("pm", "tt"): (70.0, "deg")}, outcomes, "x")
