@@ -453,12 +453,21 @@ it concerns is built, and says "not built yet" before that.
      - minor
      - In 2 of 200 mismatch samples ngspice reported "out of range for ^" in the body expression of
        a res_xhigh_po resistor of the kit during the first operating point, then converged by gmin
-       stepping. The dac bench takes any ngspice error as a failed run, so those samples give no
-       figures.
-     - None. The runs are void and the Monte Carlo report names them. None of the 40 samples of CI
-       is among them. One dac run takes 45,753 to 50,085 iterations and 56 core seconds on average
-       over the 198 samples that ran, side by side on eight cores.
-     - doc/monte_carlo.rst, and ``tests/test_monte_carlo.py::test_a_sample_whose_bench_stopped_is_a_failure``.
+       stepping. The dac bench takes any ngspice error as a failed run, so those samples gave no
+       figures. From the all-zero guess the buffer's transistors are off and its nodes nearly
+       singular, and in sample 68 the direct Newton iteration put BCMID, which only the nulling
+       resistor holds in DC, at -1.4e300 V, where the square of the resistor's voltage coefficient
+       term overflows.
+     - Every deck of the tile starts its operating point with gmin stepping (``.options noopiter``,
+       written by ``rangetrim/benches/tile.py``). The direct iteration fails on the nominal dac, frame,
+       convert and settle decks at every corner and at 27 C, and gmin stepping starts again from zero,
+       so their operating points are unchanged and the nominal dac levels at tt are the same to the
+       last digit. The ratio deck had converged directly at tt and fs_hot, and its levels move by
+       0.7 uV or less there. Samples 68 and 86 run through the dac bench and meet every binding row
+       of the Monte Carlo (DNL 0.041 and 0.043 LSB, offset 0.37 and 0.01 LSB).
+     - ``tests/test_start.py``, which runs the first operating point of sample 68 on the extracted tile
+       with the bench's start and without it, and
+       ``tests/test_monte_carlo.py::test_a_sample_whose_bench_stopped_is_a_failure``.
 
 The review also found that the switches' on-resistance at ss and 125 C is about 1.9 kOhm um.
 The sizing table gives 1876 ohm um for a 1 um nfet_01v8 at the top of the window, and

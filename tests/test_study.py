@@ -5,7 +5,7 @@ import re
 import pytest
 
 from rangetrim import simulation
-from rangetrim.benches import study
+from rangetrim.benches import study, tile
 from rangetrim.spice import ROOT
 
 CASES = pathlib.Path(__file__).parent / "cases" / "study"
@@ -182,7 +182,8 @@ def test_deck_reads_before_the_join_and_at_the_end_of_the_frame():
     assert "tran 1n 4.0625u" in text
     assert "meas tran c2_127 find v(xdut.c2) at=1.5615u" in text
     default = study.deck(study.SETTINGS["default"], "header.spice", "cells.spice")
-    assert [line for line in default.splitlines() if line.startswith(".options")] == [".options num_threads=1"]
+    assert [line for line in default.splitlines() if line.startswith(".options")] == [tile.START,
+                                                                                       ".options num_threads=1"]
 
 
 def test_converting_clocks_are_one_to_nine_of_each_frame():
