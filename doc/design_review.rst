@@ -459,7 +459,7 @@ it concerns is built, and says "not built yet" before that.
        resistor holds in DC, at -1.4e300 V, where the square of the resistor's voltage coefficient
        term overflows.
      - Every deck of the tile starts its operating point with gmin stepping (``.options noopiter``,
-       written by ``rangetrim/benches/tile.py``). The direct iteration fails on the nominal dac, frame,
+       written by ``rangetrim/stimulus.py``). The direct iteration fails on the nominal dac, frame,
        convert and settle decks at every corner and at 27 C, and gmin stepping starts again from zero,
        so their operating points are unchanged and the nominal dac levels at tt are the same to the
        last digit. The ratio deck had converged directly at tt and fs_hot, and its levels move by
@@ -468,6 +468,61 @@ it concerns is built, and says "not built yet" before that.
      - ``tests/test_start.py``, which runs the first operating point of sample 68 on the extracted tile
        with the bench's start and without it, and
        ``tests/test_monte_carlo.py::test_a_sample_whose_bench_stopped_is_a_failure``.
+   * - R15
+     - serious
+     - signoff extracted rt_dac8 without wire resistance, and the kit's density rules never ran on
+       the finished tile. The dac bench stopped at once on the netlist with resistance, because it
+       found the MIM units by net names that the extraction splits into pieces (c2__*).
+     - signoff/dac8.toml takes the extraction of rt_dac8 from [vars] (``extraction = "c"`` in CI),
+       extracts rt_buffer with wire resistance always and runs the density rules on rt_dac8.
+       ``make signoff-rc`` runs the whole sign-off with ``-D extraction=rc`` beside a run with
+       capacitance alone at the same commit. The dac and current benches sum the pieces of a split
+       net. With resistance the trimmed DNL moves by -0.13 to +0.13 LSB over the corners and the
+       trimmed offset by up to -0.48 LSB (ss_cold), so the rows must be held on both netlists.
+     - doc/signoff_rc.rst (``make signoff-rc`` at commit de316a5): both runs end SIGNOFF PASS, every
+       binding row holds with resistance (worst DNL 0.216 LSB at ss_hot, offset -0.414 LSB at
+       ss_cold, 0.171 LSB and -0.674 LSB over the 40 samples), and the density item of the drc check
+       passes on rt_dac8 (0 density rules missed). ``tests/test_dac.py`` and
+       ``tests/test_currents.py`` read short netlists with split nets (tests/cases/extracted).
+   * - R16
+     - moderate
+     - Two of 200 mismatch samples stopped on an ngspice error in the kit's res_xhigh_po model during
+       the first operating point (B23). A ModelError escaped the bench's handler, so the Monte Carlo
+       report stopped instead of naming the sample. The pedestal check, with a band of 0.5 to 2
+       around the hand value, passed a doubled SH and a halved SR.
+     - Every deck of the tile starts its operating point with gmin stepping (B23). The dac bench
+       names every failure on stderr, ModelError and any other exception included, and exits 1.
+       The pedestal check compares SH and SR without their dummies with the hand value, each within
+       a factor of 1.6 of its ratio at tt (R20).
+     - doc/monte_carlo.rst (``make mc SAMPLES=200``), ``tests/test_start.py``,
+       ``tests/test_dac.py::test_every_failure_is_named_and_exits_non_zero``,
+       ``tests/test_monte_carlo.py::test_a_sample_whose_loop_failed_is_named`` and the pedestal
+       tests of ``tests/test_dac.py``.
+   * - R18
+     - serious
+     - The sign-off with resistance was costed from the CI of that time, not from the benches that it
+       runs, and a long bench such as the FFT (about 830,000 iterations) would outrun its time limit.
+     - The run with resistance is costed from its own run. Every bench built so far ends well inside
+       signoff's default limit of 30 minutes at 7.5 ms an iteration (the longest run, carry at
+       ss_cold, takes 127,333 iterations, 16 minutes at that rate), so no limit is raised yet. The
+       fft bench is to set its minutes from its iterations at 7.5 ms (about 104 minutes).
+     - doc/signoff_rc.rst: 30,806 core seconds (8.6 core-hours) and 4,325 s of wall time on eight
+       cores with resistance, against 3,745 core seconds and 518 s with capacitance alone. No run
+       timed out.
+   * - R20
+     - moderate
+     - A hand value that counts the dummies' share is near zero, while SH and SR leave -353 and
+       -1077 uV at tt, so no band around it can hold them.
+     - The hand value W L Cox (VDD - V - Vth) / 2C is for the switch without its dummies, and it is
+       compared with the ratio bench on a copy of the tile whose SH and SR have no dummies
+       (tests/cases/no_dummies.patch, applied by the test alone). Without dummies SH leaves -861 uV
+       and SR -1666 uV, 1.55 and 2.55 times the hand value, and the dummies take back +508 and
+       +590 uV, 0.92 and 0.90 times the hand value. Why SR reads 2.55 times the hand value has not
+       been separated. The hand value leaves out the gate overlap, about 0.5 fF for a 2 um
+       nfet_01v8 swung by 1.8 V.
+     - ``tests/test_dac.py::test_pedestals_without_dummies_against_half_the_channel_charge`` (each
+       ratio within a factor of 1.6 of its value at tt, so half, twice and a wrong sign fail) and
+       the pure tests of its band beside it.
 
 The review also found that the switches' on-resistance at ss and 125 C is about 1.9 kOhm um.
 The sizing table gives 1876 ohm um for a 1 um nfet_01v8 at the top of the window, and

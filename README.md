@@ -44,7 +44,7 @@ both runs to pass at one commit.
 | views/ | the committed SPICE netlists and LEF abstracts, which signoff compares with the rebuilt ones |
 | signoff/ | dac8.toml, the locked specification dac8.limits.toml, and pending |
 | tests/ | pytest files, with cases/ for inputs the project writes, fixtures/ for files from elsewhere and faults/ for the planted faults |
-| doc/ | the sizing tables, the buffer's input window, the capacitor budget, the conversion run, the linearity after trim, the Monte Carlo, the simulator study, the cells and the design review |
+| doc/ | the sizing tables, the buffer's input window, the capacitor budget, the conversion run, the linearity after trim, the Monte Carlo, the simulator study, the sign-off with wire resistance, the cells and the design review |
 
 After a change to a generator, `make refresh` copies the rebuilt netlists and abstracts into views/.
 `make tables` regenerates the gm/ID tables, `make sizing` the sizing documents and the capacitor budget,
