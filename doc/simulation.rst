@@ -6,7 +6,7 @@ Design
 
 Every setting converts words 0, 127, 128 and 255 on the extracted tile, one frame of 16 clocks at 16 MHz each, LSB first, with DIN, SYNC and CONV changing on the falling CLK edge as in the convert bench. VREFL is 0.25 V, VREFH is 0.41 V, 1 uA is fed into IBIAS, OUT drives 2 pF, and the ratio and offset codes are 16 and 0. C2 is read 1 ns before the rising CLK edge of clock 9, at the end of the P2 of bit 8 and before the buffer input is joined, and OUT is read 1 ns before the end of the frame, so every run gives 8 levels.
 
-The reference runs with a step argument of ``0.05n``, which in ngspice also caps the time step, and ``klu reltol=1e-4 chgtol=1e-16``. Each candidate is judged by the quantity it reads. Every C2 level, which gives DNL, INL and the carry steps, must lie within 12.5 uV (0.02 LSB) of the reference, and every OUT level, which gives the offset and the settling, within 31.25 uV (0.05 LSB), at tt, ss_cold and ff_hot. Of the candidates within both bounds, the one with the fewest Newton iterations summed over the corners is the setting of every deck and test of the tile and the control. Iterations do not depend on the machine, while core seconds do. A candidate that stalls (timestep too small), fails or times out is rejected. The candidates start from ngspice as shipped, add KLU and the charge tolerance of 1e-16 that the earlier 70 uV shift of code 255 calls for, and from there change one setting at a time (a 5 ns step cap, gear, reltol=1e-4, and a charge tolerance of 1e-15 with either rule), with SPARSE at 1e-16 kept to show what the solver alone is worth.
+The reference runs with a step argument of ``0.05n``, which in ngspice also caps the time step, and ``klu reltol=1e-4 chgtol=1e-16``. Each candidate is judged by the quantity it reads. Every C2 level, which gives DNL, INL and the carry steps, must lie within 12.5 uV (0.02 LSB) of the reference, and every OUT level, which gives the offset and the settling, within 31.25 uV (0.05 LSB), at tt, ss_cold and ff_hot. Of the candidates within both bounds, the one with the fewest Newton iterations summed over the corners is the setting of every deck and test of the tile and the control. Iterations do not depend on the machine, while core seconds do. A candidate that stalls (timestep too small), fails or times out is rejected. The candidates start from ngspice as shipped, add KLU and a charge tolerance of 1e-16, and from there change one setting at a time (a 5 ns step cap, gear, reltol=1e-4, and a charge tolerance of 1e-15 with either rule). The setting charge, SPARSE at 1e-16, shows what the solver alone is worth.
 
 Each setting runs as its own ngspice process with one thread in its own folder, and no more than 4 processes run at once over the whole study. Time points, iterations and CPU seconds are those of the transient as ngspice's rusage gives them, over 4.0625 us of tile. Of the 65 clocks of a run, 36 convert (clocks 1 to 9 of each frame, in which the control clock runs) and 29 hold with the control clock stopped (the lead clock and clocks 10 to 16). The iterations of each kind of clock are the run's iterations shared out in proportion to the accepted points that fall in it, which the deck counts.
 
@@ -69,61 +69,61 @@ At tt:
    * - reference
      - 91282
      - 240137
-     - 1.50
+     - 0.95
      - 
      - 
    * - default
      - 5707
      - 23520
-     - 1.92
+     - 1.15
      - 19.1
      - 268.6
    * - klu
      - 5707
      - 23520
-     - 1.24
+     - 0.94
      - 19.1
      - 268.6
    * - charge
-     - 11069
-     - 45188
-     - 1.50
-     - 0.5
-     - 12.4
+     - 11036
+     - 45143
+     - 1.19
+     - 0.3
+     - 23.0
    * - klu_charge
      - 11061
      - 45247
-     - 1.57
+     - 1.01
      - 0.4
      - 18.6
    * - klu_charge_5n
      - 8482
      - 39167
-     - 1.37
+     - 0.95
      - 0.4
      - 23.1
    * - klu_charge_gear
      - 15846
      - 64984
-     - 1.34
+     - 0.94
      - 2.9
      - 6.1
    * - klu_charge_reltol
      - 25286
      - 107407
-     - 1.34
+     - 0.92
      - 0.3
      - 2.7
    * - klu_charge15
      - 8008
      - 33614
-     - 1.36
+     - 0.94
      - 6.9
      - 58.4
    * - klu_charge15_gear
      - 9894
      - 41994
-     - 1.37
+     - 0.96
      - 8.0
      - 9.9
 
@@ -141,61 +141,61 @@ At ss_cold:
    * - reference
      - 90832
      - 240997
-     - 1.51
+     - 0.94
      - 
      - 
    * - default
      - 5639
      - 22877
-     - 1.47
+     - 1.14
      - 29.3
      - 240.3
    * - klu
      - 5639
      - 22877
-     - 1.46
+     - 0.89
      - 29.3
      - 240.3
    * - charge
      - 11580
      - 48726
-     - 1.73
+     - 1.15
      - 1.2
      - 9.8
    * - klu_charge
      - 11616
      - 48959
-     - 1.25
+     - 0.92
      - 1.3
      - 16.0
    * - klu_charge_5n
      - 8987
      - 42803
-     - 1.63
+     - 0.90
      - 1.5
      - 8.9
    * - klu_charge_gear
      - 16451
      - 70013
-     - 1.44
+     - 0.97
      - 6.6
      - 10.2
    * - klu_charge_reltol
      - 25829
      - 111398
-     - 1.57
+     - 0.94
      - 0.4
      - 0.9
    * - klu_charge15
      - 8015
      - 35078
-     - 1.74
+     - 0.97
      - 2.6
      - 61.1
    * - klu_charge15_gear
      - 10195
      - 44297
-     - 1.37
+     - 0.89
      - 10.4
      - 24.1
 
@@ -213,61 +213,61 @@ At ff_hot:
    * - reference
      - 91229
      - 237451
-     - 1.43
+     - 0.98
      - 
      - 
    * - default
      - 5649
      - 21904
-     - 1.68
+     - 1.38
      - 23.2
      - 217.4
    * - klu
      - 5649
      - 21904
-     - 1.30
+     - 0.89
      - 23.2
      - 217.4
    * - charge
-     - 10461
-     - 41357
-     - 1.41
-     - 1.1
-     - 6.0
+     - 10464
+     - 41304
+     - 1.19
+     - 1.0
+     - 5.6
    * - klu_charge
      - 10440
      - 41279
-     - 1.31
+     - 0.89
      - 1.1
      - 7.7
    * - klu_charge_5n
      - 7722
      - 34815
-     - 1.22
+     - 0.89
      - 1.5
      - 4.7
    * - klu_charge_gear
      - 15303
      - 62751
-     - 1.34
+     - 1.02
      - 0.8
      - 11.1
    * - klu_charge_reltol
      - 24341
      - 103600
-     - 1.33
+     - 0.98
      - 0.3
      - 1.0
    * - klu_charge15
      - 7762
      - 32184
-     - 1.14
+     - 0.95
      - 0.6
      - 46.2
    * - klu_charge15_gear
      - 9558
      - 39765
-     - 1.22
+     - 0.93
      - 5.6
      - 11.5
 
@@ -292,9 +292,9 @@ Over all corners:
      - 268.6
      - rejected on C2 and OUT
    * - charge
-     - 135271
+     - 135173
      - 1.2
-     - 12.4
+     - 23.0
      - within both bounds
    * - klu_charge
      - 135485
@@ -337,13 +337,13 @@ The kept setting is klu_charge_5n, which rangetrim/simulation.py holds as:
    STEP = "5n"
    OPTIONS = "klu chgtol=1e-16"
 
-At tt a run at this setting took 39167 iterations for 4.0625 us of tile, about 887 for each clock that converts and 249 for each clock of hold, against the plan's 1000 and 185. An iteration cost 1.37 core ms on this machine, against the plan's 1.1 ms on a quiet one.
+At tt a run at this setting took 39167 iterations for 4.0625 us of tile, about 887 for each clock that converts and 249 for each clock of hold. An iteration cost 0.95 core ms on this machine.
 At ngspice's default settings (step argument 1 ns, no options) the same run takes 23520 iterations.
 
 Projected CI time
 -----------------
 
-The transient benches of the plan are counted in clocks of 62.5 ns of each kind, at the iterations per clock of the kept setting at tt.
+The transient benches of CI are counted in clocks of 62.5 ns of each kind, at the iterations per clock of the kept setting at tt.
 
 .. list-table::
    :header-rows: 1
@@ -385,13 +385,13 @@ The transient benches of the plan are counted in clocks of 62.5 ns of each kind,
      - 4
      - 0.64
    * - ktc
-     - tt: a word of 120 bits with trnoise sources and the run without them (the plan's count)
+     - tt: a word of 120 bits with trnoise sources and the run without them (estimated, not written yet)
      - 1
      - 
      - 
      - 0.40
    * - inject
-     - four clocks of a word at tt (the plan's count)
+     - four clocks of a word at tt (estimated, not written yet)
      - 1
      - 
      - 
@@ -403,11 +403,11 @@ The transient benches of the plan are counted in clocks of 62.5 ns of each kind,
      - 
      - 4.60
 
-With 15 core-minutes for the builds, DRC, LVS, extraction, tests and the noise bench, CI comes to 120 core-minutes at the 1.37 ms per iteration measured here and 99 core-minutes at the plan's 1.1 ms, against the 110 core-minutes that CI allows.
-At the measured cost CI is over that budget.
+With 15 core-minutes for the builds, DRC, LVS, extraction, tests and the noise bench, CI comes to 88 core-minutes at the 0.95 ms per iteration measured here and 99 core-minutes at the 1.1 ms that the budget takes for a quiet machine, against the 110 core-minutes that CI allows.
+Both are within that budget.
 
 Run
 ---
 
-This file was generated by ``python3 -m rangetrim.benches.study doc/simulation.rst`` at commit 31aa579, from runs of the extracted rt_dac8 through ``signoff sim signoff/dac8.toml study``. Rerun the generator rather than editing it. The study took 13 minutes of wall time and 49 core-minutes of ngspice.
-The machine's one-minute load average lay between 2.6 and 4.1 at the ends of the runs, on 8 cores, and the core times include what other work took from the shared cores.
+This file was generated by ``python3 -m rangetrim.benches.study doc/simulation.rst`` at commit de316a5, from runs of the extracted rt_dac8 through ``signoff sim signoff/dac8.toml study``. Rerun the generator rather than editing it. The study took 9 minutes of wall time and 33 core-minutes of ngspice.
+The machine's one-minute load average lay between 2.3 and 5.1 at the ends of the runs, on 8 cores, and the core times include what other work took from the shared cores.
