@@ -1,26 +1,19 @@
 """DNL, INL, offset and gain in LSB from the output levels of the DAC."""
 
-import math
 import numbers
 
 import numpy as np
+
+# absolute, because test_linearity loads a patched copy of this file outside the package
+from rangetrim.records import number
 
 
 class LinearityError(ValueError):
     """Levels or codes that cannot be judged: too few, missing, not a finite real number, or not rising."""
 
 
-def number(value, name="level"):
-    """value as a float, provided it is a finite real number and not a bool."""
-    if isinstance(value, (bool, np.bool_)) or not isinstance(value, numbers.Real):
-        raise LinearityError(f"{name} {value!r} is not a real number")
-    if not math.isfinite(value):
-        raise LinearityError(f"{name} {value!r} is not finite")
-    return float(value)
-
-
 def positive(value, name):
-    value = number(value, name)
+    value = number(value, name, LinearityError)
     if value <= 0:
         raise LinearityError(f"{name} {value!r} is not positive")
     return value
@@ -33,7 +26,7 @@ def series(values, name="level", least=3):
         raise LinearityError(f"{name}s {values!r} are not a sequence") from None
     if len(values) < least:
         raise LinearityError(f"{len(values)} {name}s are too few")
-    return np.array([number(value, name) for value in values])
+    return np.array([number(value, name, LinearityError) for value in values])
 
 
 def endpoint(levels):
@@ -58,7 +51,7 @@ def worst(values):
         raise LinearityError(f"no values to judge in {values!r}")
     pick = None
     for key, value in values.items():
-        value = number(value, "value")
+        value = number(value, "value", LinearityError)
         if pick is None or abs(value) > abs(pick[1]):
             pick = (key, value)
     return pick
@@ -76,7 +69,7 @@ def figures(levels):
 
 def offset(level0, vrefl, lsb):
     """Level of code 0 above VREFL, in LSB."""
-    return (number(level0) - number(vrefl, "vrefl")) / positive(lsb, "lsb")
+    return (number(level0, "level", LinearityError) - number(vrefl, "vrefl", LinearityError)) / positive(lsb, "lsb")
 
 
 def gain(levels, span, bits):

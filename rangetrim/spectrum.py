@@ -5,19 +5,13 @@ import numbers
 
 import numpy as np
 
+from .records import number
+
 LEAST = 16
 
 
 class SpectrumError(ValueError):
     """A record that cannot be judged: too few or garbled samples, bad cycles, no signal, or leakage."""
-
-
-def number(value, name="sample"):
-    if isinstance(value, (bool, np.bool_)) or not isinstance(value, numbers.Real):
-        raise SpectrumError(f"{name} {value!r} is not a real number")
-    if not math.isfinite(value):
-        raise SpectrumError(f"{name} {value!r} is not finite")
-    return float(value)
 
 
 def count(value, name):
@@ -43,7 +37,7 @@ def series(record):
         raise SpectrumError(f"record {record!r} is not a sequence") from None
     if len(values) < LEAST:
         raise SpectrumError(f"{len(values)} samples are too few")
-    return np.array([number(value) for value in values])
+    return np.array([number(value, "sample", SpectrumError) for value in values])
 
 
 def powers(record):
@@ -104,7 +98,7 @@ def ideal_sine(bits, samples, cycles, amplitude=None):
     samples = count(samples, "samples")
     cycles = coherent_cycles(cycles, samples)
     middle = 2 ** (bits - 1) - 0.5
-    amplitude = middle if amplitude is None else number(amplitude, "amplitude")
+    amplitude = middle if amplitude is None else number(amplitude, "amplitude", SpectrumError)
 
     # start 0.1 rad in to keep samples off the code thresholds, where rounding would follow float error
     phase = 2 * np.pi * cycles * np.arange(samples) / samples + 0.1

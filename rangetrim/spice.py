@@ -1,6 +1,5 @@
 """ngspice runs with the kit's models: one thread, one folder, results read back from a raw file."""
 
-import math
 import os
 import pathlib
 import re
@@ -10,6 +9,8 @@ import tempfile
 import tomllib
 
 from spicelib import RawRead
+
+from .records import parsed
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "dac8.limits.toml"
@@ -352,10 +353,5 @@ def values(text, names, error=SimulationError):
         lines = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", text, re.M)
         if len(lines) != 1:
             raise error(f"ngspice printed {len(lines)} values of {name}, not one")
-        try:
-            found[name] = float(lines[0])
-        except ValueError:
-            raise error(f"{name} = {lines[0]!r} is not a number") from None
-        if not math.isfinite(found[name]):
-            raise error(f"{name} = {lines[0]} is not finite")
+        found[name] = parsed(lines[0], name, error)
     return found

@@ -5,6 +5,7 @@ import pathlib
 import time
 
 from .. import simulation
+from ..records import list_table
 from ..spice import ROOT, SimulationError, commit, eng, signoff_sim
 from ..stimulus import CLOCKS, PERIOD, RTRIM, VREFH, VREFL, inputs, sources
 
@@ -63,22 +64,15 @@ def report(values, seconds, codes=CODES):
         "of the eighth clock and at the end of the frame, and C2 at the end of the frame. Errors are in LSB of "
         f"{lsb:.3f} mV from the ideal level VREFL + (VREFH - VREFL) D / 256.",
         "",
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - code",
-        "     - ideal (mV)",
-        "     - C2 (mV)",
-        "     - OUT at 250 ns (mV)",
-        "     - OUT at frame end (mV)",
-        "     - OUT error (LSB)",
     ]
+    rows = []
     for code in codes:
         level = {stem: 1000 * VREFL + values[f"{stem}_{code}_uv"] / 1000 for stem in ("out", "settled", "c2")}
-        lines += [f"   * - {code}", f"     - {ideal(code):.4f}", f"     - {level['c2']:.4f}",
-                  f"     - {level['settled']:.4f}", f"     - {level['out']:.4f}",
-                  f"     - {(level['out'] - ideal(code)) / lsb:+.3f}"]
-    lines += ["", f"The run took {seconds:.0f} s of wall time for {len(codes)} frames on one core.", ""]
+        rows.append([code, f"{ideal(code):.4f}", f"{level['c2']:.4f}", f"{level['settled']:.4f}",
+                     f"{level['out']:.4f}", f"{(level['out'] - ideal(code)) / lsb:+.3f}"])
+    lines += list_table(["code", "ideal (mV)", "C2 (mV)", "OUT at 250 ns (mV)", "OUT at frame end (mV)",
+                         "OUT error (LSB)"], rows)
+    lines += [f"The run took {seconds:.0f} s of wall time for {len(codes)} frames on one core.", ""]
     return "\n".join(lines)
 
 

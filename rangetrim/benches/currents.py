@@ -9,6 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from ..cells import BUFFER, CONTROL
+from ..records import parsed
 from ..simulation import options_line, tran
 from ..spice import SimulationError, eng, net_of, raw, signoff_sim
 from ..stimulus import PERIOD, inputs, level, pwl
@@ -29,6 +30,7 @@ PARTS = ("bias", "buffer", "control", "rest", "tile")
 RUNS = {"frame": ("supply_ua",), "control": ("supply_ua", "cvf_ua", "switched_pf"), "follower": ("supply_ua",)}
 CONTROL_INPUTS = {"CLK", "DIN", "SYNC", "CONV", *(f"RTRIM{k}" for k in range(5)), *(f"OTRIM{k}" for k in range(6))}
 SUPPLIES = {"VDD", "VSS"}
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 class CurrentError(RuntimeError):
@@ -47,11 +49,11 @@ def subcircuit(text, cell):
     return found[1].split(), lines
 
 
-def _value(word):
-    found = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", word)
-    if found is None:
-        raise CurrentError(f"cannot read the value {word!r}")
-    return float(found[1]) * {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}[found[2]]
+def scaled(word, name):
+    """A netlist value such as 2.5f or 4.2e-07 as a float."""
+    if word[-1:] in SCALES:
+        return parsed(word[:-1], name, CurrentError) * SCALES[word[-1]]
+    return parsed(word, name, CurrentError)
 
 
 def capacitances(text, cell):
@@ -63,11 +65,11 @@ def capacitances(text, cell):
         kind = words[0][0].upper()
         if kind == "C":
             for net in map(net_of, words[1:3]):
-                found[net] = found.get(net, 0.0) + _value(words[3])
+                found[net] = found.get(net, 0.0) + scaled(words[3], f"capacitor {words[0]} of {cell}")
         elif kind in "XM" and len(words) > 5 and "fet" in words[5]:
             options = dict(word.split("=", 1) for word in words[6:] if "=" in word)
             try:
-                area = _value(options["w"]) * _value(options["l"])
+                area = scaled(options["w"], f"w of {words[0]}") * scaled(options["l"], f"l of {words[0]}")
             except KeyError as error:
                 raise CurrentError(f"device {words[0]} of {cell} has no {error.args[0]}") from error
             area *= float(options.get("m", 1)) * float(options.get("nf", 1))

@@ -7,6 +7,7 @@ import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
+from ..records import list_table, number
 from ..spice import LIMITS, ROOT, SimulationError, commit, corners, parse_sim, sim, sim_folder, spoken
 from .dac import CARRY, CHECK, LSB, RECORD, VREFL
 
@@ -20,6 +21,9 @@ DAC10_FIGURES = ("dnl_lsb", "inl_lsb", "model_error_lsb", "trim_at_end", "ratio_
 NAMES = {"dac": DAC_FIGURES, "carry": CARRY_FIGURES, "dac10": DAC10_FIGURES}
 CASE = ROOT / "tests" / "cases" / "dac_tt.json"
 SPECIFICATION = ROOT / "signoff" / "dac8.toml"
+
+# monte_carlo still imports the table writer from here
+table = list_table
 
 
 class ReportError(RuntimeError):
@@ -37,17 +41,6 @@ def measure(bench, corner):
     return values, record
 
 
-def table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header, *rows]:
-        lines += [f"   * - {row[0]}", *[f"     - {cell}" for cell in row[1:]]]
-    return lines + [""]
-
-
-def number(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
-
-
 def rules(paths=(LIMITS, SPECIFICATION)):
     """The [[spec]] rows of the locked specification and of the project's, without the mismatch rows."""
     rows = []
@@ -60,8 +53,8 @@ def rules(paths=(LIMITS, SPECIFICATION)):
             if not isinstance(row, dict) or not isinstance(row.get("figure"), str):
                 raise ReportError(f"{path} has a spec row without a figure: {row!r}")
             for key in ("min", "max"):
-                if key in row and not number(row[key]):
-                    raise ReportError(f"{path}: {key} of {row.get('name', row['figure'])} is not a number")
+                if key in row:
+                    number(row[key], f"{path}: {key} of {row.get('name', row['figure'])}", ReportError)
             if "samples" not in row:
                 rows.append(row)
     return rows
@@ -92,8 +85,7 @@ def worst(values, figure, bounds=None):
     for corner, figures in values.items():
         if figure not in figures:
             raise ReportError(f"{figure} is missing at {corner}")
-        if not number(figures[figure]):
-            raise ReportError(f"{figure} at {corner} is not a number")
+        number(figures[figure], f"{figure} at {corner}", ReportError)
     corner = min(values, key=lambda name: margin(values[name][figure], bounds))
     return corner, values[corner][figure]
 
@@ -172,8 +164,8 @@ def report(dac, carry, dac10, command):
                      f"{record['untrimmed_carry_lsb']:+.3f}", f"{values['ratio_code']:.0f}",
                      f"{record['ratio']['estimate']:.2f}", f"{values['offset_code']:+.0f}",
                      f"{record['offset']['estimate']:+.2f}", f"{values['trim_at_end']:.0f}"])
-    lines += table(["corner", "a at 27 C", "slope (%)", "carry DNL at code 16 (LSB)", "ratio code", "estimate",
-                    "offset code", "estimate", "trim at end"], rows)
+    lines += list_table(["corner", "a at 27 C", "slope (%)", "carry DNL at code 16 (LSB)", "ratio code",
+                         "estimate", "offset code", "estimate", "trim at end"], rows)
     lines += ["The carry DNL at code 16 is that of the loop fitted at 27 C, before trim.", ""]
 
     lines += ["Figures", "-------", ""]
@@ -184,15 +176,15 @@ def report(dac, carry, dac10, command):
                              for figure in ("dnl_untrimmed_lsb", "dnl_lsb", "carry_dnl_lsb", "inl_lsb",
                                             "offset_untrimmed_lsb", "offset_lsb", "model_error_lsb")],
                      f"{carry[name][0]['dnl_lsb']:.3f}", f"{carry[name][0]['model_error_lsb']:.3f}"])
-    lines += table(["corner", "DNL untrimmed", "DNL", "carry DNL", "INL", "offset untrimmed", "offset",
-                    "model error", "carry codes DNL", "carry model error"], rows)
+    lines += list_table(["corner", "DNL untrimmed", "DNL", "carry DNL", "INL", "offset untrimmed", "offset",
+                         "model error", "carry codes DNL", "carry model error"], rows)
     lines += ["All figures are in LSB. The untrimmed figures are those of the fit at 27 C, ratio code 16 and "
               "offset code 0. inl_methods_lsb, the endpoint INL against the running sum of DNL, is "
               f"{max(dac[name][0]['inl_methods_lsb'] for name in names):.1e} LSB at most, since both are taken "
               "from the same endpoint line.", ""]
     benches = {bench: {name: runs[name][0] for name in names} for bench, runs in
                (("dac", dac), ("carry", carry), ("dac10", dac10))}
-    lines += table(["figure", "limit", "worst", "corner"], limits_table(benches, rules()))
+    lines += list_table(["figure", "limit", "worst", "corner"], limits_table(benches, rules()))
     lines += ["Each limit is the tightest of the specification's rows for the figure, the locked rows and the "
               "project's own, leaving out the mismatch rows (Monte Carlo). The worst corner is the one nearest the "
               "limit, or the one of largest magnitude where no row limits the figure, and a worst value past its "
@@ -206,7 +198,7 @@ def report(dac, carry, dac10, command):
         levels = dac[name][1]["levels"]
         rows.append([name, *[f"{1e3 * (levels[f'c2_{index}_8'] - VREFL):.4f}" for index in range(len(CHECK))],
                      f"{1e3 * (levels['out'] - VREFL):.4f}"])
-    lines += table(["corner", *[f"C2, word {code}" for code in CHECK], "OUT, word 0"], rows)
+    lines += list_table(["corner", *[f"C2, word {code}" for code in CHECK], "OUT, word 0"], rows)
 
     memory = {name: (dac[name][1]["starts"]["0"] - dac[name][1]["starts"]["255"]) / 0.16 for name in names}
     lines += ["The start of word 0, which follows word 255, lies "
@@ -220,13 +212,13 @@ def report(dac, carry, dac10, command):
               "Its figures are in LSB of 10 bits, 156 uV.", ""]
     rows = [[name, *[f"{dac10[name][0][figure]:.3f}" for figure in ("dnl_lsb", "inl_lsb", "model_error_lsb")],
              f"{dac10[name][0]['ratio_code']:.0f}", f"{dac10[name][0]['offset_code']:+.0f}"] for name in names]
-    lines += table(["corner", "DNL", "INL", "model error", "ratio code", "offset code"], rows)
+    lines += list_table(["corner", "DNL", "INL", "model error", "ratio code", "offset code"], rows)
 
     lines += ["Runs", "----", ""]
     rows = [[name, *[f"{runs[name][0][figure]:,.0f}" for runs in (dac, carry, dac10)
                      for figure in ("iterations", "core_s")]] for name in names]
-    lines += table(["corner", "dac iterations", "dac core (s)", "carry iterations", "carry core (s)",
-                    "dac10 iterations", "dac10 core (s)"], rows)
+    lines += list_table(["corner", "dac iterations", "dac core (s)", "carry iterations", "carry core (s)",
+                         "dac10 iterations", "dac10 core (s)"], rows)
     total = sum(runs[name][0]["core_s"] for runs in (dac, carry, dac10) for name in names)
     lines += [f"A dac run is 58 clocks, two of them idle lead clocks, a carry run 133 and a dac10 run 70. The "
               f"{3 * len(names)} runs took {total / 60:.1f} core-minutes, side by side on one machine.", ""]

@@ -6,6 +6,7 @@ import shlex
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
+from ..records import list_table
 from ..simulation import options_line, tran
 from ..spice import ROOT, SimulationError, commit, corners, signoff_sim, spoken
 from ..stimulus import CLOCKS, PERIOD, RTRIM, sources
@@ -95,22 +96,16 @@ def report(table, seconds, iterations, command, codes=CODES):
         "Each settling time is read as the frame bench reads its second frame, from the end of conversion until "
         "OUT stays within 0.5 LSB of its level at the end of the frame.",
         "",
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - code",
-        *[f"     - {name} (ns)" for name in names],
+        *list_table(["code", *[f"{name} (ns)" for name in names]],
+                    [[value, *[f"{table[name][f'settle_{value}_ns']:.1f}" for name in names]] for value in codes]),
     ]
-    for value in codes:
-        lines.append(f"   * - {value}")
-        lines += [f"     - {table[name][f'settle_{value}_ns']:.1f}" for name in names]
     worst = {name: slowest({name: table[name]}, codes)[0] for name in names}
     by_code = {}
     for name, value in worst.items():
         by_code.setdefault(value, []).append(name)
     steps = [f"to code {value} at {spoken(by_code[value])}" for value in sorted(by_code)]
     steps = steps[0] if len(steps) == 1 else ", ".join(steps[:-1]) + ", and " + steps[-1]
-    lines += ["", f"The slowest step is {steps}. Over every corner it is the step to code {code}, "
+    lines += [f"The slowest step is {steps}. Over every corner it is the step to code {code}, "
               f"{table[corner][f'settle_{code}_ns']:.1f} ns at {corner}, against the limit of 250 ns. Codes outside "
               "the table are not run."]
 

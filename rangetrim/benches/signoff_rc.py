@@ -1,15 +1,14 @@
 import argparse
 import csv
 import json
-import math
 import pathlib
 import shlex
 import subprocess
 import sys
 import time
 
+from ..records import list_table, parsed
 from ..spice import ROOT, _timed, commit
-from .dac_report import table
 
 COMMAND = "python -m rangetrim.benches.signoff_rc"
 CONFIG = "signoff/dac8.toml"
@@ -61,12 +60,7 @@ def values(path):
         if len(line) != len(COLUMNS):
             raise ReportError(f"{path} line {number} has {len(line)} fields, not {len(COLUMNS)}")
         row, where, value, unit, _ = line
-        try:
-            value = float(value)
-        except ValueError:
-            raise ReportError(f"{path} line {number}: {value!r} is not a number") from None
-        if not math.isfinite(value):
-            raise ReportError(f"{path} line {number}: {row} at {where} is {value}")
+        value = parsed(value, f"{path} line {number}: {row} at {where}", ReportError)
         if (row, where) in found:
             raise ReportError(f"{path} holds {row} at {where} twice")
         found[row, where] = (value, unit)
@@ -141,7 +135,7 @@ def report(without, with_resistance, outcomes, argv):
         f"(``{shlex.join(command('rc', times_rc['cores']))}``). rt_buffer is extracted with wire resistance "
         "in both. Each difference is the figure with resistance less the figure without.",
         "",
-        *table(["run", "verdict", "wall time (s)", "core time (s)", "last line"], [
+        *list_table(["run", "verdict", "wall time (s)", "core time (s)", "last line"], [
             ["capacitance", verdict_c, f"{times_c['wall_s']:.0f}", f"{times_c['core_s']:.0f}", times_c["last"]],
             ["resistance", verdict_rc, f"{times_rc['wall_s']:.0f}", f"{times_rc['core_s']:.0f}",
              times_rc["last"]]]),
@@ -152,7 +146,7 @@ def report(without, with_resistance, outcomes, argv):
 
     heading = "Rows at the corners"
     lines += [heading, "-" * len(heading), ""]
-    lines += table(["row", "where", "unit", "without", "with", "difference", "status with"], [
+    lines += list_table(["row", "where", "unit", "without", "with", "difference", "status with"], [
         [row, where, units[row], figure(before), figure(after), f"{difference:+.3g}",
          status_rc.get(row, "stretch")] for row, where, before, after, difference in rows if not sampled(where)])
 
@@ -161,7 +155,7 @@ def report(without, with_resistance, outcomes, argv):
         heading = "Rows over the mismatch samples"
         lines += [heading, "-" * len(heading), ""]
         lines += ["Each figure is the largest magnitude over the samples, with the sample it came from.", ""]
-        lines += table(["row", "unit", "without", "with", "largest difference", "status with"], [
+        lines += list_table(["row", "unit", "without", "with", "largest difference", "status with"], [
             [row, units[row], f"{figure(entry[0])} ({entry[1]})", f"{figure(entry[2])} ({entry[3]})",
              f"{entry[4]:+.3g} ({entry[5]})", status_rc.get(row, "stretch")] for row, entry in worst.items()])
     return "\n".join(lines)

@@ -16,6 +16,7 @@ import subprocess
 import sys
 import time
 
+from ..records import list_table, number, parsed
 from ..spice import ROOT, RUSAGE, SimulationError, commit, eng, parse_sim, rusage, spoken
 from ..stimulus import CLOCKS, PERIOD, RTRIM, VREFH, VREFL, sources
 
@@ -145,18 +146,8 @@ def printed_levels(text):
         lines = re.findall(rf"^{name}_uv\s*=\s*(\S+)\s*$", text, re.M)
         if len(lines) != 1:
             raise StudyError(f"ngspice printed {len(lines)} values of {name}_uv, not one")
-        found[name] = number(lines[0], name)
+        found[name] = parsed(lines[0], name, StudyError)
     return found
-
-
-def number(text, name):
-    try:
-        value = float(text)
-    except (TypeError, ValueError):
-        raise StudyError(f"{name} = {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise StudyError(f"{name} = {text} is not finite")
-    return value
 
 
 def outcome(text):
@@ -289,7 +280,7 @@ def checked_levels(found, where):
     missing = [name for name in levels() if name not in found]
     if missing:
         raise StudyError(f"{where} has no level {', '.join(missing)}")
-    return {name: number(found[name], f"{where} {name}") for name in levels()}
+    return {name: number(found[name], f"{where} {name}", StudyError) for name in levels()}
 
 
 def choose(reference, candidates, tolerances=TOLERANCES_UV):
@@ -321,8 +312,8 @@ def choose(reference, candidates, tolerances=TOLERANCES_UV):
             largest = {quantity: max(largest[quantity], found[quantity]) for quantity in tolerances}
         differences[name] = largest
         if all(largest[quantity] <= tolerances[quantity] for quantity in tolerances):
-            iterations = sum(number(records[corner].get("iterations"), f"{name} iterations at {corner}")
-                             for corner in corners)
+            iterations = sum(number(records[corner].get("iterations"), f"{name} iterations at {corner}",
+                                    StudyError) for corner in corners)
             kept.append((iterations, name))
     if not kept:
         bounds = " and ".join(f"{value:g} uV on {quantity.upper()}" for quantity, value in tolerances.items())
@@ -386,13 +377,6 @@ def signoff_corner(corner, names):
     return record
 
 
-def table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header, *rows]:
-        lines += [f"   * - {row[0]}"] + [f"     - {cell}" for cell in row[1:]]
-    return lines + [""]
-
-
 def options_text(options):
     return f"``{options}``" if options else "(none)"
 
@@ -448,7 +432,7 @@ def report(results, corners, names, kept, differences, wall, command):
     for name in [REFERENCE.name, *names]:
         setting = SETTINGS[name]
         rows.append([name, setting.step, options_text(setting.options)])
-    lines += table(["setting", "step", "options"], rows)
+    lines += list_table(["setting", "step", "options"], rows)
 
     lines += ["Results", "-------", "",
               "Time points are the accepted ones, and each difference is the largest over the C2 or the OUT levels of "
@@ -467,8 +451,8 @@ def report(results, corners, names, kept, differences, wall, command):
             rows.append([name, f"{record['points']:.0f}", f"{record['iterations']:.0f}", f"{rate(record):.2f}", c2,
                          out])
         lines += [f"At {corner}:", ""]
-        lines += table(["setting", "time points", "iterations", "core ms per iteration", "C2 difference (uV)",
-                        "OUT difference (uV)"], rows)
+        lines += list_table(["setting", "time points", "iterations", "core ms per iteration", "C2 difference (uV)",
+                             "OUT difference (uV)"], rows)
 
     rows = []
     for name in names:
@@ -481,8 +465,8 @@ def report(results, corners, names, kept, differences, wall, command):
             rows.append([name, iterations, f"{difference['c2']:.1f}", f"{difference['out']:.1f}",
                          verdict(name, kept, difference)])
     lines += ["Over all corners:", ""]
-    lines += table(["setting", "iterations", "largest C2 difference (uV)", "largest OUT difference (uV)", "verdict"],
-                   rows)
+    lines += list_table(["setting", "iterations", "largest C2 difference (uV)", "largest OUT difference (uV)",
+                         "verdict"], rows)
 
     setting = SETTINGS[kept]
     tt = "tt" if "tt" in corners else corners[0]
@@ -514,8 +498,8 @@ def report(results, corners, names, kept, differences, wall, command):
         body.append([name, what[name], str(runs), "" if running is None else str(running),
                      "" if hold is None else str(hold), f"{iterations / 1e6:.2f}"])
     body.append(["total", "", "", "", "", f"{total / 1e6:.2f}"])
-    lines += table(["bench", "what is run", "runs", "converting clocks per run", "hold clocks per run",
-                    "iterations (millions)"], body)
+    lines += list_table(["bench", "what is run", "runs", "converting clocks per run", "hold clocks per run",
+                         "iterations (millions)"], body)
     fixed = sum(minutes for _, minutes in CI_FIXED)
     lines.append(f"With {fixed:.0f} core-minutes for the {CI_FIXED[0][0]}, CI comes to {measured:.0f} core-minutes at "
                  f"the {rate(record):.2f} ms per iteration measured here and {budgeted:.0f} core-minutes at the "

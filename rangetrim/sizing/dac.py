@@ -5,6 +5,7 @@ import os
 import pathlib
 import re
 
+from ..records import list_table
 from ..simulation import options_line, tran
 from ..spice import ROOT, commit, corners, eng, parse_sim, passives, signoff_sim
 from ..stimulus import PERIOD, VREFH, VREFL, sources
@@ -137,31 +138,20 @@ def report(tile, rows, estimates):
         f"and the ratio array {sum(tile.ratio.units)} units of {tile.ratio.unit:g} um, "
         f"{', '.join(map(str, tile.ratio.units))} on its bits.",
         "",
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - corner",
-        "     - C1 (fF)",
-        "     - offset array (%)",
-        "     - ratio unit (%)",
-        "     - code 0, hand (%)",
-        "     - code 31, hand (%)",
-        "     - code 0, extracted (%)",
-        "     - code 31, extracted (%)",
-        "     - code 0, unreduced (%)",
-        "     - SH pedestal (uV)",
-        "     - SR pedestal (uV)",
     ]
+    body = []
     for name, row in rows.items():
         estimate = estimates[name]
-        lines += [f"   * - {name}", f"     - {estimate['c1_ff']:.1f}",
-                  f"     - {100 * estimate['offset_ff'] / estimate['c1_ff']:.2f}", f"     - {estimate['step_pct']:.3f}",
-                  f"     - {estimate['c2_code0_pct']:+.2f}", f"     - {estimate['c2_code31_pct']:+.2f}",
-                  f"     - {row['c2_code0_pct']:+.2f}", f"     - {row['c2_code31_pct']:+.2f}",
-                  f"     - {row['c2_unreduced_pct']:+.2f}", f"     - {row['sh_pedestal_uv']:.0f}",
-                  f"     - {row['sr_pedestal_uv']:.0f}"]
+        body.append([name, f"{estimate['c1_ff']:.1f}", f"{100 * estimate['offset_ff'] / estimate['c1_ff']:.2f}",
+                     f"{estimate['step_pct']:.3f}", f"{estimate['c2_code0_pct']:+.2f}",
+                     f"{estimate['c2_code31_pct']:+.2f}", f"{row['c2_code0_pct']:+.2f}", f"{row['c2_code31_pct']:+.2f}",
+                     f"{row['c2_unreduced_pct']:+.2f}", f"{row['sh_pedestal_uv']:.0f}",
+                     f"{row['sr_pedestal_uv']:.0f}"])
+    lines += list_table(["corner", "C1 (fF)", "offset array (%)", "ratio unit (%)", "code 0, hand (%)",
+                         "code 31, hand (%)", "code 0, extracted (%)", "code 31, extracted (%)",
+                         "code 0, unreduced (%)", "SH pedestal (uV)", "SR pedestal (uV)"], body)
     (low, below), (high, above) = margins["least_below"], margins["least_above"]
-    lines += ["", f"The node is at least {below:.2f} % below C1 at code 0 ({low}) and at least {above:.2f} % above "
+    lines += [f"The node is at least {below:.2f} % below C1 at code 0 ({low}) and at least {above:.2f} % above "
               f"it at code 31 ({high}).", ""]
     return "\n".join(lines)
 
