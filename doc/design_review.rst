@@ -284,7 +284,7 @@ it concerns is built, and says "not built yet" before that.
        ``tests/test_dac_sizing.py`` recomputes the bench's reduced figure at tt from its plain
        reading and the two pedestals, and checks the reduction on made-up levels. The dac bench fits
        one slope against the shared level for both bits, a charge of C1 for each bit and a start for
-       each word (rangetrim/calibrate.py). ``tests/test_calibrate.py`` fits levels made from known
+       each verification word (rangetrim/fit.py). ``tests/test_fit.py`` fits levels made from known
        parameters back within 1e-9 and shows that word 127 sees a 0 share that differs at a high
        level. ``tests/test_dac.py`` compares the fit at tt with the reduced bench at ratio codes 0
        and 31 (B15) and the SH and SR pedestals with half their channel charge by hand.

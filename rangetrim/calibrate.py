@@ -1,25 +1,35 @@
-"""The fit of the behavioural loop to transistor-level words, and the choice of both trim codes from its levels."""
+"""The tester at room temperature: both trim codes chosen from settled levels of OUT, as a tester reads the chip."""
 
 import dataclasses
 import math
-
-import numpy as np
+import typing
 
 from .model import OFFSET_BITS, RATIO_BITS, SPAN, Loop, ModelError, carry_step
+from .records import number
 
-RATIO_PROBES = (8, 24)
-OFFSET_PROBES = (-8, 8)
+MIDDLE = 16
+PROBES = (-8, 8)
 RATIO_END = 2 ** RATIO_BITS - 1
 OFFSET_END = 2 ** OFFSET_BITS - 1
 
 
 class CalibrationError(ValueError):
-    """Levels that cannot be fitted: missing, garbled, too few, or giving no sensitivity to a trim."""
+    """A record the tester cannot use: a read missing or not a number, a node other than OUT, or a level that does
+    not move with its word or its offset code."""
+
+
+class Read(typing.NamedTuple):
+    """One settled read of a node after a word converted at both trim codes."""
+
+    word: int
+    ratio_code: int
+    offset_code: int
+    node: str = "out"
 
 
 @dataclasses.dataclass(frozen=True)
 class Choice:
-    """A trim code, the estimate it came from, the codes compared and whether the code lies at an end."""
+    """A trim code, the estimate it came from, the figure of every code compared and whether it lies at an end."""
 
     code: int
     estimate: float
@@ -27,123 +37,212 @@ class Choice:
     at_end: bool
 
 
-def _level(value, name):
-    if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) or not math.isfinite(value):
-        raise CalibrationError(f"{name} = {value!r} is not a level")
-    return float(value)
+@dataclasses.dataclass(frozen=True)
+class Program:
+    """What the test program holds: the capacitance of each ratio bit in units of the offset unit."""
+
+    units: tuple
+    width: int = 8
+
+    def __post_init__(self):
+        if len(self.units) != RATIO_BITS:
+            raise CalibrationError(f"the program needs {RATIO_BITS} ratio bits, not {self.units!r}")
+        if not all(number(value, "a ratio bit", CalibrationError) > 0 for value in self.units):
+            raise CalibrationError(f"a ratio bit of {self.units!r} is not positive")
+        if self.width not in (8, 10):
+            raise CalibrationError(f"words of {self.width!r} bits")
+
+    @property
+    def half(self):
+        return 2 ** (self.width - 1)
 
 
-def fit(shares, charge, width=8, span=SPAN, **fixed):
-    """The loop fitted to the levels read at the end of every P2 of some words.
+@dataclasses.dataclass(frozen=True)
+class Probed:
+    """What the probes at ratio code 16 give: the carry error and offset step in LSB of the line through OUT of
+    words 0 and 2^(N-1), that LSB in V, the offset code at which OUT of word 0 meets VREFL, and OUT of word 0 at
+    offset code 0 above VREFL."""
 
-    shares is {code: [level of each share, LSB first]} and charge {bit: [C1 before a share less its reference]},
-    every voltage taken above VREFL. The sharing ratio and the pedestal slope enter a word's levels only through
-    (1 - a)(1 + s) and a (span + charge), so the ratio comes from the two bits' charge read on C1, and the fit is
-    linear in (1 - a)(1 + s), a, the SS pedestal and the start of each word. fixed passes trims, ratio_code, step,
-    join and buffer through to the loop.
-    """
-    if not isinstance(shares, dict) or len(shares) < 2:
-        raise CalibrationError("the fit needs the shares of two words or more")
-    pedestals = {}
-    for bit in (0, 1):
-        values = charge.get(bit) if isinstance(charge, dict) else None
-        if not values:
-            raise CalibrationError(f"no charge of C1 was read for a {bit}")
-        pedestals[bit] = float(np.mean([_level(value, f"C1 for a {bit}") for value in values]))
+    carry: float
+    step: float
+    lsb: float
+    crossing: float
+    untrimmed: float
 
-    # SR leaves a little of the previous word on C2, so each word has its own start; it weighs 2^-N in the level
-    rows, targets = [], []
-    for index, (code, levels) in enumerate(shares.items()):
-        if not isinstance(code, int) or not 0 <= code < 2 ** width:
-            raise CalibrationError(f"code {code!r} does not fit {width} bits")
-        if not isinstance(levels, (list, tuple)) or len(levels) != width:
-            raise CalibrationError(f"word {code} does not hold {width} shares")
-        levels = [_level(value, f"share {k + 1} of word {code}") for k, value in enumerate(levels)]
-        for k, level in enumerate(levels):
-            bit = (code >> k) & 1
-            starts = [0.0] * len(shares)
-            if k == 0:
-                starts[index] = 1.0
-            rows.append([levels[k - 1] if k else 0.0, span * bit + pedestals[bit], float(k > 0), *starts])
-            targets.append(level)
-    matrix = np.array(rows)
-    if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
-        raise CalibrationError("the words do not separate the ratio, the slope and the pedestals")
-    (kept, ratio, pedestal, *starts), *_ = np.linalg.lstsq(matrix, np.array(targets), rcond=None)
-    if not 0 < ratio < 1:
-        raise CalibrationError(f"the fitted sharing ratio {ratio:.6f} is not between 0 and 1")
+
+def outs(record):
+    """{Read: V above VREFL}, provided every read is of OUT and a number."""
+    if not isinstance(record, dict) or not record:
+        raise CalibrationError("the record holds no reads")
+    for read, value in record.items():
+        if not isinstance(read, Read):
+            raise CalibrationError(f"{read!r} is not a read")
+        if read.node != "out":
+            raise CalibrationError(f"the tester sees OUT alone, and the record holds a read of {read.node}")
+    return {read: number(value, f"OUT of {read}", CalibrationError) for read, value in record.items()}
+
+
+def _out(levels, word, ratio_code, offset_code):
+    read = Read(word, ratio_code, offset_code)
+    if read not in levels:
+        raise CalibrationError(f"no read of OUT after word {word} at ratio code {ratio_code} and offset code "
+                               f"{offset_code}")
+    return levels[read]
+
+
+def probes(width=8):
+    """The first reads, in the order converted: words 0, 2^(N-1) - 1 and 2^(N-1) at the low probe, word 0 at the
+    high one."""
+    half = 2 ** (width - 1)
+    low, high = PROBES
+    return [Read(0, MIDDLE, low), Read(half - 1, MIDDLE, low), Read(half, MIDDLE, low), Read(0, MIDDLE, high)]
+
+
+def probed(record, width=8):
+    levels = outs(record)
+    half = 2 ** (width - 1)
+    low, high = PROBES
+    zero, below, above = (_out(levels, word, MIDDLE, low) for word in (0, half - 1, half))
+    raised = _out(levels, 0, MIDDLE, high)
+
+    lsb = (above - zero) / half
+    if not lsb > 0:
+        raise CalibrationError(f"OUT of word {half} does not lie above OUT of word 0")
+    slope = (raised - zero) / (high - low)
+    if not slope > 0:
+        raise CalibrationError("OUT of word 0 does not rise with the offset code")
+    return Probed(carry=(above - below) / lsb - 1, step=slope / lsb, lsb=lsb, crossing=low - zero / slope,
+                  untrimmed=zero - low * slope)
+
+
+def sharing(carry, width=8):
+    """The sharing ratio whose ideal loop has this carry error."""
+    low, high = 0.3, 0.7
+    if not carry_step(Loop(ratio=low), width) - 1 < carry < carry_step(Loop(ratio=high), width) - 1:
+        raise CalibrationError(f"a carry error of {carry:.3f} LSB lies beyond any sharing ratio")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if carry_step(Loop(ratio=middle), width) - 1 < carry:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def prediction(program, found):
+    """The ideal loop at ratio code 16 that has the probed carry error, with the ratio bits on its C2 node scaled by
+    the probed offset step.
+
+    In LSB of the line through words 0 and 2^(N-1), which is a span / 2^(N-1), a unit u on a node C steps OUT by
+    (u / C) 2^(N-1) / a, so every bit of the ratio array weighs units (u / C) over the node."""
+    ratio = sharing(found.carry, program.width)
+    unit = found.step * ratio / program.half
     try:
-        return Loop(ratio=float(ratio), slope=float(kept / (1 - ratio) - 1), pedestal=float(pedestal / (1 - ratio)),
-                    charge=(pedestals[0], pedestals[1]), start=float(np.mean(starts) / (1 - ratio)), span=span,
-                    **fixed)
+        return Loop(ratio=ratio, trims=tuple(value * unit for value in program.units), ratio_code=MIDDLE,
+                    step=found.step, span=SPAN)
     except ModelError as error:
         raise CalibrationError(str(error)) from None
 
 
-def with_offset(loop, out, word=0, offset_code=0, width=8):
-    """The loop with its buffer term set so that OUT of word at offset_code is out (above VREFL)."""
-    out = _level(out, "OUT")
-    return dataclasses.replace(loop, buffer=out - loop.join * (loop.held(word, width) + loop.step * offset_code))
+def predicted(loop, code, width=8):
+    """Carry error in LSB at a ratio code."""
+    return carry_step(loop.at(code), width) - 1
 
 
-def start_of(loop, code, first):
-    """C2 after SR opens, above VREFL, that gives a word's first share in the loop."""
-    bit = code & 1
-    return (first - loop.ratio * (loop.span * bit + loop.charge[bit])) / (1 - loop.ratio)
+def ratio_choice(program, found):
+    """The ratio code whose predicted carry error is nearest zero; a tie keeps the lower code."""
+    loop = prediction(program, found)
+    errors = {code: predicted(loop, code, program.width) for code in range(RATIO_END + 1)}
+    code = min(errors, key=lambda code: (abs(errors[code]), code))
+
+    # the estimate lies between the codes that straddle zero, or beyond the end that cannot reach it
+    ordered = sorted(errors)
+    estimate = float(code)
+    for low, high in zip(ordered, ordered[1:]):
+        if errors[low] * errors[high] <= 0 and errors[low] != errors[high]:
+            estimate = low + errors[low] / (errors[low] - errors[high])
+            break
+    else:
+        end = 0 if abs(errors[0]) < abs(errors[RATIO_END]) else RATIO_END
+        inward = 1 if end == 0 else RATIO_END - 1
+        estimate = end + (end - inward) * abs(errors[end]) / abs(errors[inward] - errors[end])
+    return Choice(code, estimate, errors, code in (0, RATIO_END) or not 0 <= estimate <= RATIO_END)
 
 
-def residuals(loop, shares, width=8):
-    """{(code, share): model less level} over shares 2 to N of each word, the loop run from the word's own first
-    share, which sets its start."""
-    found = {}
-    for code, levels in shares.items():
-        levels = [_level(value, f"share {k + 1} of word {code}") for k, value in enumerate(levels)]
-        model = dataclasses.replace(loop, start=start_of(loop, code, levels[0])).shares(code, width)
-        for k in range(1, width):
-            found[(code, k + 1)] = model[k] - levels[k]
-    return found
+def offset_plan(program, found, ratio_code):
+    """(rounded code, its neighbour on the side of the residue, estimate) of the offset code at a ratio code.
 
-
-def nearest(estimate, low, high):
-    """The estimate rounded and clamped to [low, high], and whether it lay outside."""
+    The ratio code moves the C2 node and so the offset step, by the ratio bits that the prediction holds."""
+    loop = prediction(program, found)
+    scale = loop.at(ratio_code).step / loop.step
+    estimate = found.crossing / scale
     if not math.isfinite(estimate):
-        raise CalibrationError(f"the estimate {estimate} is not a number")
-    code = int(math.floor(estimate + 0.5))
-    return min(max(code, low), high), not low <= estimate <= high
+        raise CalibrationError(f"the offset estimate {estimate} is not a number")
+    rounded = min(max(int(math.floor(estimate + 0.5)), -OFFSET_END), OFFSET_END)
+    if abs(rounded) == OFFSET_END and abs(estimate) >= OFFSET_END:
+        neighbour = rounded - int(math.copysign(1, rounded))
+    else:
+        neighbour = rounded + (1 if estimate >= rounded else -1)
+    return rounded, neighbour, estimate
 
 
-def best(score, centre, low, high):
-    """The code with the least score among centre and its neighbours inside [low, high]; ties keep the lower."""
-    codes = [code for code in (centre - 1, centre, centre + 1) if low <= code <= high]
-    scores = {code: score(code) for code in codes}
-    return min(codes, key=lambda code: (scores[code], code)), scores
+def offset_choice(program, found, ratio_code, record):
+    """The offset code of the rounded estimate and its measured neighbour whose OUT of word 0 lies nearer VREFL.
+
+    OUT at the rounded code is taken from the neighbour's read and the probed step, so a bias of the line through
+    the probes does not reach the choice; a tie keeps the rounded code."""
+    levels = outs(record)
+    rounded, neighbour, estimate = offset_plan(program, found, ratio_code)
+    loop = prediction(program, found)
+    step = loop.at(ratio_code).step * found.lsb
+    measured = _out(levels, 0, ratio_code, neighbour)
+    compared = {probe: abs(_out(levels, 0, MIDDLE, probe)) for probe in PROBES}
+    compared |= {neighbour: abs(measured), rounded: abs(measured - (neighbour - rounded) * step)}
+    code = rounded if compared[rounded] <= compared[neighbour] else neighbour
+    return Choice(code, estimate, compared, abs(code) == OFFSET_END or abs(estimate) > OFFSET_END)
 
 
-def ratio_code(loop, width=8, probes=RATIO_PROBES):
-    """The ratio code whose carry step is nearest to 1 LSB, from the loop at two probe codes."""
-    low, high = (carry_step(loop.at(code), width) for code in probes)
-    if not math.isfinite(high - low) or high == low:
-        raise CalibrationError("the carry step does not move with the ratio code")
-    estimate = probes[0] + (1 - low) * (probes[1] - probes[0]) / (high - low)
-    centre, outside = nearest(estimate, 0, RATIO_END)
-    code, scores = best(lambda code: abs(carry_step(loop.at(code), width) - 1), centre, 0, RATIO_END)
-    scores |= {probe: abs(value - 1) for probe, value in zip(probes, (low, high))}
-    return Choice(code, estimate, scores, outside or code in (0, RATIO_END))
+def second(width, ratio_code, neighbour):
+    """The reads of the second transient: word 0 at the chosen ratio code and the offset neighbour, then words
+    2^(N-1) - 1 and 2^(N-1) there unless the probes already measured the carry at that ratio code."""
+    half = 2 ** (width - 1)
+    reads = [Read(0, ratio_code, neighbour)]
+    if ratio_code != MIDDLE:
+        reads += [Read(half - 1, ratio_code, neighbour), Read(half, ratio_code, neighbour)]
+    return reads
 
 
-def offset_code(loop, width=8, probes=OFFSET_PROBES):
-    """The signed offset code that puts OUT of word 0 nearest to VREFL, from the loop at two probe codes."""
-    low, high = (loop.out(0, code, width) for code in probes)
-    if not math.isfinite(high - low) or high == low:
-        raise CalibrationError("OUT does not move with the offset code")
-    estimate = probes[0] - low * (probes[1] - probes[0]) / (high - low)
-    centre, outside = nearest(estimate, -OFFSET_END, OFFSET_END)
-    code, scores = best(lambda code: abs(loop.out(0, code, width)), centre, -OFFSET_END, OFFSET_END)
-    scores |= {probe: abs(value) for probe, value in zip(probes, (low, high))}
-    return Choice(code, estimate, scores, outside or abs(code) == OFFSET_END)
+def recheck(program, found, ratio, record):
+    """The ratio code after the carry error is measured at the chosen code, again or, at code 16, by the probes: that
+    code or a neighbour, whichever the measured carry and the predicted move give nearest zero; a tie keeps the
+    chosen code.
+
+    The ratio switches add capacitance to the C2 node beside their MIM units, which the prediction from the units
+    alone leaves out, so its error grows with the distance from code 16."""
+    levels = outs(record)
+    half = program.half
+    code = ratio.code
+    offsets = {read.offset_code for read in levels if read.ratio_code == code
+               and all(Read(word, code, read.offset_code) in levels for word in (0, half - 1, half))}
+    if len(offsets) != 1:
+        raise CalibrationError(f"the record holds words 0, {half - 1} and {half} at ratio code {code} at "
+                               f"{len(offsets)} offset codes, not one")
+    offset = offsets.pop()
+    zero, below, above = (_out(levels, word, code, offset) for word in (0, half - 1, half))
+    lsb = (above - zero) / half
+    if not lsb > 0:
+        raise CalibrationError(f"OUT of word {half} does not lie above OUT of word 0 at ratio code {code}")
+    measured = (above - below) / lsb - 1
+
+    loop = prediction(program, found)
+    codes = [neighbour for neighbour in (code - 1, code, code + 1) if 0 <= neighbour <= RATIO_END]
+    errors = {neighbour: measured + predicted(loop, neighbour, program.width) - predicted(loop, code, program.width)
+              for neighbour in codes}
+    kept = min(codes, key=lambda neighbour: (abs(errors[neighbour]), neighbour != code))
+    return Choice(kept, ratio.estimate, errors, kept in (0, RATIO_END) or ratio.at_end and kept == code)
 
 
-def trims(loop, width=8):
-    """(ratio choice, offset choice): the ratio code first, then the offset code in the loop at that code."""
-    ratio = ratio_code(loop, width)
-    return ratio, offset_code(loop.at(ratio.code), width)
+def ratio_bits(capacitors):
+    """The program's ratio bits in offset units, from {ratio: [F of each bit], unit: F of an offset unit}."""
+    unit = capacitors["unit"]
+    return tuple(value / unit for value in capacitors["ratio"])

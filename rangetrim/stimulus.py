@@ -62,9 +62,10 @@ def level(bit):
     return "{vdd}" if bit else "0"
 
 
-def sources(codes, rtrim=RTRIM, otrim=0, width=8, clocks=None):
+def sources(codes, rtrim=RTRIM, otrim=0, width=8, clocks=None, trims_driven=False):
     """Deck lines of rt_dac8 from the supply to the 2 pF load and the start of the operating point: a frame per code
-    unless clocks are given, inputs changing on the falling CLK edge."""
+    unless clocks are given, inputs changing on the falling CLK edge. trims_driven writes the OTRIM sources as PWL,
+    so that a run can change the offset code between words."""
     clocks = clocks or inputs(codes, width)
     lines = [
         "vdd vdd 0 {vdd}",
@@ -76,7 +77,9 @@ def sources(codes, rtrim=RTRIM, otrim=0, width=8, clocks=None):
     for index, name in enumerate(("din", "sync", "conv")):
         lines.append(f"v{name} {name} 0 {pwl([clock[index] for clock in clocks])}")
     lines += [f"vr{k} rtrim{k} 0 {level((rtrim >> k) & 1)}" for k in range(5)]
-    lines += [f"vo{k} otrim{k} 0 {level((otrim >> k) & 1)}" for k in range(6)]
+    offset = [level((otrim >> k) & 1) for k in range(6)]
+    lines += [f"vo{k} otrim{k} 0 pwl(0 {offset[k]})" if trims_driven else f"vo{k} otrim{k} 0 {offset[k]}"
+              for k in range(6)]
     lines += ["xdut vdd 0 vrefl vrefh ibias clk din sync conv rtrim0 rtrim1 rtrim2 rtrim3 rtrim4",
               "+ otrim0 otrim1 otrim2 otrim3 otrim4 otrim5 out rt_dac8",
               "cload out 0 2p", START]

@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import math
 import os
@@ -8,7 +9,7 @@ import sys
 
 import pytest
 
-from rangetrim import calibrate
+from rangetrim import calibrate, fit
 from rangetrim.benches import dac
 from rangetrim.model import Loop, ModelError, carry_step
 from rangetrim.spice import Session, SimulationError, corners, parse_sim, values
@@ -51,6 +52,20 @@ def test_read_times_and_names():
     assert lines["out"] == "meas tran out find v(out) at=1.3115u"
     assert words.stop() == pytest.approx(21 * PERIOD)
 
+
+def test_tester_reads_out_at_the_end_of_each_hold():
+    held = dac.Held(tuple(calibrate.probes()))
+    lines = held.measures()
+    assert list(lines) == ["out_0", "out_1", "out_2", "out_3"]
+    # word 127 is the second, ending its four hold clocks at clock 25
+    assert lines["out_1"] == f"meas tran out_1 find v(out) at={dac.eng(25 * PERIOD - 1e-9)}"
+    assert held.stop() == pytest.approx(49 * PERIOD)
+    offsets = held.offsets()
+    assert offsets[:37] == [-8] * 37 and offsets[37:] == [8] * 12
+    assert [clock[1] for clock in held.clocks()].count(1) == 4
+    with pytest.raises(dac.BenchError):
+        dac.Held((calibrate.Read(0, 16, -8), calibrate.Read(0, 15, 8)))
+
     checked = dac.CHECK_WORDS.measures()
     assert "c2_1_8" in checked and "c2_1_7" not in checked and "c1_1_8" not in checked
     assert checked["c2_2_8"] == f"meas tran c2_2_8 find v(xdut.c2) at={dac.eng(25 * PERIOD - 1e-9)}"
@@ -58,25 +73,38 @@ def test_read_times_and_names():
 
 
 def test_every_run_does_the_same_work():
-    """The fit, then the verification words: 21 and 37 clocks, two of them idle, and the same at every corner."""
-    clocks = len(dac.FIT_WORDS.clocks()) + len(dac.CHECK_WORDS.clocks())
-    assert clocks == 58
-    assert len(dac.CARRY_WORDS.clocks()) == 1 + 14 * 8
+    """The tester's two transients, then the verification words: 49, 13 and 37 clocks, three of them idle, the
+    same at every corner, and 24 clocks more where the chosen ratio code is not 16."""
+    from rangetrim.benches.dac_report import clocks
+
+    assert clocks("dac") == 99 and clocks("dac", 15) == 123
+    assert clocks("carry") == 49 + 13 + 1 + 14 * 8
+    assert clocks("dac10") == 57 + 15 + 45 and clocks("dac10", 17) == 57 + 43 + 45
 
 
-def test_signed_offset_words():
-    assert dac.word(8) == 8 and dac.word(-8) == 40 and dac.word(0) == 0 and dac.word(-31) == 63
+def test_otrim_bits_of_signed_offset_codes():
+    assert [dac.otrim_bits(code) for code in (8, -8, 0, -31)] == [8, 40, 0, 63]
 
 
 def test_analysis_sets_trims_inputs_and_temperature():
-    commands = dac.analysis(dac.CHECK_WORDS, 125.0, 1.8, ratio_code=0b10110, otrim=-5)
+    commands = dac.analysis(dac.CHECK_WORDS, 125.0, 1.8, 0b10110, -5)
     assert "alter vr0 dc=0" in commands and "alter vr1 dc=1.8" in commands and "alter vr4 dc=1.8" in commands
-    assert "alter vo0 dc=1.8" in commands and "alter vo1 dc=0" in commands and "alter vo5 dc=1.8" in commands
+    assert "alter @vo0[pwl] = [ 0 1.8 ]" in commands and "alter @vo1[pwl] = [ 0 0 ]" in commands
+    assert "alter @vo5[pwl] = [ 0 1.8 ]" in commands
     assert commands.index("option temp=125.0") < next(k for k, line in enumerate(commands) if line.startswith("tran"))
     sync = next(line for line in commands if line.startswith("alter @vsync[pwl]"))
     # SYNC rises on the falling edge of the idle clock and of clocks 8, 16 and 24
     assert sync.count(" 1.8 ") == 8
-    assert dac.analysis(dac.FIT_WORDS, 27, 1.8)[0] == "option temp=27"
+
+
+def test_offset_code_changes_at_the_start_of_a_sync_clock():
+    """From -8 to +8 between word 128 and the second word 0, at the rising CLK edge that starts clock 37, 1 ns after
+    OUT of word 128 was read: bit 3 stays set and the sign bit falls."""
+    commands = dac.analysis(dac.Held(tuple(calibrate.probes())), 27, 1.8, 16)
+    assert "alter @vo3[pwl] = [ 0 1.8 ]" in commands
+    start = 37 * PERIOD
+    assert f"alter @vo5[pwl] = [ 0 1.8 {start:.9g} 1.8 {start + 1e-9:.9g} 0 ]" in commands
+    assert dac.Held(tuple(calibrate.probes())).measures()["out_2"].endswith(f"at={dac.eng(start - 1e-9)}")
 
 
 def test_temperature_read_once():
@@ -186,25 +214,55 @@ def test_every_failure_is_named_and_exits_non_zero(monkeypatch, capsys, tmp_path
 
 # the recorded run at tt
 
+def reads_of(case):
+    return {calibrate.Read(*read[:4]): read[4] for read in case["reads"]}
+
+
 def test_case_is_a_whole_run(case):
     assert case["corner"] == "tt" and case["temp"] == 27
-    for name in dac.FIT_WORDS.measures():
-        assert math.isfinite(case["fit_levels"][name])
-    assert case["figures"]["iterations"] <= 56000
+    reads = reads_of(case)
+    assert set(calibrate.probes()) < set(reads)
+    assert len(reads) == (5 if case["chosen"]["code"] == 16 else 7)
+    for name in dac.CHECK_WORDS.measures():
+        assert math.isfinite(case["levels"][name])
+    assert case["figures"]["iterations"] <= 85000
 
 
 def test_refit_of_the_recorded_levels(case):
-    """The fit of the recorded levels gives the recorded loop, and every residual is under 0.01 LSB."""
-    levels = case["fit_levels"]
-    shares = dac.FIT_WORDS.shares(levels)
-    loop = calibrate.fit(shares, dac.FIT_WORDS.charge(levels))
-    assert loop.ratio == pytest.approx(case["fit"]["ratio"], abs=1e-9)
-    assert max(abs(value) for value in calibrate.residuals(loop, shares).values()) / LSB < 0.01
+    """The fit of the recorded verification levels gives the recorded loop, and every residual is under 0.01 LSB."""
+    levels = case["levels"]
+    shares = dac.CHECK_WORDS.shares(levels)
+    loop = fit.fit(shares, dac.CHECK_WORDS.charge(levels))
+    assert loop.ratio == pytest.approx(case["refit"]["ratio"], abs=1e-9)
+    assert max(abs(value) for value in fit.residuals(loop, shares).values()) / LSB < 0.01
+
+
+def test_recorded_choices_follow_from_the_reads(case):
+    program = calibrate.Program(tuple(case["program"]["units"]))
+    found = calibrate.probed(reads_of(case))
+    assert found.carry == pytest.approx(case["probed"]["carry"], abs=1e-12)
+    chosen = calibrate.ratio_choice(program, found)
+    offset = calibrate.offset_choice(program, found, chosen.code, reads_of(case))
+    kept = calibrate.recheck(program, found, chosen, reads_of(case))
+    assert (kept.code, offset.code) == (case["figures"]["ratio_code"], case["figures"]["offset_code"])
+
+
+def test_tester_against_the_verification_at_tt(case):
+    """At tt both run at 27 C, so the carry that the tester predicts on OUT and the one verified on C2 differ only
+    by what OUT adds to C2 (the buffer and the join), and must agree within 0.1 LSB. The offset step that the
+    tester measures reads 1.053 of the MIM units of the offset array over the C2 node of the fitted loop, in LSB
+    of its line, since the wiring between C2 and the OB nets adds to the units (17.5 fF against 121 fF in the
+    extraction at tt); a step outside 0.9 to 1.2 of it, such as half or twice, fails."""
+    figures = case["figures"]
+    assert abs(figures["carry_lsb"] - figures["carry_predicted_lsb"]) < 0.1
+    loop = loop_of(case["refit"]).at(16)
+    step = loop.step / ((loop.level(128) - loop.level(0)) / 128)
+    assert 0.9 < case["probed"]["step"] / step < 1.2
 
 
 @pytest.mark.simulates
 def test_fit_against_the_reduced_ratio_bench(case, ratio_bench):
-    """The reduced ratio bench at ratio codes 0 and 31 against the fitted loop moved there.
+    """The reduced ratio bench at ratio codes 0 and 31 against the loop fitted at tt, moved there.
 
     The bench reads one share against C1 read before SS closes, so the channel charge that SS takes from both
     nodes when it closes (about 2 um x 0.15 um x 8.3 fF/um2 x 0.9 V over 4 pF, up to 0.6 mV) raises its ratio by
@@ -213,7 +271,7 @@ def test_fit_against_the_reduced_ratio_bench(case, ratio_bench):
     wrong sign at either code, or twice the span, fails."""
     found = ratio_bench
     bench = {code: 1 / (2 + found[f"c2_code{code}_pct"] / 100) for code in (0, 31)}
-    loop = loop_of(case["fit"])
+    loop = loop_of(case["refit"])
     fitted = {code: loop.at(code).ratio for code in (0, 31)}
     for code in (0, 31):
         assert 0 < bench[code] - fitted[code] < 0.004
@@ -322,7 +380,7 @@ def test_pedestals_without_dummies_against_half_the_channel_charge(case, ratio_b
     extracted = [transistors(folder / "netlists" / "rt_dac8.spice") for folder in (ratio_folder, out)]
     assert extracted[0] - extracted[1] == 4
 
-    c2 = 2e-12 * (1 / loop_of(case["fit"]).ratio - 1)
+    c2 = 2e-12 * (1 / loop_of(case["refit"]).ratio - 1)
     ratios = pedestal_ratios(bare, c2)
     share = {switch: ratio_bench[f"{switch}_pedestal_uv"] - bare[f"{switch}_pedestal_uv"] for switch in ratios}
     for switch in ratios:
@@ -373,14 +431,6 @@ def test_pedestal_missing_or_garbled_fails(figures):
         check_pedestals(figures, 2e-12)
 
 
-def test_loop_predicts_the_verification_words(case):
-    """At 27 C the first fit, moved to the chosen ratio code, gives the four verification words within 0.1 LSB."""
-    loop = loop_of(case["fit"]).at(int(case["figures"]["ratio_code"]))
-    levels = dac.CHECK_WORDS.last(case["levels"])
-    for code, level in levels.items():
-        assert abs(loop.level(code) - level) / LSB < 0.1
-
-
 # faults, checked before signoff runs them
 
 def patched(tmp_path, name):
@@ -394,30 +444,34 @@ def patched(tmp_path, name):
 
 
 def test_worst_trim_kept_is_off_by_more_than_three_lsb(tmp_path, case):
+    """The patched tester keeps a probe on the recorded reads at tt, which leaves OUT of word 0 3.5 LSB or more
+    from VREFL, while the tester as built keeps a code within half a step of it."""
     head = patched(tmp_path, "worst_trim_kept")
     assert "spec:offset_typical" in head
     script = ("import json, sys\n"
               "from rangetrim import calibrate\n"
-              "from rangetrim.model import Loop\n"
-              "fields = json.loads(sys.stdin.read())\n"
-              "loop = Loop(**{**fields, 'charge': tuple(fields['charge']), 'trims': tuple(fields['trims'])})\n"
-              "ratio, offset = calibrate.trims(loop)\n"
-              "print(offset.code, loop.at(ratio.code).out(0, offset.code))\n")
-    done = subprocess.run([sys.executable, "-c", script], cwd=tmp_path, input=json.dumps(case["fit"]),
+              "case = json.loads(sys.stdin.read())\n"
+              "reads = {calibrate.Read(*read[:4]): read[4] for read in case['reads']}\n"
+              "program = calibrate.Program(tuple(case['program']['units']))\n"
+              "found = calibrate.probed(reads)\n"
+              "offset = calibrate.offset_choice(program, found, case['chosen']['code'], reads)\n"
+              "print(offset.code, offset.compared[offset.code])\n")
+    done = subprocess.run([sys.executable, "-c", script], cwd=tmp_path, input=json.dumps(case),
                           capture_output=True, text=True, env={"PYTHONPATH": str(tmp_path), "PATH": "/usr/bin:/bin"})
     assert done.returncode == 0, done.stderr
     code, out = done.stdout.split()
-    assert abs(float(out)) / LSB >= 3.5
     assert abs(int(code)) == 8
+    assert float(out) / LSB >= 3.5
 
-    loop = loop_of(case["fit"])
-    ratio, offset = calibrate.trims(loop)
-    assert abs(loop.at(ratio.code).out(0, offset.code)) / LSB < 0.5
+    reads = reads_of(case)
+    program = calibrate.Program(tuple(case["program"]["units"]))
+    kept = calibrate.offset_choice(program, calibrate.probed(reads), case["chosen"]["code"], reads)
+    assert kept.compared[kept.code] / LSB < 0.3
 
 
 def test_sharing_cap_large_lands_beyond_code_zero(tmp_path, case):
-    """The patched C2 units hold 4 % more, so the node at ratio code 0 lies above C1 and the carry DNL at code 0
-    stays past 0.5 LSB."""
+    """The patched C2 units hold 4 % more, so the node at ratio code 0 lies above C1: the tester's carry at code 16
+    falls by the node's growth, the kept code is 0 with trim at end, and the carry left there is past 1 LSB."""
     head = patched(tmp_path, "sharing_cap_large")
     assert "spec:dnl_typical" in head
     text = (tmp_path / "rangetrim" / "cells.py").read_text()
@@ -425,17 +479,20 @@ def test_sharing_cap_large_lands_beyond_code_zero(tmp_path, case):
     grown = (10.68 + 0.15) ** 2 / (10.47 + 0.15) ** 2
     assert grown == pytest.approx(1.04, abs=0.001)
 
-    loop = loop_of(case["fit"])
+    program = calibrate.Program(tuple(case["program"]["units"]))
+    found = calibrate.probed(reads_of(case))
+    loop = calibrate.prediction(program, found)
     node = 1 / loop.ratio - 1
     c2 = 8 * 2e-15 * (10.47 + 0.15) ** 2 / (8 * 2e-15 * (11.03 + 0.15) ** 2)
-    moved = Loop(**{**loop.__dict__, "ratio": 1 / (1 + node + c2 * (grown - 1))})
-    choice = calibrate.ratio_code(moved)
+    moved = Loop(ratio=1 / (1 + node + c2 * (grown - 1)))
+    larger = dataclasses.replace(found, carry=carry_step(moved) - 1)
+    choice = calibrate.ratio_choice(program, larger)
     assert choice.code == 0 and choice.at_end
-    assert abs(carry_step(moved.at(0)) - 1) > 1.0
+    assert abs(choice.compared[0]) > 1.0
 
 
 def levels_of(loop, words_of, offset_code=0):
-    """What the bench would read from a tile that behaves exactly as loop."""
+    """What the verification would read from a tile that behaves exactly as loop."""
     found = {}
     for index, code in enumerate(words_of.codes):
         shares = loop.shares(code, words_of.width)
@@ -449,34 +506,48 @@ def levels_of(loop, words_of, offset_code=0):
 
 @pytest.mark.parametrize("kind", ["dac", "dac10"])
 def test_figures_of_a_tile_that_is_the_loop(kind):
-    """A tile that behaves exactly as a loop gives that loop's DNL and INL and no model error, in LSB of its
-    own width."""
+    """A tile that behaves exactly as a loop gives that loop's DNL and INL and no model error, in LSB of its own
+    width, and a verified carry within 0.01 LSB of 8 bits of the predicted one."""
     from rangetrim import linearity
 
+    width, checking = dac.KINDS[kind]
+    units = (1, 2, 4, 9, 18)
+    node_unit = 0.5 * 0.5012 / 128
     loop = Loop(ratio=0.5012, slope=-4e-4, pedestal=7e-4, charge=(-3.5e-4, -3.2e-4), start=2e-4,
-                trims=(0.0013, 0.0026, 0.0052, 0.0118, 0.0236), ratio_code=16, step=3.1e-4, buffer=1e-3)
-    fitting, checking = dac.KINDS[kind]
-    ratio, offset = calibrate.trims(loop, fitting.width)
+                trims=tuple(count * 2 / 3 * node_unit for count in units), ratio_code=16, step=node_unit * dac.SPAN,
+                buffer=1e-3)
+    program = calibrate.Program(tuple(count * 2 / 3 for count in units), width)
+    record = {read: loop.at(read.ratio_code).out(read.word, read.offset_code, width)
+              for read in calibrate.probes(width)}
+    found = calibrate.probed(record, width)
+    chosen = calibrate.ratio_choice(program, found)
+    _, neighbour, _ = calibrate.offset_plan(program, found, chosen.code)
+    record |= {read: loop.at(chosen.code).out(read.word, neighbour, width)
+               for read in calibrate.second(width, chosen.code, neighbour)}
+    offset = calibrate.offset_choice(program, found, chosen.code, record)
+    ratio = calibrate.recheck(program, found, chosen, record)
+
     moved = loop.at(ratio.code)
-    found = levels_of(moved, checking, offset.code)
-    refit = dac.completed(calibrate.fit(checking.shares(found), checking.charge(found), checking.width),
-                          {"c1": 1.0, "ratio": [value * (1 / moved.ratio - 1) for value in moved.trims],
-                           "unit": moved.step * (1 / moved.ratio - 1) / dac.SPAN}, ratio.code)
-    if kind == "dac":
-        first = levels_of(loop, fitting)
-        figures, _ = dac.dac_figures(loop, ratio, offset, first, refit, found, 27.0)
-        assert figures["carry_dnl_lsb"] < 0.5
-    else:
-        figures, _ = dac.dac10_figures(loop, ratio, offset, refit, found, 27.0)
-    expected = linearity.figures(moved.levels(checking.width))
+    checked = levels_of(moved, checking, offset.code)
+    node = 1 / moved.ratio - 1
+    refit = dac.completed(fit.fit(checking.shares(checked), checking.charge(checked), width),
+                          {"c1": 1.0, "ratio": [value * node for value in moved.trims],
+                           "unit": moved.step * node / dac.SPAN}, ratio.code)
+    figures, _ = dac.dac_figures(found, ratio, offset, refit, checked, width)
+    expected = linearity.figures(moved.levels(width))
     assert figures["dnl_lsb"] == pytest.approx(expected["dnl_lsb"], abs=1e-6)
     assert figures["inl_lsb"] == pytest.approx(expected["inl_lsb"], abs=1e-6)
     assert figures["model_error_lsb"] < 1e-6
+    assert figures["carry_lsb"] == pytest.approx(figures["carry_predicted_lsb"], abs=0.01 * 2 ** (width - 8))
     assert figures["ratio_code"] == ratio.code and not figures["trim_at_end"]
+    if kind == "dac":
+        assert figures["carry_dnl_lsb"] < 0.5
+        assert figures["dnl_untrimmed_lsb"] == pytest.approx(abs(found.carry))
 
 
 def test_ten_bit_words():
-    assert len(dac.FIT10_WORDS.clocks()) + len(dac.CHECK10_WORDS.clocks()) == 70
     lines = dac.CHECK10_WORDS.measures()
     assert "c2_1_10" in lines and "c2_1_9" not in lines and "c1_3_10" in lines
     assert lines["c1_3_10"].endswith("rise=40")
+    assert dac.Held(tuple(calibrate.probes(10)), width=10).measures()["out_2"].endswith(
+        f"at={dac.eng(43 * PERIOD - 1e-9)}")

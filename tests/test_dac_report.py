@@ -121,7 +121,8 @@ def test_missing_specification_fails(tmp_path):
 def test_table_from_the_record_at_tt():
     record = json.loads(CASE.read_text())
     lines = limits_table({"dac": {"tt": record["figures"]}}, rules())
-    assert [line[0] for line in lines] == [f"dac.{name}" for name in dac_report.DAC_FIGURES if name.endswith("_lsb")]
+    assert [line[0] for line in lines] == [f"dac.{name}" for name in dac_report.DAC_FIGURES
+                                           if name.endswith("_lsb") and name not in dac_report.SIGNED]
     assert all(line[3] == "tt" and "missed" not in line[2] for line in lines)
     assert row(lines, "dac.offset_lsb")[1:3] == ["-1 to 1", f"{record['figures']['offset_lsb']:+.3f}"]
     rendered = "\n".join(dac_report.table(["figure", "limit", "worst", "corner"], lines))

@@ -218,16 +218,16 @@ def late_sum(tmp_path_factory):
     return module
 
 
-def recorded_loop(name):
-    fields = json.loads((ROOT / "tests" / "cases" / "dac_tt.json").read_text())[name]
+def recorded_loop():
+    fields = json.loads((ROOT / "tests" / "cases" / "dac_tt.json").read_text())["refit"]
     return Loop(**{**fields, "charge": tuple(fields["charge"]), "trims": tuple(fields["trims"])})
 
 
 @pytest.mark.parametrize("ratio_code", [0, 31])
 def test_a_late_running_sum_parts_the_methods(late_sum, ratio_code):
-    """The fit at tt moved to either end of the ratio trim has a carry step of about 2 LSB, and a running sum one
-    code late parts from the endpoint INL by about that much."""
-    levels = recorded_loop("fit").at(ratio_code).levels()
+    """The loop fitted at tt moved to either end of the ratio trim has a carry step of about 2 LSB, and a running
+    sum one code late parts from the endpoint INL by about that much."""
+    levels = recorded_loop().at(ratio_code).levels()
     assert linearity.figures(levels)["inl_methods_lsb"] < 1e-9
     assert late_sum.figures(levels)["inl_methods_lsb"] > 0.01
 
@@ -237,4 +237,4 @@ def test_a_late_running_sum_parts_the_methods(late_sum, ratio_code):
                                        "of the inl_methods row, so that row sees the lag only on a part whose DNL "
                                        "is over 0.01 LSB")
 def test_a_late_running_sum_on_the_trimmed_levels_at_tt(late_sum):
-    assert late_sum.figures(recorded_loop("refit").levels())["inl_methods_lsb"] > 0.01
+    assert late_sum.figures(recorded_loop().levels())["inl_methods_lsb"] > 0.01

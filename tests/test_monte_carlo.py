@@ -47,7 +47,7 @@ def record(tmp_path, index, printed=None, fit=True):
     lines = printed if printed is not None else {name: 0.1 for name in monte_carlo.PRINTED}
     (run / "command.log").write_text("".join(f"{name} = {value}\n" for name, value in lines.items()))
     fields = Loop(ratio=0.5, trims=(0.001,) * 5).__dict__ if fit else {}
-    (run / "dac.json").write_text(json.dumps({"fit": fields}))
+    (run / "dac.json").write_text(json.dumps({"refit": fields}))
 
 
 def test_collect_reads_every_sample(tmp_path):
@@ -55,9 +55,20 @@ def test_collect_reads_every_sample(tmp_path):
         record(tmp_path, index)
     found, failures = collect(tmp_path, 2)
     assert set(found) == {1, 2} and not failures
-    # an ideal loop before trim
-    assert found[1]["carry_untrimmed_lsb"] == pytest.approx(0.0, abs=1e-9)
+    # an ideal loop at ratio code 16
     assert found[1]["inl_untrimmed_lsb"] == pytest.approx(0.0, abs=1e-9)
+    assert found[1]["ratio"] == pytest.approx(0.5, abs=1e-12)
+
+
+def test_bounds_from_the_specification():
+    rows = monte_carlo.rules(mismatch=True)
+    assert monte_carlo.bounds("offset_lsb", rows) == (-1, 1)
+    assert monte_carlo.bounds("carry_dnl_lsb", rows) == (None, 0.5)
+    assert monte_carlo.bounds("dnl_untrimmed_lsb", rows) == (None, 0.5)
+    # no row names the untrimmed INL, so it takes the trimmed one's
+    assert monte_carlo.bounds("inl_untrimmed_lsb", rows) == (None, 1)
+    with pytest.raises(MonteCarloError):
+        monte_carlo.bounds("gain_lsb", rows)
 
 
 def test_a_sample_whose_bench_stopped_is_a_failure(tmp_path):
@@ -97,7 +108,7 @@ def test_a_sample_without_its_figures_fails(tmp_path, printed):
         collect(tmp_path, 1)
 
 
-def test_a_sample_without_its_fit_fails(tmp_path):
+def test_a_sample_without_its_fitted_loop_fails(tmp_path):
     record(tmp_path, 1, fit=False)
     with pytest.raises(MonteCarloError):
         collect(tmp_path, 1)

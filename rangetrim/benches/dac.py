@@ -1,4 +1,4 @@
-"""The dac and carry benches: fit words at 27 C, both trims chosen on the fitted loop, words at the corner."""
+"""The dac, carry and dac10 benches: the tester on OUT at 27 C, then the verification words at the corner."""
 
 import argparse
 import dataclasses
@@ -10,21 +10,20 @@ import resource
 import sys
 import traceback
 
-from .. import calibrate, linearity, simulation
-from ..model import SPAN, ModelError, carry_step
+from .. import calibrate, fit, linearity, simulation
+from ..model import SPAN, ModelError
 from ..sizing.dac import mim_values, unit
 from ..spice import RUSAGE, Session, SimulationError, corners, eng, net_of, passives, rusage, values
 from ..stimulus import PERIOD, VREFH, VREFL, edges, sources, words
 
 WIDTH = 8
 HOLD = 4
-FIT = (255, 0)
 CHECK = (255, 127, 128, 0)
 CARRY = (1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64)
-FIT_TEMP = 27
-FIT_RATIO = 16
+TESTER_TEMP = 27
 LSB = SPAN / 2 ** WIDTH
-# levels are read 1 ns before the CLK edge that ends their P2, while SS is still closed
+# levels are read 1 ns before the CLK edge that ends their P2, while SS is still closed, and OUT 1 ns before the
+# end of a hold
 EARLY = 1e-9
 # C1 is read as the SS enable rises through 0.2 V, after SH, SL and SR have opened and before SS closes
 OPENED = 0.2
@@ -84,39 +83,85 @@ class Words:
         return {code: found[f"c2_{index}_{self.width}"] - VREFL for index, code in enumerate(self.codes)}
 
 
-FIT_WORDS = Words(FIT, (0, 1))
+@dataclasses.dataclass(frozen=True)
+class Held:
+    """One transient of the tester: every word followed by hold clocks, OUT read 1 ns before each hold ends, and
+    the offset code of each word set at the start of its SYNC clock, while SR holds C2."""
+
+    reads: tuple
+    hold: int = HOLD
+    width: int = WIDTH
+
+    def __post_init__(self):
+        if len({read.ratio_code for read in self.reads}) != 1:
+            raise BenchError("the reads of one transient share a ratio code")
+
+    @property
+    def ratio_code(self):
+        return self.reads[0].ratio_code
+
+    def frame(self):
+        return self.width + self.hold
+
+    def stop(self):
+        return (1 + len(self.reads) * self.frame()) * PERIOD
+
+    def clocks(self):
+        clocks = [(0, 0, 0)]
+        for read in self.reads:
+            clocks += words((read.word,), self.width, self.hold)[1:]
+        return clocks
+
+    def offsets(self):
+        """The offset code of every clock, the lead clock taking the first word's."""
+        return [self.reads[0].offset_code] + [read.offset_code for read in self.reads for _ in range(self.frame())]
+
+    def measures(self):
+        return {f"out_{index}": f"meas tran out_{index} find v(out) at="
+                                f"{eng((1 + (index + 1) * self.frame()) * PERIOD - EARLY)}"
+                for index in range(len(self.reads))}
+
+    def record(self, found):
+        """{Read: OUT above VREFL}."""
+        return {read: found[f"out_{index}"] - VREFL for index, read in enumerate(self.reads)}
+
+
 CHECK_WORDS = Words(CHECK, (0, 3))
 CARRY_WORDS = Words((255, 0, *CARRY), (0, 1), hold=0)
-FIT10_WORDS = Words((1023, 0), (0, 1), width=10)
 CHECK10_WORDS = Words((1023, 511, 512, 0), (0, 3), width=10)
-# the fit and the words at the corner of each bench
-KINDS = {"dac": (FIT_WORDS, CHECK_WORDS), "carry": (FIT_WORDS, CARRY_WORDS), "dac10": (FIT10_WORDS, CHECK10_WORDS)}
+# the word length of each bench's tester, and its words at the corner
+KINDS = {"dac": (WIDTH, CHECK_WORDS), "carry": (WIDTH, CARRY_WORDS), "dac10": (10, CHECK10_WORDS)}
 
 
-def word(otrim):
-    """OTRIM[5:0] of a signed offset code."""
-    return abs(otrim) | (32 if otrim < 0 else 0)
+def otrim_bits(code):
+    """OTRIM[5:0] of a signed offset code: the magnitude, and bit 5 for the sign."""
+    return abs(code) | (32 if code < 0 else 0)
 
 
-def deck(corner, header, netlist, fit_words=FIT_WORDS):
+def deck(corner, header, netlist, width=WIDTH):
+    first = Held(tuple(calibrate.probes(width)), width=width)
     lines = [f"* rt_dac8 dac bench at {corner}, driven one analysis at a time",
              f'.include "{header}"', f'.include "{netlist}"', ""]
-    lines += sources(fit_words.codes, FIT_RATIO, 0, fit_words.width, fit_words.clocks())
+    lines += sources((), calibrate.MIDDLE, 0, width, first.clocks(), trims_driven=True)
     lines += ["", simulation.options_line(), ".end", ""]
     return "\n".join(lines)
 
 
-def analysis(words_of, temp, vdd, ratio_code=None, otrim=None):
-    """Commands of one transient at temp, with the trims and the serial inputs set first when given."""
-    commands = []
-    if ratio_code is not None:
-        commands += [f"alter vr{k} dc={vdd if (ratio_code >> k) & 1 else 0}" for k in range(5)]
-        commands += [f"alter vo{k} dc={vdd if (word(otrim) >> k) & 1 else 0}" for k in range(6)]
-        clocks = words_of.clocks()
-        for index, name in enumerate(("din", "sync", "conv")):
-            points = edges([clock[index] for clock in clocks])
-            commands.append(f"alter @v{name}[pwl] = [ " +
-                            " ".join(f"{t:.9g} {vdd if level else 0}" for t, level in points) + " ]")
+def driven(name, values, vdd, delay=0.0):
+    points = edges(values, delay)
+    return f"alter @{name}[pwl] = [ " + " ".join(f"{t:.9g} {vdd if level else 0}" for t, level in points) + " ]"
+
+
+def analysis(words_of, temp, vdd, ratio_code, offset_code=None):
+    """Commands of one transient at temp: the ratio code, the offset code of every clock, the serial inputs, then
+    the run and its measures. The offset code changes at the start of a clock, after OUT was read."""
+    commands = [f"alter vr{k} dc={vdd if (ratio_code >> k) & 1 else 0}" for k in range(5)]
+    clocks = words_of.clocks()
+    offsets = words_of.offsets() if offset_code is None else [offset_code] * len(clocks)
+    commands += [driven(f"vo{k}", [(otrim_bits(code) >> k) & 1 for code in offsets], vdd, PERIOD / 2)
+                 for k in range(6)]
+    commands += [driven(f"v{name}", [clock[index] for clock in clocks], vdd)
+                 for index, name in enumerate(("din", "sync", "conv"))]
     commands += [f"option temp={temp}", simulation.tran(words_of.stop()), *words_of.measures().values()]
     return commands
 
@@ -128,8 +173,8 @@ def temperature(text):
     return float(found[0])
 
 
-def transient(session, words_of, temp, vdd, **trims):
-    text = session.send(analysis(words_of, temp, vdd, **trims))
+def transient(session, words_of, temp, vdd, ratio_code, offset_code=None):
+    text = session.send(analysis(words_of, temp, vdd, ratio_code, offset_code))
     if abs(temperature(text) - temp) > 1e-6:
         raise BenchError(f"the transient ran at {temperature(text)} C, not {temp} C")
     return values(text, list(words_of.measures()), BenchError)
@@ -177,56 +222,56 @@ def lsb_error(model, levels, width=WIDTH):
 
 # the runs
 
-def calibrated(session, caps, vdd, fit_words=FIT_WORDS):
-    """(fitted loop at 27 C, ratio choice, offset choice, levels read)."""
-    width = fit_words.width
-    found = transient(session, fit_words, FIT_TEMP, vdd)
-    loop = completed(calibrate.fit(fit_words.shares(found), fit_words.charge(found), width), caps, FIT_RATIO)
-    loop = calibrate.with_offset(loop, found["out"] - VREFL, width=width)
-    ratio, offset = calibrate.trims(loop, width)
-    return loop, ratio, offset, found
+def tester(session, program, vdd):
+    """(first ratio choice, kept ratio choice, offset choice, probed figures, {Read: OUT above VREFL}) of the tester
+    at 27 C."""
+    width = program.width
+    first = Held(tuple(calibrate.probes(width)), width=width)
+    record = first.record(transient(session, first, TESTER_TEMP, vdd, first.ratio_code))
+    found = calibrate.probed(record, width)
+    chosen = calibrate.ratio_choice(program, found)
+
+    _, neighbour, _ = calibrate.offset_plan(program, found, chosen.code)
+    second = Held(tuple(calibrate.second(width, chosen.code, neighbour)), width=width)
+    record |= second.record(transient(session, second, TESTER_TEMP, vdd, chosen.code))
+    kept = calibrate.recheck(program, found, chosen, record)
+    return chosen, kept, calibrate.offset_choice(program, found, chosen.code, record), found, record
 
 
-def dac_figures(first, ratio, offset, found, refit, checked, temp):
-    """Figures of a dac run from both fits and the levels they were fitted to or not."""
-    levels = CHECK_WORDS.last(checked)
-    endpoint = linearity.figures(refit.levels(WIDTH))
-    untrimmed = linearity.figures(first.levels(WIDTH))
-    lsb = (levels[255] - levels[0]) / 255
-    carry = linearity.steps({127: levels[127], 128: levels[128]}, lsb)[(127, 128)]
-    errors = lsb_error({code: refit.level(code, WIDTH) for code in (127, 128)}, {k: levels[k] for k in (127, 128)})
-    if temp == FIT_TEMP:
-        moved = first.at(ratio.code)
-        errors |= {("first", code): value for code, value in
-                   lsb_error({code: moved.level(code, WIDTH) for code in CHECK}, levels).items()}
-    return {
+def carry_of(levels, low, high):
+    """Signed carry error in LSB of the endpoint line of C2 levels {code: V}, from code low to high."""
+    lsb = (levels[max(levels)] - levels[0]) / max(levels)
+    return linearity.steps({low: levels[low], high: levels[high]}, lsb)[(low, high)]
+
+
+def dac_figures(found, ratio, offset, refit, checked, width=WIDTH):
+    """Figures of a dac or dac10 run: the loop fitted to the verification words, its error on the two words about
+    the major carry, and the tester's own figures at 27 C."""
+    levels = KINDS["dac" if width == WIDTH else "dac10"][1].last(checked)
+    half = 2 ** (width - 1)
+    endpoint = linearity.figures(refit.levels(width))
+    errors = lsb_error({code: refit.level(code, width) for code in (half - 1, half)},
+                       {code: levels[code] for code in (half - 1, half)}, width)
+    carry = carry_of(levels, half - 1, half)
+    figures = {
         "dnl_lsb": endpoint["dnl_lsb"],
-        "carry_dnl_lsb": abs(carry),
         "inl_lsb": endpoint["inl_lsb"],
-        "inl_methods_lsb": endpoint["inl_methods_lsb"],
-        "offset_lsb": linearity.offset(checked["out"], VREFL, LSB),
-        "dnl_untrimmed_lsb": untrimmed["dnl_lsb"],
-        "offset_untrimmed_lsb": linearity.offset(found["out"], VREFL, LSB),
         "model_error_lsb": abs(linearity.worst(errors)[1]),
-        **trims_of(ratio, offset),
-    }, errors
+    }
+    if width == WIDTH:
+        figures |= {
+            "carry_dnl_lsb": abs(carry),
+            "inl_methods_lsb": endpoint["inl_methods_lsb"],
+            "offset_lsb": linearity.offset(checked["out"], VREFL, LSB),
+            "dnl_untrimmed_lsb": abs(found.carry),
+            "offset_untrimmed_lsb": found.untrimmed / LSB,
+        }
+    return figures | {"carry_lsb": carry, **trims_of(ratio, offset)}, errors
 
 
 def trims_of(ratio, offset):
-    return {"trim_at_end": int(ratio.at_end or offset.at_end), "ratio_code": ratio.code, "offset_code": offset.code}
-
-
-def dac10_figures(first, ratio, offset, refit, checked, temp):
-    """dnl_lsb, inl_lsb and model_error_lsb in LSB of 10 bits, from the refitted loop and words 511 and 512."""
-    levels = CHECK10_WORDS.last(checked)
-    endpoint = linearity.figures(refit.levels(10))
-    errors = lsb_error({code: refit.level(code, 10) for code in (511, 512)}, {k: levels[k] for k in (511, 512)}, 10)
-    if temp == FIT_TEMP:
-        moved = first.at(ratio.code)
-        errors |= {("first", code): value for code, value in
-                   lsb_error({code: moved.level(code, 10) for code in levels}, levels, 10).items()}
-    return {"dnl_lsb": endpoint["dnl_lsb"], "inl_lsb": endpoint["inl_lsb"],
-            "model_error_lsb": abs(linearity.worst(errors)[1]), **trims_of(ratio, offset)}, errors
+    return {"carry_predicted_lsb": ratio.compared[ratio.code], "trim_at_end": int(ratio.at_end or offset.at_end),
+            "ratio_code": ratio.code, "offset_code": offset.code}
 
 
 def carry_figures(ratio, offset, refit, checked):
@@ -243,34 +288,35 @@ def carry_figures(ratio, offset, refit, checked):
 
 def run(kind, folder, header, netlist, corner, temp, vdd):
     """Figures and the record of one dac, carry or dac10 run, in one ngspice process."""
-    caps = capacitors(pathlib.Path(netlist).read_text(), corners()[corner])
-    fitting, checking = KINDS[kind]
-    width = fitting.width
-    with Session(deck(corner, header, netlist, fitting), folder) as session:
-        first, ratio, offset, found = calibrated(session, caps, vdd, fitting)
-        checked = transient(session, checking, temp, vdd, ratio_code=ratio.code, otrim=offset.code)
+    text = pathlib.Path(netlist).read_text()
+    caps = capacitors(text, corners()[corner])
+    width, checking = KINDS[kind]
+    # the test program holds the ratio bits of the extracted arrays at tt
+    program = calibrate.Program(calibrate.ratio_bits(capacitors(text, corners()["tt"])), width)
+    with Session(deck(corner, header, netlist, width), folder) as session:
+        chosen, ratio, offset, found, reads = tester(session, program, vdd)
+        checked = transient(session, checking, temp, vdd, ratio.code, offset.code)
         statistics = rusage(session.send(["rusage all"]), RUSAGE, BenchError)
         if session.close() != 0:
             raise BenchError(f"ngspice exited with an error in {folder}")
-    refit = completed(calibrate.fit(checking.shares(checked), checking.charge(checked), width), caps, ratio.code)
+    refit = completed(fit.fit(checking.shares(checked), checking.charge(checked), width), caps, ratio.code)
     if checking.hold:
-        refit = calibrate.with_offset(refit, checked["out"] - VREFL, offset_code=offset.code, width=width)
-    if kind == "dac":
-        figures, errors = dac_figures(first, ratio, offset, found, refit, checked, temp)
-    elif kind == "dac10":
-        figures, errors = dac10_figures(first, ratio, offset, refit, checked, temp)
-    else:
+        refit = fit.with_offset(refit, checked["out"] - VREFL, offset_code=offset.code, width=width)
+    if kind == "carry":
         figures, errors = carry_figures(ratio, offset, refit, checked)
+    else:
+        figures, errors = dac_figures(found, ratio, offset, refit, checked, width)
     figures |= {"iterations": statistics["iterations"], "points": statistics["points"]}
-    record = {"corner": corner, "temp": temp, "figures": figures, "fit": dataclasses.asdict(first),
-              "refit": dataclasses.asdict(refit), "ratio": dataclasses.asdict(ratio) | {"compared": {
-                  str(code): value for code, value in ratio.compared.items()}},
-              "offset": dataclasses.asdict(offset) | {"compared": {
-                  str(code): value for code, value in offset.compared.items()}},
-              "untrimmed_carry_lsb": carry_step(first, width) - 1, "fit_levels": found, "levels": checked,
-              "starts": {str(code): calibrate.start_of(first, code, levels[0])
-                         for code, levels in fitting.shares(found).items()},
-              "errors_lsb": {str(key): value for key, value in errors.items()}, "statistics": statistics}
+
+    def choice(made):
+        return dataclasses.asdict(made) | {"compared": {str(code): value for code, value in made.compared.items()}}
+
+    record = {"corner": corner, "temp": temp, "figures": figures, "program": dataclasses.asdict(program),
+              "probed": dataclasses.asdict(found), "chosen": choice(chosen), "ratio": choice(ratio),
+              "offset": choice(offset),
+              "reads": [[*read, value] for read, value in reads.items()], "refit": dataclasses.asdict(refit),
+              "levels": checked, "errors_lsb": {str(key): value for key, value in errors.items()},
+              "statistics": statistics}
     (pathlib.Path(folder) / RECORD).write_text(json.dumps(record, indent=1) + "\n")
     return figures
 
@@ -287,7 +333,8 @@ def main():
     try:
         figures = run(arguments.kind, environment["DIR"], environment["HEADER"], environment["NETLIST"],
                       environment["CORNER"], float(environment["TEMP"]), float(environment["VDD"]))
-    except (BenchError, SimulationError, calibrate.CalibrationError, linearity.LinearityError, ModelError) as error:
+    except (BenchError, SimulationError, calibrate.CalibrationError, fit.FitError, linearity.LinearityError,
+            ModelError) as error:
         print(f"dac: {error}", file=sys.stderr)
         raise SystemExit(1)
     # anything else is a fault of the bench itself, named with its kind so that a sample that hit it is named

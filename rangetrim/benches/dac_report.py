@@ -9,15 +9,18 @@ from concurrent.futures import ThreadPoolExecutor
 
 from ..records import list_table, number
 from ..spice import LIMITS, ROOT, SimulationError, commit, corners, parse_sim, sim, sim_folder, spoken
-from .dac import CARRY, CHECK, LSB, RECORD, VREFL
+from .. import calibrate
+from ..stimulus import PERIOD
+from .dac import CARRY, CHECK, HOLD, KINDS, RECORD, VREFL, Held
 
 COMMAND = "python -m rangetrim.benches.dac_report"
-DAC_FIGURES = ("dnl_lsb", "carry_dnl_lsb", "inl_lsb", "inl_methods_lsb", "offset_lsb", "dnl_untrimmed_lsb",
-               "offset_untrimmed_lsb", "model_error_lsb", "trim_at_end", "ratio_code", "offset_code", "iterations",
-               "core_s")
-CARRY_FIGURES = ("dnl_lsb", "model_error_lsb", "trim_at_end", "ratio_code", "offset_code", "iterations", "core_s")
-DAC10_FIGURES = ("dnl_lsb", "inl_lsb", "model_error_lsb", "trim_at_end", "ratio_code", "offset_code", "iterations",
-                 "core_s")
+# signed carry errors, given in the calibration tables rather than against a limit
+SIGNED = ("carry_lsb", "carry_predicted_lsb")
+TRIMS = ("carry_predicted_lsb", "trim_at_end", "ratio_code", "offset_code", "iterations", "core_s")
+DAC_FIGURES = ("dnl_lsb", "carry_dnl_lsb", "carry_lsb", "inl_lsb", "inl_methods_lsb", "offset_lsb",
+               "dnl_untrimmed_lsb", "offset_untrimmed_lsb", "model_error_lsb", *TRIMS)
+CARRY_FIGURES = ("dnl_lsb", "model_error_lsb", *TRIMS)
+DAC10_FIGURES = ("dnl_lsb", "inl_lsb", "model_error_lsb", "carry_lsb", *TRIMS)
 NAMES = {"dac": DAC_FIGURES, "carry": CARRY_FIGURES, "dac10": DAC10_FIGURES}
 CASE = ROOT / "tests" / "cases" / "dac_tt.json"
 SPECIFICATION = ROOT / "signoff" / "dac8.toml"
@@ -41,8 +44,9 @@ def measure(bench, corner):
     return values, record
 
 
-def rules(paths=(LIMITS, SPECIFICATION)):
-    """The [[spec]] rows of the locked specification and of the project's, without the mismatch rows."""
+def rules(paths=(LIMITS, SPECIFICATION), mismatch=False):
+    """The [[spec]] rows of the locked specification and of the project's, those of the corners or, with mismatch,
+    those of the Monte Carlo samples."""
     rows = []
     for path in paths:
         try:
@@ -55,7 +59,7 @@ def rules(paths=(LIMITS, SPECIFICATION)):
             for key in ("min", "max"):
                 if key in row:
                     number(row[key], f"{path}: {key} of {row.get('name', row['figure'])}", ReportError)
-            if "samples" not in row:
+            if ("samples" in row) == mismatch:
                 rows.append(row)
     return rows
 
@@ -107,7 +111,7 @@ def limits_table(benches, rows):
     lines = []
     for bench, values in benches.items():
         for figure in NAMES[bench]:
-            if not figure.endswith("_lsb"):
+            if not figure.endswith("_lsb") or figure in SIGNED:
                 continue
             name = f"{bench}.{figure}"
             bounds = limit(rows, name)
@@ -119,6 +123,41 @@ def limits_table(benches, rows):
     return lines
 
 
+def clocks(kind, ratio_code=calibrate.MIDDLE):
+    """Clocks of one run of a bench that chose a ratio code: the tester's two transients and the words at the
+    corner, each with its lead clock."""
+    width, checking = KINDS[kind]
+    first = Held(tuple(calibrate.probes(width)), width=width)
+    second = Held(tuple(calibrate.second(width, ratio_code, 0)), width=width)
+    return round((first.stop() + second.stop()) / PERIOD) + len(checking.clocks())
+
+
+def calibration_rows(runs, names):
+    rows = []
+    for name in names:
+        values, record = runs[name]
+        probed, chosen, offset = record["probed"], record["chosen"], record["offset"]
+        first = chosen["code"]
+        rows.append([name, f"{probed['carry']:+.3f}", f"{probed['step']:.3f}", f"{first}",
+                     f"{chosen['compared'][str(first)]:+.3f}", f"{record['ratio']['compared'][str(first)]:+.3f}",
+                     f"{values['ratio_code']:.0f}", f"{values['carry_predicted_lsb']:+.3f}",
+                     f"{values['carry_lsb']:+.3f}", f"{values['carry_lsb'] - values['carry_predicted_lsb']:+.3f}",
+                     f"{values['offset_code']:+.0f}", f"{offset['estimate']:+.2f}", f"{values['trim_at_end']:.0f}"])
+    return rows
+
+
+CALIBRATION_HEADER = ["corner", "carry at code 16", "offset step", "first code", "predicted there",
+                      "measured there", "kept code", "expected", "verified carry", "miss", "offset code", "estimate",
+                      "trim at end"]
+
+
+def largest_miss(runs, names):
+    """(corner, miss) of the verified carry against the predicted one, largest in magnitude."""
+    misses = {name: runs[name][0]["carry_lsb"] - runs[name][0]["carry_predicted_lsb"] for name in names}
+    corner = max(misses, key=lambda name: abs(misses[name]))
+    return corner, misses[corner]
+
+
 def report(dac, carry, dac10, command):
     names = list(dac)
     lines = [
@@ -128,45 +167,51 @@ def report(dac, carry, dac10, command):
         f"Generated by ``{command}`` (``make linearity``) at commit {commit()}.",
         "Do not edit by hand; rerun the generator.",
         "",
-        "The dac bench plays the part of a tester on the extracted rt_dac8. In one ngspice process it converts "
-        "words 255 and 0 back to back at 27 C, ratio code 16 and offset code 0, reads C2 at the end of every P2 "
-        "while SS is still closed and C1 just before each share, and holds word 0 for four clocks. The behavioural "
-        "loop (rangetrim/model.py) is fitted to these 16 levels. Each share gives a (span b + charge of the bit) + "
-        "(1 - a) held, and SS leaves a pedestal with one slope against the shared level and a constant. The ratio "
-        "and the slope enter the levels only through (1 - a)(1 + slope), so the ratio comes from the difference "
-        "between the 1 and the 0 shares, with the charge that SH and SL leave on C1 read directly. Each word has "
-        "its own start, because SR leaves a little of the previous word on C2.",
+        "The dac bench plays the part of a tester at room temperature on the extracted rt_dac8, and then measures "
+        "the trimmed tile at the corner's temperature, all in one ngspice process. The tester (rangetrim/"
+        "calibrate.py) reads OUT alone, 1 ns before the end of a hold of four clocks after each word. At 27 C and "
+        "ratio code 16 it converts words 0, 127 and 128 at offset code -8 and word 0 at offset code +8. The step "
+        "from 127 to 128, in LSB of the line through OUT of words 0 and 128, gives the carry error at code 16, and "
+        "the two reads of word 0 give the offset step and the offset code at which OUT meets VREFL. The test "
+        "program holds the capacitance of each ratio bit in units of the offset unit, from the MIM units of the "
+        "extracted arrays at tt, and scales it by the offset step measured on the part, which gives the carry "
+        "error predicted at every ratio code, and the code whose predicted carry lies nearest zero is chosen. The "
+        "offset estimate at that code is rounded, and word 0 is converted once more at the chosen ratio code and "
+        "at the offset neighbour on the side of the residue. Of the rounded code and its neighbour the one whose "
+        "OUT of word 0 lies nearer VREFL is kept, OUT at the rounded code being taken from the neighbour's read "
+        "and the measured step. Where the chosen ratio code is not 16, words 127 and 128 are converted again "
+        "beside that word 0, and the carry error measured there, with the predicted move to either neighbour, "
+        "decides whether the code moves by one. The ratio switches add capacitance to the C2 node beside their "
+        "MIM units, which the prediction leaves out, so the prediction misses more the further it reaches from "
+        "code 16.",
         "",
-        "The calibration (rangetrim/calibrate.py) then works on the fitted loop. The C2 node at the other ratio "
-        "codes comes from the MIM units of the ratio array in the extracted netlist at the corner's passives. The "
-        "ratio code is interpolated from the carry step at codes 8 and 24 and compared with its neighbours, and the "
-        "offset code likewise from OUT of word 0 at offset codes -8 and +8, with the offset step of the extracted "
-        "units. The tile then converts words 255, 127, 128 and 0 back to back at the corner's temperature and the "
-        "chosen codes and holds word 0 for four clocks. Words 127 and 128 are read on C2 at the end of the P2 of "
-        "their eighth clock, before SD joins. The loop is fitted again to words 255 and 0 of this run, and its "
-        "sweep of all 256 codes gives dnl_lsb and inl_lsb from the endpoint line. carry_dnl_lsb is the step from "
-        "127 to 128 at transistor level, offset_lsb is OUT of word 0 less VREFL, and model_error_lsb is the "
-        "largest difference between a fit and a level it was not fitted to (words 127 and 128 for the refit, and "
-        "at 27 C all four words for the first fit moved to the chosen codes). LSB is 625 uV.",
+        "The tile then converts words 255, 127, 128 and 0 back to back at the corner's temperature and the chosen "
+        "codes, and holds word 0 for four clocks. C2 is read at the end of every P2 of words 255 and 0 and C1 "
+        "just before each of their shares, and words 127 and 128 are read on C2 at the end of the P2 of their "
+        "eighth clock, before SD joins. The behavioural loop (rangetrim/model.py) is fitted to words 255 and 0, and "
+        "its sweep of all 256 codes gives dnl_lsb and inl_lsb from the endpoint line. carry_dnl_lsb is the step "
+        "from 127 to 128 on C2, offset_lsb is OUT of word 0 less VREFL, and model_error_lsb is the larger "
+        "difference between the loop and words 127 and 128. The untrimmed figures are the tester's own at 27 C, "
+        "the carry error at ratio code 16 and OUT of word 0 at offset code 0, interpolated between the probes. "
+        "LSB is 625 uV.",
         "",
-        "The carry bench repeats the fit and the calibration, then converts words 255 and 0 and codes "
+        "The carry bench repeats the tester, then converts words 255 and 0 and codes "
         f"{spoken(CARRY)} back to back at the corner, and gives the largest DNL of the steps between neighbouring "
-        "codes, against the endpoint line of words 0 and 255, and the largest difference from its refitted loop.",
+        "codes, against the endpoint line of words 0 and 255, and the largest difference from its fitted loop.",
         "",
         "Calibration",
         "-----------",
         "",
     ]
-    rows = []
-    for name in names:
-        values, record = dac[name]
-        rows.append([name, f"{record['fit']['ratio']:.5f}", f"{100 * record['fit']['slope']:+.3f}",
-                     f"{record['untrimmed_carry_lsb']:+.3f}", f"{values['ratio_code']:.0f}",
-                     f"{record['ratio']['estimate']:.2f}", f"{values['offset_code']:+.0f}",
-                     f"{record['offset']['estimate']:+.2f}", f"{values['trim_at_end']:.0f}"])
-    lines += list_table(["corner", "a at 27 C", "slope (%)", "carry DNL at code 16 (LSB)", "ratio code",
-                         "estimate", "offset code", "estimate", "trim at end"], rows)
-    lines += ["The carry DNL at code 16 is that of the loop fitted at 27 C, before trim.", ""]
+    lines += list_table(CALIBRATION_HEADER, calibration_rows(dac, names))
+    corner, miss = largest_miss(dac, names)
+    lines += ["The carry at code 16 and the offset step are the tester's, in LSB of its line through OUT at 27 C. "
+              "The first code is the one chosen from the prediction, with the carry error predicted and measured "
+              "there, and the expected carry is the tester's for the kept code, measured or moved by one code from "
+              "the measurement. The verified carry is the step from 127 to 128 on C2 at the corner's temperature, "
+              f"less 1 LSB. The largest miss between the two is {miss:+.3f} LSB at {corner}"
+              + (", within 0.1 LSB." if abs(miss) <= 0.1 else ", past 0.1 LSB.")
+              + " trim at end is set when a kept code lies at the end of its range.", ""]
 
     lines += ["Figures", "-------", ""]
     rows = []
@@ -178,8 +223,7 @@ def report(dac, carry, dac10, command):
                      f"{carry[name][0]['dnl_lsb']:.3f}", f"{carry[name][0]['model_error_lsb']:.3f}"])
     lines += list_table(["corner", "DNL untrimmed", "DNL", "carry DNL", "INL", "offset untrimmed", "offset",
                          "model error", "carry codes DNL", "carry model error"], rows)
-    lines += ["All figures are in LSB. The untrimmed figures are those of the fit at 27 C, ratio code 16 and "
-              "offset code 0. inl_methods_lsb, the endpoint INL against the running sum of DNL, is "
+    lines += ["All figures are in LSB. inl_methods_lsb, the endpoint INL against the running sum of DNL, is "
               f"{max(dac[name][0]['inl_methods_lsb'] for name in names):.1e} LSB at most, since both are taken "
               "from the same endpoint line.", ""]
     benches = {bench: {name: runs[name][0] for name in names} for bench, runs in
@@ -200,19 +244,18 @@ def report(dac, carry, dac10, command):
                      f"{1e3 * (levels['out'] - VREFL):.4f}"])
     lines += list_table(["corner", *[f"C2, word {code}" for code in CHECK], "OUT, word 0"], rows)
 
-    memory = {name: (dac[name][1]["starts"]["0"] - dac[name][1]["starts"]["255"]) / 0.16 for name in names}
-    lines += ["The start of word 0, which follows word 255, lies "
-              f"{1e2 * min(memory.values()):.2f} to {1e2 * max(memory.values()):.2f} % of the span above that of "
-              "word 255, which follows the idle clock, so SR leaves that share of the previous word on C2. "
-              "It weighs 2^-8 in the final level, under 0.01 LSB.", ""]
-
     lines += ["10-bit words", "------------", "",
-              "The dac10 bench does the same in words of ten bit clocks: the fit to words 1023 and 0 at 27 C, "
-              "the calibration with the carry step from 511 to 512, and words 1023, 511, 512 and 0 at the corner. "
-              "Its figures are in LSB of 10 bits, 156 uV.", ""]
+              "The dac10 bench does the same in words of ten bit clocks: the tester with words 0, 511 and 512 at "
+              "offset code -8 and word 0 at +8, the same words again at the chosen ratio code, the carry from 511 "
+              "to 512, and words 1023, 511, 512 and 0 at the corner. Its figures are in LSB of 10 bits, 156 uV, in which an offset unit is about 2 LSB.", ""]
     rows = [[name, *[f"{dac10[name][0][figure]:.3f}" for figure in ("dnl_lsb", "inl_lsb", "model_error_lsb")],
-             f"{dac10[name][0]['ratio_code']:.0f}", f"{dac10[name][0]['offset_code']:+.0f}"] for name in names]
-    lines += list_table(["corner", "DNL", "INL", "model error", "ratio code", "offset code"], rows)
+             f"{dac10[name][0]['ratio_code']:.0f}", f"{dac10[name][0]['carry_predicted_lsb']:+.3f}",
+             f"{dac10[name][0]['carry_lsb']:+.3f}", f"{dac10[name][0]['offset_code']:+.0f}"] for name in names]
+    lines += list_table(["corner", "DNL", "INL", "model error", "ratio code", "predicted carry", "verified carry",
+                         "offset code"], rows)
+    corner, miss = largest_miss(dac10, names)
+    lines += [f"The largest miss between the predicted and the verified carry is {miss:+.3f} LSB of 10 bits at "
+              f"{corner}.", ""]
 
     lines += ["Runs", "----", ""]
     rows = [[name, *[f"{runs[name][0][figure]:,.0f}" for runs in (dac, carry, dac10)
@@ -220,8 +263,11 @@ def report(dac, carry, dac10, command):
     lines += list_table(["corner", "dac iterations", "dac core (s)", "carry iterations", "carry core (s)",
                          "dac10 iterations", "dac10 core (s)"], rows)
     total = sum(runs[name][0]["core_s"] for runs in (dac, carry, dac10) for name in names)
-    lines += [f"A dac run is 58 clocks, two of them idle lead clocks, a carry run 133 and a dac10 run 70. The "
-              f"{3 * len(names)} runs took {total / 60:.1f} core-minutes, side by side on one machine.", ""]
+    lines += [f"A dac run is {clocks('dac'):.0f} clocks, three of them idle lead clocks, a carry run "
+              f"{clocks('carry'):.0f} and a dac10 run {clocks('dac10'):.0f}, when the tester chooses ratio code 16. "
+              f"At any other code it converts words 127 and 128 again, {clocks('dac', 0) - clocks('dac'):.0f} "
+              f"clocks more. The {3 * len(names)} runs took {total / 60:.1f} core-minutes, side by side on one "
+              "machine.", ""]
     return "\n".join(lines)
 
 

@@ -13,25 +13,27 @@ import numpy as np
 
 from .. import linearity
 from ..cells import BUFFER, DAC8
-from ..model import Loop, carry_step
+from ..model import Loop
+from ..records import list_table, number
 from ..sizing import gmid
 from ..sizing.buffer import currents
 from ..sizing.dac import mim_values
 from ..spice import ROOT, commit, corners, passives
 from .dac import LSB, RECORD
-from .dac_report import table
+from .dac_report import ReportError, limit, rules
 
 COMMAND = "python -m rangetrim.benches.monte_carlo"
 CI_SAMPLES = 40
 OUT = ROOT / "build" / "mc"
 CASE = ROOT / "tests" / "cases" / "monte_carlo.json"
-# (figure, least, greatest) of each row, after trim and before
-TRIMMED = (("dnl_lsb", None, 0.5), ("carry_dnl_lsb", None, 0.5), ("inl_lsb", None, 1.0), ("offset_lsb", -1.0, 1.0))
-UNTRIMMED = (("dnl_untrimmed_lsb", None, 0.5), ("carry_untrimmed_lsb", None, 0.5), ("inl_untrimmed_lsb", None, 1.0),
-             ("offset_untrimmed_lsb", -1.0, 1.0))
+# figures after trim and before, each bounded as its row of the specification, or as the trimmed figure's row
+TRIMMED = ("dnl_lsb", "carry_dnl_lsb", "inl_lsb", "offset_lsb")
+UNTRIMMED = {"dnl_untrimmed_lsb": "dnl_lsb", "inl_untrimmed_lsb": "inl_lsb", "offset_untrimmed_lsb": "offset_lsb"}
 PRINTED = ("dnl_lsb", "carry_dnl_lsb", "inl_lsb", "offset_lsb", "dnl_untrimmed_lsb", "offset_untrimmed_lsb",
-           "ratio_code", "offset_code", "trim_at_end")
+           "carry_lsb", "carry_predicted_lsb", "ratio_code", "offset_code", "trim_at_end")
 RATIO_END, OFFSET_END = 31, 31
+# the step of an offset unit alone leaves a trimmed offset uniform over one step, 0.5 / sqrt(12) LSB
+STEP_SIGMA = 0.5 / math.sqrt(12)
 # threshold mismatch of the kit's 1.8 V devices in V um, sw_mm_vth0 of models_global.spice
 AVT = {"nfet": 3.356e-3, "pfet": 5.856e-3}
 # MIM area mismatch of the kit, sw_mm_cmim, relative over the square root of the area in um2
@@ -42,18 +44,12 @@ class MonteCarloError(RuntimeError):
     """A sample that is missing, printed no figure, or holds a value that is not a number."""
 
 
-def number(value, where):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise MonteCarloError(f"{where} is {value!r}, not a number")
-    return float(value)
-
-
 def summary(values, least=None, greatest=None):
     """{mean, sigma, worst, worst_sample, outside} of {sample: value}; worst has the largest magnitude, the first
     sample winning a tie, and outside counts the samples below least or above greatest."""
     if not isinstance(values, dict) or len(values) < 2:
         raise MonteCarloError("a summary needs two samples or more")
-    data = {sample: number(value, f"sample {sample}") for sample, value in values.items()}
+    data = {sample: number(value, f"sample {sample}", MonteCarloError) for sample, value in values.items()}
     worst = None
     for sample, value in data.items():
         if worst is None or abs(value) > abs(data[worst]):
@@ -70,18 +66,18 @@ def loop_of(fields):
 
 
 def sample(record, printed):
-    """Every figure of one sample: the printed ones and the untrimmed carry and INL of its fit at 27 C."""
+    """Every figure of one sample: the printed ones, and the INL and sharing ratio of its fitted loop moved to ratio
+    code 16, where the tester took its untrimmed figures."""
     missing = [name for name in PRINTED if name not in printed]
     if missing:
         raise MonteCarloError(f"the sample printed no {', '.join(missing)}")
     try:
-        first = loop_of(record["fit"])
+        middle = loop_of(record["refit"]).at(16)
     except (KeyError, TypeError, ValueError) as error:
-        raise MonteCarloError(f"the sample's record holds no fit ({error})") from None
-    figures = {name: number(value, name) for name, value in printed.items()}
-    figures["carry_untrimmed_lsb"] = abs(carry_step(first) - 1)
-    figures["inl_untrimmed_lsb"] = linearity.figures(first.levels())["inl_lsb"]
-    figures["ratio"] = first.ratio
+        raise MonteCarloError(f"the sample's record holds no fitted loop ({error})") from None
+    figures = {name: number(value, name, MonteCarloError) for name, value in printed.items()}
+    figures["inl_untrimmed_lsb"] = linearity.figures(middle.levels())["inl_lsb"]
+    figures["ratio"] = middle.ratio
     return figures
 
 
@@ -158,12 +154,22 @@ def run(count, cores, folder=OUT):
         raise MonteCarloError(f"signoff sim ran no samples (exit {done.returncode}):\n{done.stdout}{done.stderr}")
 
 
-def figure_rows(samples, rows):
+def bounds(name, rows):
+    """(least, greatest) of a figure of the dac bench, from the specification; an untrimmed figure that no row
+    names takes the bounds of its trimmed figure."""
+    found = limit(rows, f"dac.{name}") or limit(rows, f"dac.{UNTRIMMED.get(name, name)}")
+    if found is None:
+        raise MonteCarloError(f"no row of the specification bounds dac.{name}")
+    return found[:2]
+
+
+def figure_rows(samples, names, rows):
     found = []
-    for name, least, greatest in rows:
+    for name in names:
+        least, greatest = bounds(name, rows)
         stats = summary({index: figures[name] for index, figures in samples.items()}, least, greatest)
-        limit = f"{least:g} to {greatest:g}" if least is not None else f"{greatest:g}"
-        found.append([name, limit, f"{stats['mean']:+.3f}", f"{stats['sigma']:.3f}",
+        text = f"{least:g} to {greatest:g}" if least is not None else f"{greatest:g}"
+        found.append([name, text, f"{stats['mean']:+.3f}", f"{stats['sigma']:.3f}",
                       f"{stats['worst']:+.3f} (sample {stats['worst_sample']})", str(stats["outside"])])
     return found
 
@@ -172,6 +178,8 @@ def report(samples, failures, command, simulated):
     count = len(samples) + len(failures)
     ci = {index: samples[index] for index in range(1, CI_SAMPLES + 1) if index in samples}
     header = ["figure", "limit", "mean", "sigma", "worst", "outside"]
+    names = TRIMMED + tuple(UNTRIMMED)
+    rows = rules(mismatch=True)
     tt = corners()["tt"]
     lines = [
         "Monte Carlo",
@@ -183,9 +191,11 @@ def report(samples, failures, command, simulated):
         f"Each sample is one run of the dac bench at tt with the kit's mismatch switched on and signoff's fixed "
         f"seed for its number. Samples 1 to {CI_SAMPLES} are those of the rows dnl_mc, carry_dnl_mc, inl_mc, "
         f"offset_mc and model_error_mc in ``signoff run signoff/dac8.toml``, which draws the same seeds. The "
-        "trimmed figures are those of the verification words with the codes that the calibration chose, and the "
-        "untrimmed ones those of the loop fitted at 27 C, ratio code 16 and offset code 0, with OUT of word 0 "
-        "read at offset code 0. LSB is 625 uV.",
+        "trimmed figures are those of the verification words with the codes that the tester chose on OUT. The "
+        "untrimmed DNL and offset are the tester's own at 27 C, the carry error at ratio code 16 and OUT of word 0 "
+        "at offset code 0, and the untrimmed INL is that of the fitted loop moved to ratio code 16. Each figure is "
+        "bounded by its row of the specification's mismatch rows, and the untrimmed INL, which no row names, by "
+        "the row of the trimmed INL. LSB is 625 uV.",
         "",
         *([f"{len(failures)} of the {count} samples failed and are left out of the tables below, which count "
            f"{len(samples)}: " + "; ".join(f"sample {index}, {why}" for index, why in failures.items()) + ".", ""]
@@ -193,11 +203,28 @@ def report(samples, failures, command, simulated):
         f"The {CI_SAMPLES} samples of CI",
         "-" * len(f"The {CI_SAMPLES} samples of CI"),
         "",
-        *table(header, figure_rows(ci, TRIMMED + UNTRIMMED)),
+        *list_table(header, figure_rows(ci, names, rows)),
         f"All {count} samples",
         "-" * len(f"All {count} samples"),
         "",
-        *table(header, figure_rows(samples, TRIMMED + UNTRIMMED)),
+        *list_table(header, figure_rows(samples, names, rows)),
+    ]
+
+    trimmed = summary({index: figures["offset_lsb"] for index, figures in samples.items()})
+    misses = summary({index: figures["carry_lsb"] - figures["carry_predicted_lsb"]
+                      for index, figures in samples.items()})
+    lines += [
+        "Calibration",
+        "-----------",
+        "",
+        f"The trimmed offset has a sigma of {trimmed['sigma']:.3f} LSB over the {len(samples)} samples, against "
+        f"{STEP_SIGMA:.3f} LSB for an offset left uniform over one step of 0.5 LSB, and a mean of "
+        f"{trimmed['mean']:+.3f} LSB.",
+        "",
+        "The carry error that the tester predicts at its chosen ratio code misses the step from 127 to 128 "
+        f"verified on C2 by {misses['mean']:+.3f} LSB on average, with a sigma of {misses['sigma']:.3f} LSB and "
+        f"{misses['worst']:+.3f} LSB at worst (sample {misses['worst_sample']}).",
+        "",
     ]
 
     ratio = summary({index: figures["ratio_code"] for index, figures in samples.items()})
@@ -210,7 +237,7 @@ def report(samples, failures, command, simulated):
         "Trim codes",
         "----------",
         "",
-        *table(["trim", "mean", "sigma", "least", "greatest", "nearest to an end"], [
+        *list_table(["trim", "mean", "sigma", "least", "greatest", "nearest to an end"], [
             ["ratio", f"{ratio['mean']:.2f}", f"{ratio['sigma']:.2f}",
              f"{min(f['ratio_code'] for f in samples.values()):.0f}",
              f"{max(f['ratio_code'] for f in samples.values()):.0f}", f"{ratio_room:.0f} codes"],
@@ -218,7 +245,7 @@ def report(samples, failures, command, simulated):
              f"{min(f['offset_code'] for f in samples.values()):+.0f}",
              f"{max(f['offset_code'] for f in samples.values()):+.0f}", f"{offset_room:.0f} codes"]]),
         f"trim_at_end is set in {ends} of the {len(samples)} samples. The largest offset code used is {largest:.0f}, "
-        f"{largest * 0.5:.1f} LSB against the range of 15.5 LSB.",
+        f"{largest * 0.5:.1f} LSB against the range of {OFFSET_END * 0.5:.1f} LSB.",
         "",
     ]
 
@@ -230,7 +257,8 @@ def report(samples, failures, command, simulated):
         "Hand comparisons",
         "----------------",
         "",
-        f"The sharing ratio of the fit at 27 C has a sigma of {spread:.2e} over the samples. The kit's MIM "
+        f"The sharing ratio of the fitted loop at ratio code 16 has a sigma of {spread:.2e} over the samples. "
+        "The kit's MIM "
         f"mismatch ({AMIM:g} over the square root of the unit's area in um2, for eight units of each capacitor) "
         f"gives {hand_ratio:.2e} for a = C1 / (C1 + C2), from C1 and C2 alone, without the trim units and the "
         f"switches. The ratio of the two is {spread / hand_ratio:.2f}.",
@@ -266,7 +294,7 @@ def main():
         if missing:
             raise MonteCarloError(f"samples {missing} of CI failed")
         text = report(samples, failures, " ".join([COMMAND, *map(shlex.quote, sys.argv[1:])]), simulated)
-    except (MonteCarloError, gmid.TableError, linearity.LinearityError) as error:
+    except (MonteCarloError, ReportError, gmid.TableError, linearity.LinearityError) as error:
         raise SystemExit(f"monte_carlo: {error}")
     pathlib.Path(arguments.out).write_text(text)
     case = {"generated": f"{COMMAND} at commit {commit()}; rerun it rather than editing this file",
