@@ -35,7 +35,7 @@ REFERENCE = {corner: ideal() for corner in CORNERS}
 
 
 def test_tolerances_are_two_and_five_hundredths_of_an_lsb():
-    assert study.TOLERANCES_UV == pytest.approx({"c2": 12.5, "out": 31.25})
+    assert study.TOLERANCES_UV == pytest.approx({"c2": 12.5, "out": 31.25, "carry": 12.5})
 
 
 @pytest.mark.parametrize("quantity, past, inside", [("c2", 12.6, 12.4), ("out", 31.3, 31.2)])
@@ -51,7 +51,46 @@ def test_out_may_move_more_than_c2():
     candidates = {"fast": everywhere(out=20.0, iterations=1000), "slow": everywhere(iterations=5000)}
     kept, differences = study.choose(REFERENCE, candidates)
     assert kept == "fast"
-    assert differences["fast"] == pytest.approx({"c2": 0.0, "out": 20.0})
+    assert differences["fast"] == pytest.approx({"c2": 0.0, "out": 20.0, "carry": 0.0})
+
+
+@pytest.mark.parametrize("level, shift, kept", [("out_128", 12.6, "slow"), ("out_127", 12.6, "slow"),
+                                                ("out_128", -12.4, "fast"), ("out_127", 12.4, "fast")])
+def test_out_carry_just_inside_and_just_past_its_bound(level, shift, kept):
+    candidates = {"fast": everywhere(iterations=1000), "slow": everywhere(iterations=5000)}
+    candidates["fast"]["tt"]["levels"][level] += shift
+    found, differences = study.choose(REFERENCE, candidates)
+    assert found == kept
+    assert differences["fast"] == pytest.approx({"c2": 0.0, "out": abs(shift), "carry": abs(shift)})
+
+
+def test_out_carry_alone_rejects():
+    candidates = {"fast": everywhere(iterations=1000), "slow": everywhere(iterations=5000)}
+    candidates["fast"]["ss_cold"]["levels"]["out_128"] += 20.0
+    kept, differences = study.choose(REFERENCE, candidates)
+    assert kept == "slow"
+    assert differences["fast"]["out"] <= study.TOLERANCES_UV["out"]
+    assert study.verdict("fast", kept, differences["fast"]) == "rejected on OUT carry"
+
+
+def test_out_carry_is_a_step_not_a_level():
+    candidates = {"fast": everywhere(iterations=1000)}
+    for level in ("out_127", "out_128"):
+        candidates["fast"]["ff_hot"]["levels"][level] += 25.0
+    kept, differences = study.choose(REFERENCE, candidates)
+    assert kept == "fast"
+    assert differences["fast"]["carry"] == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("first, second", [(5.0, 13.0), (13.0, 5.0)])
+def test_largest_out_carry_over_the_corners_in_either_order(first, second):
+    candidates = {"a": everywhere()}
+    candidates["a"]["tt"]["levels"]["out_128"] += first
+    candidates["a"]["ff_hot"]["levels"]["out_128"] -= second
+    with pytest.raises(study.StudyError, match="12.5 uV on OUT carry"):
+        study.choose(REFERENCE, candidates)
+    assert study.choose(REFERENCE, candidates, {**study.TOLERANCES_UV, "carry": 13.5})[1]["a"]["carry"] == \
+        pytest.approx(13.0)
 
 
 @pytest.mark.parametrize("level", ["c2_128", "out_128"])
@@ -103,25 +142,27 @@ def test_no_candidate_within_tolerance_raises():
         study.choose(REFERENCE, candidates)
 
 
+@pytest.mark.parametrize("level", ["c2_127", "out_127", "out_128"])
 @pytest.mark.parametrize("value", [None, math.nan, math.inf, "abc", "1.0e"])
-def test_bad_candidate_level_raises(value):
+def test_bad_candidate_level_raises(level, value):
     candidates = {"a": everywhere(), "b": everywhere()}
     if value is None:
-        del candidates["a"]["tt"]["levels"]["c2_127"]
+        del candidates["a"]["tt"]["levels"][level]
     else:
-        candidates["a"]["tt"]["levels"]["c2_127"] = value
-    with pytest.raises(study.StudyError, match="c2_127"):
+        candidates["a"]["tt"]["levels"][level] = value
+    with pytest.raises(study.StudyError, match=level):
         study.choose(REFERENCE, candidates)
 
 
+@pytest.mark.parametrize("level", ["out_255", "out_127", "out_128"])
 @pytest.mark.parametrize("value", [None, math.nan, "garbled"])
-def test_bad_reference_level_raises(value):
+def test_bad_reference_level_raises(level, value):
     reference = {corner: ideal() for corner in CORNERS}
     if value is None:
-        del reference["ff_hot"]["out_255"]
+        del reference["ff_hot"][level]
     else:
-        reference["ff_hot"]["out_255"] = value
-    with pytest.raises(study.StudyError, match="out_255"):
+        reference["ff_hot"][level] = value
+    with pytest.raises(study.StudyError, match=level):
         study.choose(reference, {"a": everywhere()})
 
 
@@ -244,7 +285,7 @@ def results(ms_per_iteration, failed=None, iterations=60000):
     return found
 
 
-NO_DIFFERENCE = {"c2": 0.0, "out": 0.0}
+NO_DIFFERENCE = {"c2": 0.0, "out": 0.0, "carry": 0.0}
 
 
 @pytest.mark.parametrize("cost, iterations, verdict", [(3.0, 60000, "At the measured and the budgeted cost CI is over"),
@@ -261,18 +302,33 @@ def test_report_says_whether_ci_fits(cost, iterations, verdict):
 
 def test_report_shows_a_failed_default():
     text = study.report(results(1.0, failed=1), list(CORNERS), ["default", "klu_charge"], "klu_charge",
-                        {"default": {"c2": math.inf, "out": math.inf}, "klu_charge": NO_DIFFERENCE}, 60.0,
+                        {"default": dict.fromkeys(NO_DIFFERENCE, math.inf), "klu_charge": NO_DIFFERENCE}, 60.0,
                         "make study")
     assert "default settings the run stalled (timestep too small), so it gives no count" in text
     assert "rejected, a run failed" in text
 
 
-@pytest.mark.parametrize("difference, verdict", [({"c2": 12.6, "out": 0.0}, "rejected on C2"),
-                                                 ({"c2": 0.0, "out": 31.3}, "rejected on OUT"),
-                                                 ({"c2": 13.0, "out": 40.0}, "rejected on C2 and OUT"),
-                                                 ({"c2": 12.4, "out": 31.2}, "within both bounds")])
+def test_report_shows_the_out_carry():
+    found = results(1.0)
+    found["ff_hot"]["default"]["levels"]["out_128"] += 13.0
+    reference = {corner: found[corner]["reference"]["levels"] for corner in CORNERS}
+    candidates = {name: {corner: found[corner][name] for corner in CORNERS} for name in ("default", "klu_charge")}
+    kept, differences = study.choose(reference, candidates)
+    text = study.report(found, list(CORNERS), ["default", "klu_charge"], kept, differences, 60.0, "make study")
+    assert "OUT carry (OUT at word 128 less OUT at word 127) must also lie within 12.5 uV" in text
+    assert "     - OUT carry difference (uV)\n" in text
+    assert "     - largest OUT carry difference (uV)\n" in text
+    assert "     - 13.0\n     - rejected on OUT carry\n" in text
+
+
+@pytest.mark.parametrize("difference, verdict", [((12.6, 0.0, 0.0), "rejected on C2"),
+                                                 ((0.0, 31.3, 0.0), "rejected on OUT"),
+                                                 ((0.0, 0.0, 12.6), "rejected on OUT carry"),
+                                                 ((13.0, 40.0, 0.0), "rejected on C2 and OUT"),
+                                                 ((13.0, 40.0, 13.0), "rejected on C2, OUT and OUT carry"),
+                                                 ((12.4, 31.2, 12.4), "within every bound")])
 def test_verdict_names_the_quantity_missed(difference, verdict):
-    assert study.verdict("a", "b", difference) == verdict
+    assert study.verdict("a", "b", dict(zip(("c2", "out", "carry"), difference))) == verdict
     assert study.verdict("b", "b", NO_DIFFERENCE) == "kept"
 
 

@@ -23,8 +23,10 @@ CODES = (0, 127, 128, 255)
 WIDTH = 8
 CORNERS = ("tt", "ss_cold", "ff_hot")
 LSB_UV = 1e6 * (VREFH - VREFL) / 256
-# C2 levels give the linearity and OUT levels the offset and the settling, each with its own bound
-TOLERANCES_UV = {"c2": 0.02 * LSB_UV, "out": 0.05 * LSB_UV}
+# C2 levels give the linearity and OUT levels the offset and the settling, each with its own bound. The tester
+# reads the carry error on OUT alone, so OUT(128) - OUT(127) is held to the C2 bound
+TOLERANCES_UV = {"c2": 0.02 * LSB_UV, "out": 0.05 * LSB_UV, "carry": 0.02 * LSB_UV}
+LABELS = {"c2": "C2", "out": "OUT", "carry": "OUT carry"}
 STOP = (1 + len(CODES) * CLOCKS) * PERIOD
 # the control clock runs in clocks 1 to 9 of a frame and is stopped in the other seven and in the lead clock
 RUNNING = WIDTH + 1
@@ -249,11 +251,19 @@ def simulate(setting, folder, header, netlist):
     return record
 
 
+def carry(levels_of):
+    """OUT at word 128 less OUT at word 127, in uV."""
+    return levels_of["out_128"] - levels_of["out_127"]
+
+
 def deviations(levels_of, reference):
-    """{quantity: largest |level - reference| in uV} over the C2 levels and over the OUT levels of one corner."""
-    return {quantity: max(abs(levels_of[name] - reference[name]) for name in reference
-                          if name.startswith(f"{quantity}_"))
-            for quantity in TOLERANCES_UV}
+    """{quantity: difference from the reference in uV} of one corner: the largest over the C2 levels and over the
+    OUT levels, and that of the OUT carry."""
+    found = {quantity: max(abs(levels_of[name] - reference[name]) for name in reference
+                           if name.startswith(f"{quantity}_"))
+             for quantity in ("c2", "out")}
+    found["carry"] = abs(carry(levels_of) - carry(reference))
+    return found
 
 
 def run_corner(names):
@@ -293,8 +303,8 @@ def checked_levels(found, where):
 
 
 def choose(reference, candidates, tolerances=TOLERANCES_UV):
-    """The candidate with the fewest iterations over the corners whose C2 and OUT levels all lie within their
-    tolerances of the reference at every corner.
+    """The candidate with the fewest iterations over the corners whose C2 levels, OUT levels and OUT carry all lie
+    within their tolerances of the reference at every corner.
 
     reference is {corner: {level: uV}}, and candidates {name: {corner: record}}, where a record holds failed
     (0 when the run finished), iterations and, when it finished, levels. Returns (name, {name: {quantity: largest
@@ -325,7 +335,7 @@ def choose(reference, candidates, tolerances=TOLERANCES_UV):
                              for corner in corners)
             kept.append((iterations, name))
     if not kept:
-        bounds = " and ".join(f"{value:g} uV on {quantity.upper()}" for quantity, value in tolerances.items())
+        bounds = spoken([f"{value:g} uV on {LABELS[quantity]}" for quantity, value in tolerances.items()])
         raise StudyError(f"no candidate is within {bounds} of the reference at every corner")
     return min(kept)[1], differences
 
@@ -400,10 +410,10 @@ def options_text(options):
 def verdict(name, kept, difference, tolerances=TOLERANCES_UV):
     if math.isinf(difference["c2"]):
         return "rejected, a run failed"
-    missed = [quantity.upper() for quantity in tolerances if difference[quantity] > tolerances[quantity]]
+    missed = [LABELS[quantity] for quantity in tolerances if difference[quantity] > tolerances[quantity]]
     if missed:
-        return f"rejected on {' and '.join(missed)}"
-    return "kept" if name == kept else "within both bounds"
+        return f"rejected on {spoken(missed)}"
+    return "kept" if name == kept else "within every bound"
 
 
 def report(results, corners, names, kept, differences, wall, command):
@@ -427,7 +437,9 @@ def report(results, corners, names, kept, differences, wall, command):
         f"and {options_text(REFERENCE.options)}. Each candidate is judged by the quantity it reads. Every C2 level, "
         f"which gives DNL, INL and the carry steps, must lie within {TOLERANCES_UV['c2']:.1f} uV (0.02 LSB) of the "
         f"reference, and every OUT level, which gives the offset and the settling, within "
-        f"{TOLERANCES_UV['out']:.2f} uV (0.05 LSB), at {spoken(corners)}. Of the candidates within both bounds, "
+        f"{TOLERANCES_UV['out']:.2f} uV (0.05 LSB). The tester reads the carry error on OUT alone, so the OUT "
+        f"carry (OUT at word 128 less OUT at word 127) must also lie within {TOLERANCES_UV['carry']:.1f} uV of the "
+        f"same step in the reference. The bounds hold at {spoken(corners)}. Of the candidates within every bound, "
         "the one with the fewest Newton iterations summed over the corners is the setting of every deck and test of "
         "the tile and the control. Iterations do not depend on the machine, while core seconds do. A candidate that "
         "stalls (timestep too small), fails or times out is rejected. " + WHY,
@@ -451,38 +463,37 @@ def report(results, corners, names, kept, differences, wall, command):
     lines += table(["setting", "step", "options"], rows)
 
     lines += ["Results", "-------", "",
-              "Time points are the accepted ones, and each difference is the largest over the C2 or the OUT levels of "
-              "the corner against the reference.", ""]
+              "Time points are the accepted ones. The C2 and OUT differences are the largest over the levels of the "
+              "corner against the reference, and the carry difference is that of the OUT carry against the "
+              "reference's.", ""]
     for corner in corners:
         rows = []
         for name in [REFERENCE.name, *names]:
             record = results[corner][name]
             if record["failed"]:
-                rows.append([name, FAILURES[record["failed"]], "", "", "", ""])
+                rows.append([name, FAILURES[record["failed"]], "", "", "", "", ""])
                 continue
-            c2 = out = ""
+            cells = [""] * len(TOLERANCES_UV)
             if name != REFERENCE.name:
                 found = deviations(record["levels"], reference[corner]["levels"])
-                c2, out = f"{found['c2']:.1f}", f"{found['out']:.1f}"
-            rows.append([name, f"{record['points']:.0f}", f"{record['iterations']:.0f}", f"{rate(record):.2f}", c2,
-                         out])
+                cells = [f"{found[quantity]:.1f}" for quantity in TOLERANCES_UV]
+            rows.append([name, f"{record['points']:.0f}", f"{record['iterations']:.0f}", f"{rate(record):.2f}",
+                         *cells])
         lines += [f"At {corner}:", ""]
-        lines += table(["setting", "time points", "iterations", "core ms per iteration", "C2 difference (uV)",
-                        "OUT difference (uV)"], rows)
+        lines += table(["setting", "time points", "iterations", "core ms per iteration",
+                        *(f"{LABELS[quantity]} difference (uV)" for quantity in TOLERANCES_UV)], rows)
 
     rows = []
     for name in names:
         difference = differences[name]
         finished = all(results[corner][name]["failed"] == 0 for corner in corners)
         iterations = f"{sum(results[corner][name]['iterations'] for corner in corners):.0f}" if finished else ""
-        if math.isinf(difference["c2"]):
-            rows.append([name, iterations, "", "", verdict(name, kept, difference)])
-        else:
-            rows.append([name, iterations, f"{difference['c2']:.1f}", f"{difference['out']:.1f}",
-                         verdict(name, kept, difference)])
+        cells = ["" if math.isinf(difference[quantity]) else f"{difference[quantity]:.1f}"
+                 for quantity in TOLERANCES_UV]
+        rows.append([name, iterations, *cells, verdict(name, kept, difference)])
     lines += ["Over all corners:", ""]
-    lines += table(["setting", "iterations", "largest C2 difference (uV)", "largest OUT difference (uV)", "verdict"],
-                   rows)
+    lines += table(["setting", "iterations",
+                    *(f"largest {LABELS[quantity]} difference (uV)" for quantity in TOLERANCES_UV), "verdict"], rows)
 
     setting = SETTINGS[kept]
     tt = "tt" if "tt" in corners else corners[0]

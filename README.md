@@ -53,8 +53,8 @@ tile, `make settle` the settling time of codes 1, 16, 85, 128 and 255 at every c
 `make linearity` the dac, carry and dac10 benches at every corner (doc/dac_linearity.rst) with the record
 at tt that tests/test_dac.py reads (tests/cases/dac_tt.json), and `make mc SAMPLES=200` that many mismatch
 samples of the dac bench at tt, one process per core (doc/monte_carlo.rst). `make study` compares transient settings of the extracted tile with a tight reference at tt,
-ss_cold and ff_hot, keeps the one with the fewest Newton iterations whose C2 and OUT levels stay within
-their bounds, writes doc/simulation.rst and prints the kept STEP and OPTIONS, which
+ss_cold and ff_hot, keeps the one with the fewest Newton iterations whose C2 levels, OUT levels and OUT
+carry (OUT at word 128 less OUT at word 127) stay within their bounds, writes doc/simulation.rst and prints the kept STEP and OPTIONS, which
 rangetrim/simulation.py holds. `make currents` prints the supply current of the bias, the buffer, the
 control and the rest of the tile at tt and ff_hot, against their budgets, with the core time of each run.
 Each generated document names the commit that made it. `make rings` checks that every guard ring of the
