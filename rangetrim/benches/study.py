@@ -62,6 +62,7 @@ CANDIDATES = (
     Setting("default", "1n", ""),
     Setting("klu", "1n", "klu"),
     Setting("charge", "1n", "chgtol=1e-16"),
+    Setting("charge_5n", "5n", "chgtol=1e-16"),
     Setting("klu_charge", "1n", "klu chgtol=1e-16"),
     Setting("klu_charge_5n", "5n", "klu chgtol=1e-16"),
     Setting("klu_charge_gear", "1n", "klu chgtol=1e-16 method=gear"),
@@ -72,7 +73,8 @@ CANDIDATES = (
 SETTINGS = {setting.name: setting for setting in (REFERENCE, *CANDIDATES)}
 WHY = ("The candidates start from ngspice as shipped, add KLU and a charge tolerance of 1e-16, and from there "
        "change one setting at a time (a 5 ns step cap, gear, reltol=1e-4, and a charge tolerance of 1e-15 with "
-       "either rule). The setting charge, SPARSE at 1e-16, shows what the solver alone is worth.")
+       "either rule). The setting charge, SPARSE at 1e-16, shows what the solver alone is worth, and charge_5n "
+       "runs it at the 5 ns step cap.")
 
 
 def levels():
