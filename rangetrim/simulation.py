@@ -2,12 +2,13 @@
 
 from .spice import eng
 
-# the step argument of tran also caps the time step in ngspice; with a 0.1 ns cap ngspice stalled ("timestep too
-# small") on a CLK edge after a long quiet hold; at the 1 ns and 5 ns caps the error control resolves the edges
-STEP = "5n"
-# ngspice 45 here solves with SPARSE unless klu is given; at the default charge tolerance the OUT levels of the
-# extracted tile move by up to 0.4 LSB
-OPTIONS = "klu chgtol=1e-16"
+# the step argument of tran also caps the time step in ngspice, and 1 ns is kept because at the 5 ns cap
+# (charge_5n) the OUT carry missed its bound in the study at commit cf0f0ff
+STEP = "1n"
+# the SPARSE solver (ngspice 45 without klu) and chgtol=1e-16 are kept because the default charge tolerance moves
+# OUT by up to 0.4 LSB, and in the study at commit cf0f0ff every KLU setting that took fewer iterations missed the
+# bound on the OUT carry between words 127 and 128
+OPTIONS = "chgtol=1e-16"
 
 
 def options_line():
