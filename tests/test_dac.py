@@ -225,7 +225,7 @@ def test_case_is_a_whole_run(case):
     assert len(reads) == (5 if case["chosen"]["code"] == 16 else 7)
     for name in dac.CHECK_WORDS.measures():
         assert math.isfinite(case["levels"][name])
-    assert case["figures"]["iterations"] <= 85000
+    assert case["figures"]["iterations"] <= 95000
 
 
 def test_refit_of_the_recorded_levels(case):

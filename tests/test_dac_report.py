@@ -5,6 +5,7 @@ import pytest
 
 from rangetrim.benches import dac_report
 from rangetrim.benches.dac_report import ReportError, limits_table, rules
+from rangetrim.records import list_table
 
 CASE = dac_report.CASE
 
@@ -125,5 +126,5 @@ def test_table_from_the_record_at_tt():
                                            if name.endswith("_lsb") and name not in dac_report.SIGNED]
     assert all(line[3] == "tt" and "missed" not in line[2] for line in lines)
     assert row(lines, "dac.offset_lsb")[1:3] == ["-1 to 1", f"{record['figures']['offset_lsb']:+.3f}"]
-    rendered = "\n".join(dac_report.table(["figure", "limit", "worst", "corner"], lines))
+    rendered = "\n".join(list_table(["figure", "limit", "worst", "corner"], lines))
     assert "   * - dac.dnl_lsb\n     - 0.5 max\n" in rendered

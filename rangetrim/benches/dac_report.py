@@ -25,10 +25,6 @@ NAMES = {"dac": DAC_FIGURES, "carry": CARRY_FIGURES, "dac10": DAC10_FIGURES}
 CASE = ROOT / "tests" / "cases" / "dac_tt.json"
 SPECIFICATION = ROOT / "signoff" / "dac8.toml"
 
-# monte_carlo still imports the table writer from here
-table = list_table
-
-
 class ReportError(RuntimeError):
     """A run that printed no figure or left no record, or a specification that cannot be read."""
 
