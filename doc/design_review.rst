@@ -466,8 +466,46 @@ it concerns is built, and says "not built yet" before that.
        0.7 uV or less there. Samples 68 and 86 run through the dac bench and meet every binding row
        of the Monte Carlo (DNL 0.041 and 0.043 LSB, offset 0.37 and 0.01 LSB).
      - ``tests/test_start.py``, which runs the first operating point of sample 68 on the extracted tile
-       with the bench's start and without it, and
+       with the bench's start and without it (without it at the KLU solver, since with the SPARSE
+       solver of the setting kept since B24 the direct iteration converges on this sample), and
        ``tests/test_monte_carlo.py::test_a_sample_whose_bench_stopped_is_a_failure``.
+   * - B24
+     - moderate
+     - The kept simulator setting (KLU, 5 ns step cap) put the OUT carry of words 127 and 128 26.6 uV
+       (0.04 LSB) from the reference at tt, where the tester reads the carry. The tester's carry
+       at code 16 at ss_hot read +1.037 LSB with it and +0.993 LSB with the setting below.
+     - The simulator study judges the OUT carry against 12.5 uV, the bound of C2 levels. It keeps
+       charge (1 ns, SPARSE, chgtol=1e-16), 135,173 iterations over its three corners against
+       116,785, and rejects every cheaper setting on the OUT carry. A dac run at tt takes 86,896
+       iterations with it.
+     - doc/simulation.rst (``make study`` at commit cf0f0ff) and ``tests/test_study.py``.
+   * - R12
+     - serious
+     - The calibration chose both codes from C2 at every P2 and C1 before every share, which no
+       tester can see on the chip, while the plan called it a tester.
+     - The tester (rangetrim/calibrate.py) reads OUT alone, 1 ns before the end of a hold of four
+       clocks: words 0, 127 and 128 at offset code -8 and word 0 at +8, at ratio code 16 and 27 C,
+       then word 0 at the offset neighbour and the chosen ratio code, with words 127 and 128 there
+       when that code is not 16. C1 and C2 are read only by the verification, whose loop fit is in
+       rangetrim/fit.py.
+     - ``tests/test_calibrate.py``: the choosing functions take a record of OUT reads and refuse a
+       read of C1 or C2, and OUT levels made from a known offset, step and carry give back both
+       codes. The dac, carry and dac10 benches meet every row at every corner with it
+       (doc/dac_linearity.rst, ``make linearity`` at commit d56b614).
+   * - R13
+     - serious
+     - The offset code was compared with its neighbours in the loop alone. In Monte Carlo sample 26
+       it kept a code whose OUT read -0.691 LSB where a neighbour would read about -0.19, and the
+       trimmed offset had a sigma of 0.236 LSB against 0.144 from the step alone.
+     - The offset step and the code at which OUT meets VREFL come from the probes on OUT. The
+       estimate at the chosen ratio code is rounded, word 0 is converted at the neighbour on the
+       side of the residue, OUT at the rounded code is taken from that read and the measured step,
+       and the nearer of the two is kept.
+     - ``tests/test_calibrate.py`` (the neighbour kept when nearer and the rounded code kept when
+       nearer, the tie to the rounded code, probes beyond the range clamped with trim_at_end).
+       doc/monte_carlo.rst (``make mc SAMPLES=200`` at commit d56b614): the trimmed offset has a
+       sigma of 0.153 LSB over 200 samples against the step's own 0.144 LSB, and 0.135 LSB over the
+       40 of CI, with -0.242 LSB at worst there. Sample 26 reads -0.132 LSB at offset code -23.
    * - R15
      - serious
      - signoff extracted rt_dac8 without wire resistance, and the kit's density rules never ran on
@@ -498,6 +536,29 @@ it concerns is built, and says "not built yet" before that.
        ``tests/test_dac.py::test_every_failure_is_named_and_exits_non_zero``,
        ``tests/test_monte_carlo.py::test_a_sample_whose_loop_failed_is_named`` and the pedestal
        tests of ``tests/test_dac.py``.
+   * - R17
+     - serious
+     - With one slope of carry per ratio code from tt, the code is wrong where the small trim units
+       follow the passives more steeply than C1: 0.141 LSB a code at ss_hot and 0.19 at ff_cold
+       against 0.165 at tt. Units of 1, 2, 4, 9 and 18 also made three steps two units high.
+     - The program holds each ratio bit in units of the offset unit, from the MIM units of the
+       extracted arrays at tt, and scales it by the offset step measured on the part. The
+       prediction from the units alone missed the carry verified at 27 C by -0.27 LSB at ss_hot
+       (code 23) and -0.155 LSB at ff_cold (code 11), because each ratio switch adds about half a
+       unit to the C2 node beside its MIM units, as these two misses put it for each switch that is
+       on (B15 found the trim's span 10 % above the units').
+       So where the chosen code is not 16 the tester converts words 127 and 128 again there and
+       moves one code when the measured carry and the predicted move say so. The binary ratio
+       units (1, 2, 4, 8 and 16) are not built yet.
+     - doc/dac_linearity.rst (``make linearity`` at commit d56b614): ss_hot moves from code 22 to
+       21 and ff_cold from 11 to 10, and the verified carry lies within 0.078 LSB of the tester's
+       at every corner, the largest DNL being 0.107 LSB (ff_cold). In 10-bit words the miss reaches
+       +0.357 LSB of 10 bits at ff_cold, where the carry drifts between 27 C and -40 C. The misses
+       before the second reading were measured with ``signoff sim signoff/dac8.toml dac --corner
+       ss_hot,ff_cold --at temp=27 --samples 0`` on a working tree between commits 993cafb and
+       71722d2, at the earlier simulator setting. ``tests/test_calibrate.py`` compares the
+       predicted carry with the hand value -(2^(N+1) - 2N) / 2^(N+2) n s and moves the code in both
+       directions.
    * - R18
      - serious
      - The sign-off with resistance was costed from the CI of that time, not from the benches that it

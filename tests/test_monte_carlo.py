@@ -131,9 +131,10 @@ def test_offset_sigma_by_hand():
 
 
 def test_ci_samples_against_the_hand_estimates():
-    """The spread of the 40 samples of CI (doc/monte_carlo.rst) against the kit's mismatch by hand. The fitted
-    ratio's sigma reads 0.71 of the MIM estimate, which leaves out the trim units and switches, and the untrimmed
-    offset 1.00 of the pair and load estimate. Each band fails at half and at twice the reading."""
+    """The spread of the 40 samples of CI (doc/monte_carlo.rst) against the kit's mismatch by hand. The sigma of
+    the ratio of the fitted loop at ratio code 16 reads 0.70 of the MIM estimate, which leaves out the trim units
+    and switches, and the untrimmed offset 1.00 of the pair and load estimate. Each band fails at half and at twice
+    the reading."""
     case = json.loads(monte_carlo.CASE.read_text())["samples"]
     assert len(case) == monte_carlo.CI_SAMPLES
     tt = corners()["tt"]
