@@ -89,10 +89,10 @@ it concerns is built, and says "not built yet" before that.
        and the bench prints trim_at_end.
      - ``tests/test_calibrate.py`` clamps ratio estimates below 0 and above 31 and offset estimates
        beyond -31 and +31, compares an end code with its one neighbour and sets trim_at_end. The
-       sharing_cap_large fault (tests/faults/sharing_cap_large.patch) clamps the ratio code to 0 and
-       is caught by spec:dnl_typical with 1.104 LSB at tt in ``signoff run signoff/dac8.toml`` at
-       commit df3b4d8. ``tests/test_dac.py`` checks on the tt record that the patched C2 lands
-       beyond code 0 with a carry DNL over 1 LSB.
+       sharing_cap_large fault (tests/faults/sharing_cap_large.patch) clamps the ratio code to 0 with
+       trim_at_end and is caught by spec:dnl_typical with 1.106 LSB at tt in .ci/run at commit
+       bf886d2. ``tests/test_dac.py`` checks on the tester's reads of the tt record that the patched
+       C2 lands beyond code 0 with a predicted carry over 1 LSB.
    * - DR7
      - moderate
      - Doubling the tail mirror adds only 4 uA, so that fault still passes the supply row.
@@ -107,9 +107,9 @@ it concerns is built, and says "not built yet" before that.
      - With offset probes close to the optimum, a calibration that keeps the worst code can pass.
      - The offset probes are at codes -8 and +8, 4 LSB each side.
      - ``tests/test_dac.py`` applies tests/faults/worst_trim_kept.patch to a copy and runs its
-       calibration on the tt fit of doc/dac_linearity.rst, which keeps offset code +8 at 5.79 LSB
-       from VREFL in the loop, against 3.5 LSB. ``signoff run signoff/dac8.toml`` at commit df3b4d8
-       catches the fault by spec:offset_typical with 5.95 LSB at tt.
+       tester on the OUT reads of the tt record of doc/dac_linearity.rst, where it keeps the probe at
+       offset code +8, 5.96 LSB from VREFL, against 3.5 LSB. .ci/run at commit bf886d2 catches the
+       fault by spec:offset_typical with 5.94 LSB at tt.
    * - DR9
      - moderate
      - The kT/C hand check used 37 uV, the value for 4 pF, where 2 pF at 125 C gives 52 uV.
@@ -313,7 +313,7 @@ it concerns is built, and says "not built yet" before that.
      - Clocks are budgeted by kind in iterations. The faults on the dac and supply rows run at tt
        only, through the rows dnl_typical, offset_typical and supply_typical of signoff/dac8.toml.
        The simulator study keeps the setting with the fewest iterations whose C2 levels lie within
-       12.5 uV and OUT levels within 31.25 uV of the reference.
+       12.5 uV, OUT levels within 31.25 uV and OUT carry within 12.5 uV of the reference.
      - doc/simulation.rst (``make study`` at commit 31aa579) keeps the trapezoidal rule at a 5 ns
        step cap with KLU and chgtol=1e-16, within 1.5 uV on C2 and 23.1 uV on OUT, at 887
        iterations for a converting clock and 249 for a clock of hold at tt. It projects CI at 4.6
@@ -337,6 +337,11 @@ it concerns is built, and says "not built yet" before that.
        and injection runs (1.2 million) gives about 5.0 million iterations, about 101 core-minutes
        with the builds and tests at that rate, under 110, and about 53 minutes of wall time on two
        cores, close to the 60 allowed.
+       With the tester on OUT (R12) and the setting kept since B24, a dac run at tt takes 86,896
+       iterations against 47,435, and on a clean clone of commit bf886d2 with an empty HOME, pinned
+       to two cores, .ci/run took 4966 s of wall time and 162 core-minutes, 67 tile runs of 6.16
+       million iterations in 154 core-minutes (1.50 ms an iteration). That is over both the 60
+       minutes and the 110 core-minutes allowed, before the noise, ktc, FFT and injection benches.
    * - R7
      - serious
      - A trnoise source sets a breakpoint at every sample and filters the noise by its linear
