@@ -23,10 +23,12 @@ RC_CORES ?= 8
 signoff-rc: views
 	$(PYTHON) -m rangetrim.benches.signoff_rc doc/signoff_rc.rst --cores $(RC_CORES)
 
-# the switch and buffer sizing tables, from ngspice runs and the gm/id tables at every corner
+# the switch and buffer sizing tables, from ngspice runs and the gm/id tables at every corner, the ratio bits that
+# the tester's program holds, and the capacitor budget
 sizing: views
 	$(PYTHON) -m rangetrim.sizing.switch doc/switch_sizing.rst
 	$(PYTHON) -m rangetrim.sizing.buffer doc/buffer_sizing.rst
+	$(PYTHON) -m rangetrim.sizing.trims rangetrim/sizing/tables/ratio_bits.json
 	$(PYTHON) -m rangetrim.sizing.dac doc/dac_sizing.rst
 
 # gm/id tables of nfet_01v8 and pfet_01v8, from ngspice sweeps at every process and temperature

@@ -213,12 +213,16 @@ def second(width, ratio_code, neighbour):
 
 
 def recheck(program, found, ratio, record):
-    """The ratio code after the carry error is measured at the chosen code, again or, at code 16, by the probes: that
-    code or a neighbour, whichever the measured carry and the predicted move give nearest zero; a tie keeps the
-    chosen code.
+    """The ratio code after the carry error is measured at the chosen code, again or, at code 16, by the probes: the
+    code whose carry, the measured one moved by the predicted difference from the chosen code, lies nearest zero; a
+    tie keeps the chosen code, then the nearer code.
 
-    The ratio switches add capacitance to the C2 node beside their MIM units, which the prediction from the units
-    alone leaves out, so its error grows with the distance from code 16."""
+    Each bit of the ratio array carries its switch beside its binary units, so a code can lie closer in carry to a
+    code two or more away than to its neighbours (15 and 16 differ by less than a unit), and the move is taken over
+    every code rather than to a neighbour. It is as large as the prediction's miss, one or two codes.
+
+    The program's ratio bits are measured at tt, while at other passives and temperatures the switches' part of each
+    bit does not follow the MIM units, so the prediction's error grows with the distance from code 16."""
     levels = outs(record)
     half = program.half
     code = ratio.code
@@ -235,10 +239,9 @@ def recheck(program, found, ratio, record):
     measured = (above - below) / lsb - 1
 
     loop = prediction(program, found)
-    codes = [neighbour for neighbour in (code - 1, code, code + 1) if 0 <= neighbour <= RATIO_END]
-    errors = {neighbour: measured + predicted(loop, neighbour, program.width) - predicted(loop, code, program.width)
-              for neighbour in codes}
-    kept = min(codes, key=lambda neighbour: (abs(errors[neighbour]), neighbour != code))
+    every = {other: predicted(loop, other, program.width) for other in range(RATIO_END + 1)}
+    errors = {other: measured + every[other] - every[code] for other in every}
+    kept = min(errors, key=lambda other: (abs(errors[other]), other != code, abs(other - code)))
     return Choice(kept, ratio.estimate, errors, kept in (0, RATIO_END) or ratio.at_end and kept == code)
 
 

@@ -1,14 +1,17 @@
 """The signed-off cells of the library, at the sizes that the tile uses."""
 
+from .model import OFFSET_BITS
+from .primitives.trim import RATIO_UNITS
 from .primitives import Inverter, InputPair, MimPair, Mirror, Nand2, RcCompensation, Switch, SwitchBank, TrimArray
 from .tiles.buffer import Buffer
 from .tiles.control import Control
 from .tiles.dac8 import Dac8
 
 # C1 is eight units of 11.03 um, (11.03 + 0.15)^2 x 2 fF/um2 = 250 fF each, so 2.000 pF; C2 is drawn about
-# 10 % smaller, for the trim arrays and the wiring on its node (doc/dac_sizing.rst). At 10.43 um the conversion
-# run put the node 0.63 % of C1 below its centre at ratio code 16, and 10.47 um adds 0.68 %
-MIM_PAIR = MimPair(unit=11.03, unit2=10.47, rows=4, cols=4, cell="rt_mim_pair")
+# 16 % smaller, for the trim arrays and the wiring on its node (doc/dac_sizing.rst). With six offset bits, 10.13 um
+# put the codes that cancel the carry at 27 C at 20.2 (ss_hot) and 1.3 (ff_cold), and each 0.01 um moves them by
+# about 1.3 codes; 10.08 um puts them at 26.1 and 6.1, about as far from each end, and tt at 15.5
+MIM_PAIR = MimPair(unit=11.03, unit2=10.08, rows=4, cols=4, cell="rt_mim_pair")
 
 # 2 um of NMOS and PMOS, from doc/switch_sizing.rst
 SWITCH = Switch(w=2.0, wp=2.0, l=0.15, cell="rt_switch")
@@ -36,10 +39,10 @@ DAC_SWITCHES = SwitchBank(SWITCH, (("SH", "VREFH", "C1", "SHE", "SHB"), ("SL", "
                                    ("SP", "VREFL", "BI", "SPE", "SPB"), ("SD", "BI", "C2", "SDE", "SDB")),
                           cell="rt_dac_switches")
 
-# unit of 2.6 fF, the least that capm.1 allows; the offset unit is 2 pF / 512, a step of 0.5 LSB at 8 bits
-# the ratio counts keep every extracted code step between 1.5 and 4.6 fF at tt (choose_counts in trim.py)
-RATIO = TrimArray("ratio", 1.0, units=(1, 2, 4, 9, 18), cell="rt_ratio_trim")
-OFFSET = TrimArray("offset", 1.245, cell="rt_offset_trim")
+# unit of 2.6 fF, the least that capm.1 allows, binary in units so that every code step is one unit; the offset
+# unit is 2 pF / 512, a step of 0.5 LSB at 8 bits, with six magnitude bits for plus or minus 31.5 LSB
+RATIO = TrimArray("ratio", 1.0, units=RATIO_UNITS, cell="rt_ratio_trim")
+OFFSET = TrimArray("offset", 1.245, bits=OFFSET_BITS, cell="rt_offset_trim")
 
 DAC8 = Dac8(caps=MIM_PAIR, switches=DAC_SWITCHES, ratio=RATIO, offset=OFFSET, buffer=BUFFER, control=CONTROL,
             cell="rt_dac8")

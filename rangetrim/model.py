@@ -5,7 +5,8 @@ import math
 
 SPAN = 0.16
 RATIO_BITS = 5
-OFFSET_BITS = 5
+# magnitude bits of the offset trim; OTRIM[OFFSET_BITS] is the sign
+OFFSET_BITS = 6
 
 
 class ModelError(ValueError):

@@ -1,5 +1,6 @@
 """Timing and stimulus of rt_dac8 and its control: the bit clock, the serial inputs, the references and the trims."""
 
+from .model import OFFSET_BITS, RATIO_BITS
 from .spice import eng
 
 PERIOD = 62.5e-9
@@ -76,11 +77,11 @@ def sources(codes, rtrim=RTRIM, otrim=0, width=8, clocks=None, trims_driven=Fals
     ]
     for index, name in enumerate(("din", "sync", "conv")):
         lines.append(f"v{name} {name} 0 {pwl([clock[index] for clock in clocks])}")
-    lines += [f"vr{k} rtrim{k} 0 {level((rtrim >> k) & 1)}" for k in range(5)]
-    offset = [level((otrim >> k) & 1) for k in range(6)]
+    lines += [f"vr{k} rtrim{k} 0 {level((rtrim >> k) & 1)}" for k in range(RATIO_BITS)]
+    offset = [level((otrim >> k) & 1) for k in range(OFFSET_BITS + 1)]
     lines += [f"vo{k} otrim{k} 0 pwl(0 {offset[k]})" if trims_driven else f"vo{k} otrim{k} 0 {offset[k]}"
-              for k in range(6)]
-    lines += ["xdut vdd 0 vrefl vrefh ibias clk din sync conv rtrim0 rtrim1 rtrim2 rtrim3 rtrim4",
-              "+ otrim0 otrim1 otrim2 otrim3 otrim4 otrim5 out rt_dac8",
+              for k in range(OFFSET_BITS + 1)]
+    lines += ["xdut vdd 0 vrefl vrefh ibias clk din sync conv " + " ".join(f"rtrim{k}" for k in range(RATIO_BITS)),
+              "+ " + " ".join(f"otrim{k}" for k in range(OFFSET_BITS + 1)) + " out rt_dac8",
               "cload out 0 2p", START]
     return lines

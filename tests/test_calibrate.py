@@ -177,7 +177,7 @@ def test_neighbour_kept_when_nearer(neighbour_out, kept):
     assert set(choice.compared) == {-8, 8, -3, -4}
 
 
-@pytest.mark.parametrize("crossing, end, neighbour", [(40.0, 31, 30), (-33.0, -31, -30), (31.3, 31, 30)])
+@pytest.mark.parametrize("crossing, end, neighbour", [(70.0, 63, 62), (-66.0, -63, -62), (63.3, 63, 62)])
 def test_offset_beyond_the_range_clamps_with_trim_at_end(crossing, end, neighbour):
     program = Program((1e-9,) * 5)
     found, record, out = measured(crossing, 0)
@@ -189,10 +189,10 @@ def test_offset_beyond_the_range_clamps_with_trim_at_end(crossing, end, neighbou
 
 def test_offset_just_inside_the_range_is_not_at_end():
     program = Program((1e-9,) * 5)
-    found, record, _ = measured(30.4, 0)
-    record[Read(0, 16, 31)] = 0.6 * 0.5 * LSB
+    found, record, _ = measured(62.4, 0)
+    record[Read(0, 16, 63)] = 0.6 * 0.5 * LSB
     choice = calibrate.offset_choice(program, found, 16, record)
-    assert choice.code == 30 and not choice.at_end
+    assert choice.code == 62 and not choice.at_end
 
 
 @pytest.mark.parametrize("ratio, end", [(0.490, 0), (0.512, 31)])
@@ -271,27 +271,45 @@ def actual(loop, code):
     return carry_step(loop.at(code)) - 1
 
 
-@pytest.mark.parametrize("extra, moved", [(0.0, 0), (0.5, -1), (-0.5, 1)])
-def test_recheck_moves_one_code_when_the_switches_add_to_the_units(extra, moved):
+@pytest.mark.parametrize("extra, direction", [(0.0, 0), (0.5, -1), (-0.5, 1)])
+def test_recheck_moves_toward_zero_when_the_bits_hold_more_than_the_program(extra, direction):
     """A tile whose ratio bits each carry half a unit more, or less, than the program holds, chosen at code 23,
     which is its best code without the extra: the measured carry sits off the prediction, and the code moves
-    toward less capacitance when the bits are larger and toward more when they are smaller, never leaving the
-    carry worse. Both orders."""
+    toward less capacitance when the bits are larger and toward more when they are smaller, leaving the carry
+    below the chosen code's and within the carry of one unit (about 0.17 LSB) of the best code's. Both orders."""
     unit = 0.5 * 0.5021 / 128
     loop = tile(0.5021)
     assert best_ratio(loop) == 23
     loop = dataclasses.replace(loop, trims=tuple(value + extra * unit for value in loop.trims))
     kept = rechecked(loop, 23)
-    assert kept.code == 23 + moved
-    assert abs(actual(loop, kept.code)) <= abs(actual(loop, 23))
+    assert (kept.code > 23) - (kept.code < 23) == direction
+    best = abs(actual(loop, best_ratio(loop)))
+    assert abs(actual(loop, kept.code)) <= min(abs(actual(loop, 23)), best + 0.17)
     assert kept.compared[23] == pytest.approx(actual(loop, 23), abs=0.01)
 
 
-def test_recheck_at_an_end_compares_one_neighbour():
+def test_recheck_at_an_end_stays_in_the_range():
     kept = rechecked(tile(0.5012), 31)
-    assert set(kept.compared) == {30, 31}
+    assert set(kept.compared) == set(range(32)) and 0 <= kept.code <= 31
     kept = rechecked(tile(0.5012), 0)
-    assert set(kept.compared) == {0, 1} and kept.code in (0, 1)
+    assert 0 <= kept.code <= 31
+
+
+# binary ratio units with the switch and wiring of each bit beside them, about half a unit a bit, as the extracted
+# array holds them (rangetrim/sizing/tables/ratio_bits.json): the carry of codes 23 and 24 differs by a tenth of a
+# unit's
+SWITCHED = Program(tuple((count * 3.03 + 1.44) / 3.9 for count in (1, 2, 4, 8, 16)))
+
+
+@pytest.mark.parametrize("ratio, chosen, best", [(0.5027, 24, 22), (0.5027, 20, 22), (0.5031, 22, 24)])
+def test_recheck_moves_past_a_code_that_barely_moves_the_carry(ratio, chosen, best):
+    """Chosen two codes off the best, with a neighbour between whose carry lies nearly where the chosen one's does,
+    the recheck moves to the best code, two codes away, in either direction."""
+    loop = tile(ratio, program=SWITCHED)
+    assert best_ratio(loop) == best
+    kept = rechecked(loop, chosen, SWITCHED)
+    assert kept.code == best
+    assert kept.compared[chosen] == pytest.approx(actual(loop, chosen), abs=0.01)
 
 
 def test_recheck_tie_keeps_the_chosen_code():

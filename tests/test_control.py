@@ -4,7 +4,8 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 from rangetrim.benches import logic
-from rangetrim.benches.logic import LogicError, gap, intervals, judge
+from rangetrim.benches.logic import OTRIM, LogicError, gap, intervals, judge
+from rangetrim.model import OFFSET_BITS
 from rangetrim.stimulus import CLOCKS, PERIOD, StimulusError, bits, inputs, pwl
 
 NS = 1e-9
@@ -19,7 +20,7 @@ RATIO_LOW = 0.65
 RATIO_HIGH = 1.3
 
 
-def ideal(codes, otrim=0b100101, width=8, gap_ns=1.0, extra=0):
+def ideal(codes, otrim=OTRIM, width=8, gap_ns=1.0, extra=0):
     """Waveforms of a correct control block, sampled every 0.1 ns."""
     count = 2 + CLOCKS * len(codes)
     time = [i * STEP for i in range(int(count * PERIOD / STEP))]
@@ -47,8 +48,8 @@ def ideal(codes, otrim=0b100101, width=8, gap_ns=1.0, extra=0):
         hold.append(((first + width) * PERIOD + 2 * g, (first + CLOCKS) * PERIOD + 2 * g))
     spans["SDE"] = hold
     spans["SPE"] = [(0.0, hold[0][0] - g)] + [(a[1] + g, b[0] - g) for a, b in zip(hold, hold[1:])]
-    sign = (otrim >> 5) & 1
-    for k in range(5):
+    sign = (otrim >> OFFSET_BITS) & 1
+    for k in range(OFFSET_BITS):
         moves = (otrim >> k) & 1
         spans[f"OEN{k}"] = [(0.0, time[-1] + 1)] if sign and not moves else (hold if sign ^ moves else [])
         if sign and moves:
@@ -125,8 +126,8 @@ def test_park_and_read_closed_together_fails():
 
 
 def test_offset_bit_on_the_wrong_plate_fails():
-    wave = ideal(CODES, otrim=0b100101)
-    findings, _ = judge(wave, CODES, otrim=0b000101)
+    wave = ideal(CODES, otrim=OTRIM)
+    findings, _ = judge(wave, CODES, otrim=OTRIM & ~(1 << OFFSET_BITS))
     assert any("offset bit 0" in f for f in findings)
 
 

@@ -83,14 +83,14 @@ def test_every_run_does_the_same_work():
 
 
 def test_otrim_bits_of_signed_offset_codes():
-    assert [dac.otrim_bits(code) for code in (8, -8, 0, -31)] == [8, 40, 0, 63]
+    assert [dac.otrim_bits(code) for code in (8, -8, 0, -31, 63, -63)] == [8, 72, 0, 95, 63, 127]
 
 
 def test_analysis_sets_trims_inputs_and_temperature():
     commands = dac.analysis(dac.CHECK_WORDS, 125.0, 1.8, 0b10110, -5)
     assert "alter vr0 dc=0" in commands and "alter vr1 dc=1.8" in commands and "alter vr4 dc=1.8" in commands
     assert "alter @vo0[pwl] = [ 0 1.8 ]" in commands and "alter @vo1[pwl] = [ 0 0 ]" in commands
-    assert "alter @vo5[pwl] = [ 0 1.8 ]" in commands
+    assert "alter @vo5[pwl] = [ 0 0 ]" in commands and "alter @vo6[pwl] = [ 0 1.8 ]" in commands
     assert commands.index("option temp=125.0") < next(k for k, line in enumerate(commands) if line.startswith("tran"))
     sync = next(line for line in commands if line.startswith("alter @vsync[pwl]"))
     # SYNC rises on the falling edge of the idle clock and of clocks 8, 16 and 24
@@ -99,11 +99,11 @@ def test_analysis_sets_trims_inputs_and_temperature():
 
 def test_offset_code_changes_at_the_start_of_a_sync_clock():
     """From -8 to +8 between word 128 and the second word 0, at the rising CLK edge that starts clock 37, 1 ns after
-    OUT of word 128 was read: bit 3 stays set and the sign bit falls."""
+    OUT of word 128 was read: bit 3 stays set and the sign bit, OTRIM6, falls."""
     commands = dac.analysis(dac.Held(tuple(calibrate.probes())), 27, 1.8, 16)
     assert "alter @vo3[pwl] = [ 0 1.8 ]" in commands
     start = 37 * PERIOD
-    assert f"alter @vo5[pwl] = [ 0 1.8 {start:.9g} 1.8 {start + 1e-9:.9g} 0 ]" in commands
+    assert f"alter @vo6[pwl] = [ 0 1.8 {start:.9g} 1.8 {start + 1e-9:.9g} 0 ]" in commands
     assert dac.Held(tuple(calibrate.probes())).measures()["out_2"].endswith(f"at={dac.eng(start - 1e-9)}")
 
 
@@ -130,7 +130,7 @@ X2 c2 VSS sky130_fd_pr__cap_mim_m3_1 l=10.47 w=10.47
 """
 
 
-def netlist(ratio=(1, 2, 4, 9, 18), offset=(1, 2, 4, 8, 16), square=True):
+def netlist(ratio=(1, 2, 4, 9, 18), offset=(1, 2, 4, 8, 16, 32), square=True):
     lines = [f"X{k}{n} rt{k} VSS sky130_fd_pr__cap_mim_m3_1 l=1 w={1 if square else 1.2}"
              for k, count in enumerate(ratio) for n in range(count)]
     more = [f"Y{k}{n} c2 ob{k} sky130_fd_pr__cap_mim_m3_1 l=1.245 w=1.245"
@@ -146,7 +146,7 @@ def test_capacitors_of_the_trims():
     assert found["unit"] == pytest.approx(2e-15 * 1.395 ** 2)
 
 
-@pytest.mark.parametrize("text", [netlist(ratio=(1, 2, 4, 9, 0)), netlist(offset=(0, 2, 4, 8, 16)),
+@pytest.mark.parametrize("text", [netlist(ratio=(1, 2, 4, 9, 0)), netlist(offset=(0, 2, 4, 8, 16, 32)),
                                   netlist(square=False), "", netlist().replace("c1 VSS", "c3 VSS")])
 def test_capacitors_missing_or_garbled_fail(text):
     with pytest.raises(dac.BenchError):
@@ -471,24 +471,25 @@ def test_worst_trim_kept_is_off_by_more_than_three_lsb(tmp_path, case):
 
 def test_sharing_cap_large_lands_beyond_code_zero(tmp_path, case):
     """The patched C2 units hold 4 % more, so the node at ratio code 0 lies above C1: the tester's carry at code 16
-    falls by the node's growth, the kept code is 0 with trim at end, and the carry left there is past 1 LSB."""
+    falls by the node's growth, the kept code is 0 with trim at end, and the carry left there is past the 0.5 LSB
+    of the dnl row."""
     head = patched(tmp_path, "sharing_cap_large")
     assert "spec:dnl_typical" in head
     text = (tmp_path / "rangetrim" / "cells.py").read_text()
-    assert "unit2=10.68" in text
-    grown = (10.68 + 0.15) ** 2 / (10.47 + 0.15) ** 2
+    assert "unit2=10.28" in text
+    grown = (10.28 + 0.15) ** 2 / (10.08 + 0.15) ** 2
     assert grown == pytest.approx(1.04, abs=0.001)
 
     program = calibrate.Program(tuple(case["program"]["units"]))
     found = calibrate.probed(reads_of(case))
     loop = calibrate.prediction(program, found)
     node = 1 / loop.ratio - 1
-    c2 = 8 * 2e-15 * (10.47 + 0.15) ** 2 / (8 * 2e-15 * (11.03 + 0.15) ** 2)
+    c2 = 8 * 2e-15 * (10.08 + 0.15) ** 2 / (8 * 2e-15 * (11.03 + 0.15) ** 2)
     moved = Loop(ratio=1 / (1 + node + c2 * (grown - 1)))
     larger = dataclasses.replace(found, carry=carry_step(moved) - 1)
     choice = calibrate.ratio_choice(program, larger)
     assert choice.code == 0 and choice.at_end
-    assert abs(choice.compared[0]) > 1.0
+    assert abs(choice.compared[0]) > 0.5
 
 
 def levels_of(loop, words_of, offset_code=0):

@@ -128,3 +128,21 @@ def test_table_from_the_record_at_tt():
     assert row(lines, "dac.offset_lsb")[1:3] == ["-1 to 1", f"{record['figures']['offset_lsb']:+.3f}"]
     rendered = "\n".join(list_table(["figure", "limit", "worst", "corner"], lines))
     assert "   * - dac.dnl_lsb\n     - 0.5 max\n" in rendered
+
+
+@pytest.mark.parametrize("order", [("ss_hot", "ff_cold"), ("ff_cold", "ss_hot")])
+def test_least_room_either_order(order):
+    # ss_hot keeps code 26, 5 from the top, and ff_cold code 4, 4 from the bottom
+    codes = {"ss_hot": 26, "ff_cold": 4}
+    runs = {name: ({"ratio_code": codes[name]}, {}) for name in order}
+    assert dac_report.least_room(runs, list(order)) == ("ff_cold", 4)
+
+
+def test_least_room_at_an_end_is_zero():
+    runs = {"tt": ({"ratio_code": 16}, {}), "ss_hot": ({"ratio_code": 31}, {})}
+    assert dac_report.least_room(runs, ["tt", "ss_hot"]) == ("ss_hot", 0)
+
+
+def test_least_room_of_a_missing_run_fails():
+    with pytest.raises((KeyError, ValueError)):
+        dac_report.least_room({"tt": ({}, {})}, ["tt"])

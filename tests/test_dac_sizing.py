@@ -2,7 +2,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from rangetrim.sizing.dac import SizingError, check, hand, mim_values, parse, unit
+from rangetrim.sizing.dac import (SizingError, cancelling, check, coverage, hand, levers, mim_values, node_at,
+                                  parse, room, unit)
 
 TT = {"name": "tt", "process": "tt", "temp": 27}
 HIGH = {"name": "ff_cold", "process": "ff", "temp": -40, "res": "high", "cap": "high"}
@@ -34,19 +35,75 @@ def test_offset_array_grows_at_high_capacitance():
         hand(tile(), TT)["offset_ff"] / hand(tile(), TT)["c1_ff"]
 
 
-@pytest.mark.parametrize("rows, bad", [
-    ({"tt": {"c2_code0_pct": 0.001, "c2_code31_pct": 2.0}}, "code 0"),
-    ({"tt": {"c2_code0_pct": -2.0, "c2_code31_pct": -0.001}}, "code 31"),
-    ({"tt": {"c2_code0_pct": -2.0, "c2_code31_pct": 2.0}, "ss_hot": {"c2_code0_pct": 0.001, "c2_code31_pct": 2.0}},
-     "ss_hot"),
-])
-def test_range_just_past_fails(rows, bad):
-    with pytest.raises(SizingError, match=bad):
-        check(rows)
+def ends(low, high):
+    return {"carry_code0_lsb": low, "carry_code31_lsb": high, "c2_code0_pct": -3.0, "c2_code31_pct": 1.5}
 
 
-def test_range_just_inside_passes():
-    assert check({"tt": {"c2_code0_pct": -0.001, "c2_code31_pct": 0.001}})["least_below"][0] == "tt"
+def test_cancelling_code_by_hand():
+    # +2 LSB at code 0 and -4 at code 31 cross zero a third of the way along
+    assert cancelling(ends(2.0, -4.0)) == pytest.approx(31 / 3)
+    assert node_at(ends(2.0, -4.0), 31 / 3) == pytest.approx(-1.5)
+
+
+@pytest.mark.parametrize("low, high", [(-0.1, -4.0), (2.0, 0.1), (0.0, -4.0)])
+def test_carry_that_does_not_cross_fails(low, high):
+    with pytest.raises(SizingError, match="does not fall through zero"):
+        cancelling(ends(low, high))
+
+
+def test_room_just_past_fails():
+    # a code of 2.99 lies 2.99 codes from 0, just inside the end by less than three codes
+    low = 2.99 / 31 * 6
+    with pytest.raises(SizingError, match="fewer than 3"):
+        room({"tt": ends(3.0, -3.0), "ff_cold": ends(low, low - 6)})
+    with pytest.raises(SizingError, match="ss_hot"):
+        room({"tt": ends(3.0, -3.0), "ss_hot": ends(6 - low, -low)})
+
+
+def test_room_just_inside_passes():
+    low = 3.01 / 31 * 6
+    found, least = room({"tt": ends(3.0, -3.0), "ff_cold": ends(low, low - 6)})
+    assert least == "ff_cold" and found["ff_cold"][1] == pytest.approx(3.01)
+
+
+@pytest.mark.parametrize("order", [("ss_hot", "ff_cold"), ("ff_cold", "ss_hot")])
+def test_least_room_both_orders(order):
+    # ss_hot cancels at 25 (6 from the top) and ff_cold at 5 (5 from the bottom)
+    values = {"ss_hot": ends(25 / 31 * 6, 25 / 31 * 6 - 6), "ff_cold": ends(5 / 31 * 6, 5 / 31 * 6 - 6)}
+    found, least = room({name: values[name] for name in order})
+    assert least == "ff_cold" and found["ff_cold"][1] == pytest.approx(5.0)
+    assert found["ss_hot"][1] == pytest.approx(6.0)
+
+
+@pytest.mark.parametrize("rows", [{}, {"tt": {"carry_code0_lsb": 1.0}},
+                                  {"tt": {"carry_code0_lsb": 1.0, "carry_code31_lsb": "low"}}])
+def test_room_missing_or_garbled_fails(rows):
+    with pytest.raises(SizingError):
+        room(rows)
+
+
+def test_coverage_by_hand():
+    # plus or minus 31.5 LSB around a mean of +1.5 with a sigma of 5: 6.6 sigma below, 6.0 above
+    assert coverage(1.5, 5.0, 31.5) == pytest.approx((6.6, 6.0))
+    # the five-bit range of the measured spread, -3.0 and +2.6 sigma as the plan gives
+    below, above = coverage(1.279, 5.534, 15.5)
+    assert below == pytest.approx(3.03, abs=0.01) and above == pytest.approx(2.57, abs=0.01)
+
+
+@pytest.mark.parametrize("mean, sigma, reach", [(1.0, 0.0, 31.5), (1.0, -5.0, 31.5), ("one", 5.0, 31.5),
+                                                (float("nan"), 5.0, 31.5), (1.0, 5.0, None)])
+def test_garbled_coverage_fails(mean, sigma, reach):
+    with pytest.raises(SizingError):
+        coverage(mean, sigma, reach)
+
+
+def test_six_bits_reach_four_sigma_and_five_do_not():
+    from rangetrim.cells import DAC8
+
+    lever = levers(DAC8)
+    assert lever["fewest"] == 6 == DAC8.offset.bits
+    assert min(lever["coverage"][6]) >= 4 > min(lever["coverage"][5])
+    assert lever["area"][6] > lever["area"][5]
 
 
 @pytest.mark.parametrize("order", [("tt", "ss_hot"), ("ss_hot", "tt")])
@@ -71,12 +128,13 @@ def test_garbled_result_fails(text):
 
 
 LINE = ("ratio tt: c2_code0_pct=-1.5, c2_code31_pct=2.5, c2_unreduced_pct=-0.2, c1_c2_split_uv=3e1, "
-        "sh_pedestal_uv=-350, sr_pedestal_uv=-1100")
+        "sh_pedestal_uv=-350, sr_pedestal_uv=-1100, carry_code0_lsb=2.5, carry_code31_lsb=-3.1")
 
 
 def test_result_line_read():
     found = parse(LINE, "tt")
     assert found["c1_c2_split_uv"] == 30 and found["sr_pedestal_uv"] == -1100
+    assert found["carry_code31_lsb"] == -3.1
 
 
 def reduced(unreduced_pct, sh_uv, sr_uv, span=0.16):
@@ -110,7 +168,7 @@ def test_extracted_range_against_hand():
     """The ratio bench on the extracted tile at tt, against the drawn capacitors: the range of the ratio array
     agrees within 25 % (the hand leaves out fringe and switches), and code 0 lies within 3 % of C1 of the hand."""
     from rangetrim.cells import DAC8
-    from rangetrim.sizing.dac import measure
+    from rangetrim.sizing.dac import CARRY_GAIN, measure
     from rangetrim.spice import corners
 
     estimate = hand(DAC8, corners()["tt"])
@@ -122,6 +180,9 @@ def test_extracted_range_against_hand():
     # the deck's reduction against the same from its plain reading and the two pedestals
     assert found["c2_code0_pct"] == pytest.approx(
         reduced(found["c2_unreduced_pct"], found["sh_pedestal_uv"], found["sr_pedestal_uv"]), abs=0.01)
+    # the carry error against the node, across the ratio range, within 10 % of -(2^9 - 16) / 4 LSB per unit of it
+    slope = (found["carry_code31_lsb"] - found["carry_code0_lsb"]) / (found["c2_code31_pct"] - found["c2_code0_pct"])
+    assert slope == pytest.approx(-CARRY_GAIN, rel=0.1)
 
 
 def test_committed_ratio_deck_is_the_generated_one():
@@ -136,4 +197,4 @@ def test_ratio_deck_takes_its_transient_settings_from_one_place():
 
     text = deck()
     assert simulation.options_line() in text.splitlines()
-    assert text.count(f"tran {simulation.STEP} ") == 2
+    assert text.count(f"tran {simulation.STEP} ") == 4

@@ -80,8 +80,8 @@ def test_drawn_capacitance_from_area_and_perimeter(layout):
     (c1, n1), (c2, n2) = (_drawn_capacitance(cell, net) for net in ("C1", "C2"))
     assert n1 == n2 == MIM_PAIR.rows * MIM_PAIR.cols // 2
     assert c1 == pytest.approx(2.0, rel=0.002)
-    # C2 is drawn smaller, for the trim arrays on its node: (10.47 + 0.15)^2 / (11.03 + 0.15)^2
-    assert c2 / c1 == pytest.approx((10.62 / 11.18) ** 2, rel=1e-6)
+    # C2 is drawn smaller, for the trim arrays on its node: (10.08 + 0.15)^2 / (11.03 + 0.15)^2
+    assert c2 / c1 == pytest.approx((10.23 / 11.18) ** 2, rel=1e-6)
     assert MIM_PAIR.capacitance() * 1e12 == pytest.approx(c1, rel=1e-6)
     assert MIM_PAIR.capacitance(net="C2") * 1e12 == pytest.approx(c2, rel=1e-6)
 

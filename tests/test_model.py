@@ -81,9 +81,10 @@ def test_bad_codes_fail():
     for code in (256, -1, 1.5):
         with pytest.raises(ModelError):
             loop.level(code)
-    for code in (32, -32, 0.5):
+    for code in (64, -64, 0.5):
         with pytest.raises(ModelError):
             loop.out(0, code)
+    assert Loop(ratio=0.5, step=1e-4).out(0, 63) > Loop(ratio=0.5, step=1e-4).out(0, -63)
     for code in (32, -1):
         with pytest.raises(ModelError):
             loop.at(code)

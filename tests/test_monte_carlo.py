@@ -5,6 +5,7 @@ import pytest
 
 from rangetrim.benches import monte_carlo
 from rangetrim.benches.monte_carlo import MonteCarloError, collect, summary
+from rangetrim.cells import MIM_PAIR
 from rangetrim.model import Loop
 from rangetrim.spice import corners
 
@@ -117,7 +118,7 @@ def test_a_sample_without_its_fitted_loop_fails(tmp_path):
 def test_ratio_sigma_by_hand():
     """Eight units a side, 4.7e-3 over the square root of the unit area, a (1 - a) = 1/4."""
     unit = 4.7e-3 / math.sqrt(8)
-    expected = 0.25 * math.hypot(unit / (11.03 + 0.15), unit / (10.47 + 0.15))
+    expected = 0.25 * math.hypot(unit / (MIM_PAIR.unit + 0.15), unit / (MIM_PAIR.unit2 + 0.15))
     assert monte_carlo.ratio_sigma(corners()["tt"]) == pytest.approx(expected, rel=1e-9)
 
 

@@ -50,6 +50,9 @@ def test_the_bench_start_converges_on_the_sample(sample):
 
 
 @pytest.mark.simulates
+@pytest.mark.xfail(strict=True, reason="listed miss: with the six-bit offset array and C2 at 10.08 um the direct start "
+                   "converges on sample 68 with KLU too (and on 86, where make mc also found the overflow), so this "
+                   "test no longer shows that the start it guards is needed")
 def test_the_direct_start_still_overflows_on_the_sample(sample):
     """Without the start the sample must still stop on the resistor's model, or the test above proves nothing. It
     stops there with the KLU solver at which make mc found it, while with the SPARSE solver of the kept setting

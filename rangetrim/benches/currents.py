@@ -9,6 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from ..cells import BUFFER, CONTROL
+from ..model import OFFSET_BITS, RATIO_BITS
 from ..records import parsed
 from ..simulation import options_line, tran
 from ..spice import SimulationError, eng, net_of, raw, signoff_sim
@@ -28,7 +29,8 @@ TARGET, LIMIT = 26.0, 30.0
 CONTROL_SHARE = (0.85, 1.75)
 PARTS = ("bias", "buffer", "control", "rest", "tile")
 RUNS = {"frame": ("supply_ua",), "control": ("supply_ua", "cvf_ua", "switched_pf"), "follower": ("supply_ua",)}
-CONTROL_INPUTS = {"CLK", "DIN", "SYNC", "CONV", *(f"RTRIM{k}" for k in range(5)), *(f"OTRIM{k}" for k in range(6))}
+CONTROL_INPUTS = {"CLK", "DIN", "SYNC", "CONV", *(f"RTRIM{k}" for k in range(RATIO_BITS)),
+                  *(f"OTRIM{k}" for k in range(OFFSET_BITS + 1))}
 SUPPLIES = {"VDD", "VSS"}
 SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -103,8 +105,8 @@ def control_deck(header, netlist, ports, saved):
              f"vclk clk 0 pulse(0 {{vdd}} 0 1n 1n {eng(PERIOD / 2 - 1e-9)} {eng(PERIOD)})"]
     for index, name in enumerate(("din", "sync", "conv")):
         lines.append(f"v{name} {name} 0 {pwl([clock[index] for clock in clocks])}")
-    lines += [f"vr{k} rtrim{k} 0 {level((frame.RTRIM >> k) & 1)}" for k in range(5)]
-    lines += [f"vo{k} otrim{k} 0 {level((frame.OTRIM >> k) & 1)}" for k in range(6)]
+    lines += [f"vr{k} rtrim{k} 0 {level((frame.RTRIM >> k) & 1)}" for k in range(RATIO_BITS)]
+    lines += [f"vo{k} otrim{k} 0 {level((frame.OTRIM >> k) & 1)}" for k in range(OFFSET_BITS + 1)]
     lines += ["x1 " + " ".join(nodes.get(port.upper(), port.lower()) for port in ports) + f" {CONTROL.name}",
               options_line(), ".control", tran(frame.END), "write result.raw i(vdd) " + " ".join(saved), ".endc",
               ".end", ""]

@@ -11,7 +11,8 @@ import sys
 import traceback
 
 from .. import calibrate, fit, linearity, simulation
-from ..model import SPAN, ModelError
+from ..model import OFFSET_BITS, RATIO_BITS, SPAN, ModelError
+from ..sizing import trims
 from ..sizing.dac import mim_values, unit
 from ..spice import RUSAGE, Session, SimulationError, corners, eng, net_of, passives, rusage, values
 from ..stimulus import PERIOD, VREFH, VREFL, edges, sources, words
@@ -134,8 +135,8 @@ KINDS = {"dac": (WIDTH, CHECK_WORDS), "carry": (WIDTH, CARRY_WORDS), "dac10": (1
 
 
 def otrim_bits(code):
-    """OTRIM[5:0] of a signed offset code: the magnitude, and bit 5 for the sign."""
-    return abs(code) | (32 if code < 0 else 0)
+    """OTRIM of a signed offset code: the magnitude, and bit OFFSET_BITS for the sign."""
+    return abs(code) | (2 ** OFFSET_BITS if code < 0 else 0)
 
 
 def deck(corner, header, netlist, width=WIDTH):
@@ -155,11 +156,11 @@ def driven(name, values, vdd, delay=0.0):
 def analysis(words_of, temp, vdd, ratio_code, offset_code=None):
     """Commands of one transient at temp: the ratio code, the offset code of every clock, the serial inputs, then
     the run and its measures. The offset code changes at the start of a clock, after OUT was read."""
-    commands = [f"alter vr{k} dc={vdd if (ratio_code >> k) & 1 else 0}" for k in range(5)]
+    commands = [f"alter vr{k} dc={vdd if (ratio_code >> k) & 1 else 0}" for k in range(RATIO_BITS)]
     clocks = words_of.clocks()
     offsets = words_of.offsets() if offset_code is None else [offset_code] * len(clocks)
     commands += [driven(f"vo{k}", [(otrim_bits(code) >> k) & 1 for code in offsets], vdd, PERIOD / 2)
-                 for k in range(6)]
+                 for k in range(OFFSET_BITS + 1)]
     commands += [driven(f"v{name}", [clock[index] for clock in clocks], vdd)
                  for index, name in enumerate(("din", "sync", "conv"))]
     commands += [f"option temp={temp}", simulation.tran(words_of.stop()), *words_of.measures().values()]
@@ -186,7 +187,7 @@ def capacitors(text, corner):
     """{c1, ratio, offset} in F: C1 and each bit of both trims, from the MIM units of the netlist at the corner's
     passives, with or without wire resistance."""
     ca, dw = mim_values(passives(corner)[1])
-    found = {"c1": 0.0, "ratio": [0.0] * 5, "offset": [0.0] * 5}
+    found = {"c1": 0.0, "ratio": [0.0] * RATIO_BITS, "offset": [0.0] * OFFSET_BITS}
     pattern = re.compile(r"^\S+\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\s+(.*)$", re.M | re.I)
     for first, second, rest in pattern.findall(re.sub(r"\n\+", " ", text)):
         options = dict(word.split("=", 1) for word in rest.split() if "=" in word)
@@ -196,15 +197,16 @@ def capacitors(text, corner):
         nets = {net_of(first).lower(), net_of(second).lower()}
         if "c1" in nets:
             found["c1"] += value
-        for k in range(5):
+        for k in range(RATIO_BITS):
             if f"rt{k}" in nets:
                 found["ratio"][k] += value
+        for k in range(OFFSET_BITS):
             if f"ob{k}" in nets:
                 found["offset"][k] += value
     if not found["c1"] or not all(found["ratio"]) or not all(found["offset"]):
         raise BenchError("the netlist lacks C1 or a bit of a trim array")
-    # the offset bits are binary, so the unit is the array over 31
-    found["unit"] = sum(found["offset"]) / 31
+    # the offset bits are binary, so the unit is the array over its largest code
+    found["unit"] = sum(found["offset"]) / (2 ** OFFSET_BITS - 1)
     return found
 
 
@@ -291,8 +293,14 @@ def run(kind, folder, header, netlist, corner, temp, vdd):
     text = pathlib.Path(netlist).read_text()
     caps = capacitors(text, corners()[corner])
     width, checking = KINDS[kind]
-    # the test program holds the ratio bits of the extracted arrays at tt
-    program = calibrate.Program(calibrate.ratio_bits(capacitors(text, corners()["tt"])), width)
+    # the test program holds the ratio bits as measured on the extracted array at tt, units, wiring and switches,
+    # over the offset unit of the extracted tile at tt
+    try:
+        bits = trims.load()
+    except trims.TrimError as error:
+        raise BenchError(str(error)) from None
+    tt = capacitors(text, corners()["tt"])
+    program = calibrate.Program(calibrate.ratio_bits({"ratio": bits, "unit": tt["unit"]}), width)
     with Session(deck(corner, header, netlist, width), folder) as session:
         chosen, ratio, offset, found, reads = tester(session, program, vdd)
         checked = transient(session, checking, temp, vdd, ratio.code, offset.code)

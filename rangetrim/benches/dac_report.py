@@ -147,6 +147,14 @@ CALIBRATION_HEADER = ["corner", "carry at code 16", "offset step", "first code",
                       "trim at end"]
 
 
+def least_room(runs, names):
+    """(corner, codes) of the kept ratio code nearest an end of its range."""
+    room = {name: min(runs[name][0]["ratio_code"], calibrate.RATIO_END - runs[name][0]["ratio_code"])
+            for name in names}
+    corner = min(room, key=room.get)
+    return corner, room[corner]
+
+
 def largest_miss(runs, names):
     """(corner, miss) of the verified carry against the predicted one, largest in magnitude."""
     misses = {name: runs[name][0]["carry_lsb"] - runs[name][0]["carry_predicted_lsb"] for name in names}
@@ -169,17 +177,18 @@ def report(dac, carry, dac10, command):
         "ratio code 16 it converts words 0, 127 and 128 at offset code -8 and word 0 at offset code +8. The step "
         "from 127 to 128, in LSB of the line through OUT of words 0 and 128, gives the carry error at code 16, and "
         "the two reads of word 0 give the offset step and the offset code at which OUT meets VREFL. The test "
-        "program holds the capacitance of each ratio bit in units of the offset unit, from the MIM units of the "
-        "extracted arrays at tt, and scales it by the offset step measured on the part, which gives the carry "
+        "program holds the capacitance of each ratio bit in units of the offset unit, each bit as measured on the "
+        "extracted ratio array at tt with its units, its wiring and its switch (rangetrim/sizing/tables/"
+        "ratio_bits.json) over the MIM unit of the offset array of the extracted tile at tt, and scales it by the offset step measured on the part, which gives the carry "
         "error predicted at every ratio code, and the code whose predicted carry lies nearest zero is chosen. The "
         "offset estimate at that code is rounded, and word 0 is converted once more at the chosen ratio code and "
         "at the offset neighbour on the side of the residue. Of the rounded code and its neighbour the one whose "
         "OUT of word 0 lies nearer VREFL is kept, OUT at the rounded code being taken from the neighbour's read "
         "and the measured step. Where the chosen ratio code is not 16, words 127 and 128 are converted again "
         "beside that word 0, and the carry error measured there, with the predicted move to either neighbour, "
-        "decides whether the code moves by one. The ratio switches add capacitance to the C2 node beside their "
-        "MIM units, which the prediction leaves out, so the prediction misses more the further it reaches from "
-        "code 16.",
+        "decides whether the code moves by one. The bits are measured at tt, and at other passives and "
+        "temperatures the switches' part of each bit does not follow the MIM units, so the prediction can miss "
+        "more the further it reaches from code 16.",
         "",
         "The tile then converts words 255, 127, 128 and 0 back to back at the corner's temperature and the chosen "
         "codes, and holds word 0 for four clocks. C2 is read at the end of every P2 of words 255 and 0 and C1 "
@@ -208,6 +217,9 @@ def report(dac, carry, dac10, command):
               f"less 1 LSB. The largest miss between the two is {miss:+.3f} LSB at {corner}"
               + (", within 0.1 LSB." if abs(miss) <= 0.1 else ", past 0.1 LSB.")
               + " trim at end is set when a kept code lies at the end of its range.", ""]
+    corner, room = least_room(dac, names)
+    lines += [f"The kept ratio code lies {room:.0f} codes or more from an end of its range, 0 to "
+              f"{calibrate.RATIO_END}, the fewest at {corner}.", ""]
 
     lines += ["Figures", "-------", ""]
     rows = []

@@ -5,18 +5,23 @@ import math
 import pathlib
 
 from .. import simulation
+from ..model import OFFSET_BITS, RATIO_BITS
 from ..spice import corners, eng, header, waves
 from ..stimulus import CLOCKS, EDGE, PERIOD, bits, inputs, level, pwl
 
 VDD = 1.8
-PROBES = ["P1", "P2", "SHE", "SLE", "SSE", "SRE", "SPE", "SDE"] + [f"OEN{k}" for k in range(5)]
+PROBES = ["P1", "P2", "SHE", "SLE", "SSE", "SRE", "SPE", "SDE"] + [f"OEN{k}" for k in range(OFFSET_BITS)]
+
+
+# a negative offset code whose magnitude sets bits 0, 2 and 5, so that the top bit moves too
+OTRIM = 1 << OFFSET_BITS | 0b100101
 
 
 class LogicError(ValueError):
     """A waveform that cannot be judged: empty, of unequal length, not finite, or with time not rising."""
 
 
-def deck(control, corner, codes, otrim=0b100101, rtrim=0b01010, width=8):
+def deck(control, corner, codes, otrim=OTRIM, rtrim=0b01010, width=8):
     clocks = inputs(codes, width)
     lines = [f"* control frames at {corner['name']}", header(corner), control.spice()]
     ports = control.ports()
@@ -27,8 +32,8 @@ def deck(control, corner, codes, otrim=0b100101, rtrim=0b01010, width=8):
     lines.append(f"VCLK clk 0 pulse(0 {{vdd}} 0 {eng(EDGE)} {eng(EDGE)} {eng(PERIOD / 2 - EDGE)} {eng(PERIOD)})")
     for index, name in enumerate(("din", "sync", "conv")):
         lines.append(f"V{name.upper()} {name} 0 {pwl([clock[index] for clock in clocks])}")
-    lines += [f"VRTRIM{k} rtrim{k} 0 {level((rtrim >> k) & 1)}" for k in range(5)]
-    lines += [f"VOTRIM{k} otrim{k} 0 {level((otrim >> k) & 1)}" for k in range(6)]
+    lines += [f"VRTRIM{k} rtrim{k} 0 {level((rtrim >> k) & 1)}" for k in range(RATIO_BITS)]
+    lines += [f"VOTRIM{k} otrim{k} 0 {level((otrim >> k) & 1)}" for k in range(OFFSET_BITS + 1)]
     stop = len(clocks) * PERIOD
     saved = " ".join(f"v(x1.{name.lower()})" if name in ("P1", "P2") else f"v({name.lower()})" for name in PROBES)
     lines += [simulation.options_line(), ".control", simulation.tran(stop), f"write result.raw {saved}", ".endc",
@@ -89,7 +94,7 @@ def clock_of(t):
     return int(t // PERIOD)
 
 
-def judge(wave, codes, otrim=0b100101, width=8):
+def judge(wave, codes, otrim=OTRIM, width=8):
     """Findings (empty when the frames are right) and figures of a run over the given codes."""
     time = wave["time"]
     spans = {name: intervals(time, wave[name]) for name in PROBES}
@@ -127,10 +132,10 @@ def judge(wave, codes, otrim=0b100101, width=8):
         probe = [(t, v) for t, v in zip(time, wave["SDE"]) if start + PERIOD / 2 <= t <= stop]
         if not probe or any(v < VDD / 2 for _, v in probe):
             findings.append(f"code {code}: SD is not closed through the hold")
-        for k in range(5):
+        for k in range(OFFSET_BITS):
             held = [v for t, v in zip(time, wave[f"OEN{k}"]) if start + PERIOD / 2 <= t <= stop]
             rest = [v for t, v in zip(time, wave[f"OEN{k}"]) if first * PERIOD + PERIOD / 2 <= t <= start]
-            sign, moves = (otrim >> 5) & 1, (otrim >> k) & 1
+            sign, moves = (otrim >> OFFSET_BITS) & 1, (otrim >> k) & 1
             for label, levels, want in (("rest", rest, sign), ("hold", held, sign ^ moves)):
                 if not levels or any((v > VDD / 2) != bool(want) for v in levels):
                     findings.append(f"code {code}: offset bit {k} is not on {'VREFH' if want else 'VREFL'} at {label}")

@@ -13,11 +13,12 @@ import numpy as np
 
 from .. import linearity
 from ..cells import BUFFER, DAC8
+from ..calibrate import OFFSET_END, RATIO_END
 from ..model import Loop
 from ..records import list_table, number
 from ..sizing import gmid
 from ..sizing.buffer import currents
-from ..sizing.dac import mim_values
+from ..sizing.dac import coverage, mim_values
 from ..spice import ROOT, commit, corners, passives
 from .dac import LSB, RECORD
 from .dac_report import ReportError, limit, rules
@@ -31,7 +32,6 @@ TRIMMED = ("dnl_lsb", "carry_dnl_lsb", "inl_lsb", "offset_lsb")
 UNTRIMMED = {"dnl_untrimmed_lsb": "dnl_lsb", "inl_untrimmed_lsb": "inl_lsb", "offset_untrimmed_lsb": "offset_lsb"}
 PRINTED = ("dnl_lsb", "carry_dnl_lsb", "inl_lsb", "offset_lsb", "dnl_untrimmed_lsb", "offset_untrimmed_lsb",
            "carry_lsb", "carry_predicted_lsb", "ratio_code", "offset_code", "trim_at_end")
-RATIO_END, OFFSET_END = 31, 31
 # the step of an offset unit alone leaves a trimmed offset uniform over one step, 0.5 / sqrt(12) LSB
 STEP_SIGMA = 0.5 / math.sqrt(12)
 # threshold mismatch of the kit's 1.8 V devices in V um, sw_mm_vth0 of models_global.spice
@@ -248,6 +248,12 @@ def report(samples, failures, command, simulated):
         f"{largest * 0.5:.1f} LSB against the range of {OFFSET_END * 0.5:.1f} LSB.",
         "",
     ]
+    untrimmed = summary({index: figures["offset_untrimmed_lsb"] for index, figures in samples.items()})
+    below, above = coverage(untrimmed["mean"], untrimmed["sigma"], OFFSET_END * 0.5)
+    lines += [f"The untrimmed offset has a mean of {untrimmed['mean']:+.3f} LSB and a sigma of "
+              f"{untrimmed['sigma']:.3f} LSB over the samples, so the offset trim of plus or minus "
+              f"{OFFSET_END * 0.5:.1f} LSB covers {below:.2f} sigma below the mean and {above:.2f} sigma above it.",
+              ""]
 
     spread = summary({index: figures["ratio"] for index, figures in samples.items()})["sigma"]
     hand_ratio = ratio_sigma(tt)

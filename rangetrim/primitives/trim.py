@@ -28,8 +28,9 @@ CELL_GAP = rule("psd.1")
 
 # the calibration's ceiling on one step of the ratio trim, 0.25 % of C2
 STEP_LIMIT = 0.0025 * 2e-12
-# counts of the ratio array, from choose_counts on its extracted levels at tt
-RATIO_UNITS = (1, 2, 4, 9, 18)
+# counts of the ratio array: binary, so that every code step is one unit (units of 1, 2, 4, 9 and 18 made the
+# steps at codes 8, 16 and 24 two units high, 0.33 LSB of carry at tt)
+RATIO_UNITS = (1, 2, 4, 8, 16)
 
 # tt values of the kit's rescap files and m3_dw, for cap_mim_m3_1
 CA = 2.0e-15
@@ -334,19 +335,27 @@ class TrimArray(Primitive):
 
     def pitch(self, right):
         """Unit pitch that spreads the row under the bank up to right, never below the rules' own."""
-        n = sum(self.units)
-        least = self.unit + (rule("capm.2a") if self.kind == "ratio" else UNRELATED + rule("capm.3"))
-        if n == 1:
-            return up(least)
-        spread = math.floor(round((right - self.unit) / (n - 1) / GRID, 6)) * GRID
-        return round(max(up(least), spread), 3)
+        step = up(self.unit + rule("capm.2a"))
+        if sum(self.units) == 1:
+            return step
+        while self.blocks(round(step + GRID, 3))[-1][2] <= right + 1e-9:
+            step = round(step + GRID, 3)
+        return step
+
+    def between(self, step):
+        """Room added between the last unit of a bit and the first of the next. The offset array's bits have
+        bottom plates of their own, so a unit keeps capm.11 from the next bit's met3 plate, which reaches capm.3
+        past its units; the units of one bit share their plate and keep capm.2a."""
+        if self.kind == "ratio":
+            return 0.0
+        return max(0.0, up(UNRELATED + rule("capm.3") - (step - self.unit)))
 
     def blocks(self, step):
         """(bit, x of its first unit, x past its last unit) with bit 0 at the left."""
-        found, first = [], 0
+        found, x = [], 0.0
         for k, n in enumerate(self.units):
-            found.append((k, round(first * step, 3), round((first + n - 1) * step + self.unit, 3)))
-            first += n
+            found.append((k, round(x, 3), round(x + (n - 1) * step + self.unit, 3)))
+            x = round(x + n * step + self.between(step), 3)
         return found
 
     def sketch(self):

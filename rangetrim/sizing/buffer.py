@@ -7,14 +7,15 @@ import re
 import textwrap
 
 from ..cells import BUFFER
+from ..model import OFFSET_BITS
 from ..spice import ROOT, SimulationError, commit, corners, models, passives
 from . import gmid
 
 VDD = 1.8
 IBIAS = 1e-6
 WINDOW = (0.25, 0.41)
-# the offset trim moves the held node by up to 15.5 steps of 0.5 LSB at 8 bits
-OFFSET_RANGE = 15.5 * 0.5 * 0.16 / 256
+# the offset trim moves the held node by up to 2 ** OFFSET_BITS - 1 steps of 0.5 LSB at 8 bits
+OFFSET_RANGE = (2 ** OFFSET_BITS - 1) * 0.5 * 0.16 / 256
 LOAD = 2e-12
 LEAST_UGF = 5e6
 LARGEST_CC = 0.9e-12

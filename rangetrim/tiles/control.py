@@ -9,12 +9,15 @@ from ..primitives.logic import fitted
 from ..primitives.ring import GuardRing
 from ..primitives.tracks import PITCH
 from ..route import DROP, Channel, End, edge_terminals
+from ..model import OFFSET_BITS, RATIO_BITS
 from ..tech import DBU, RuleError, nm, rule
 
-INPUTS = ["CLK", "DIN", "SYNC", "CONV"] + [f"RTRIM{k}" for k in range(5)] + [f"OTRIM{k}" for k in range(6)]
+INPUTS = (["CLK", "DIN", "SYNC", "CONV"] + [f"RTRIM{k}" for k in range(RATIO_BITS)]
+          + [f"OTRIM{k}" for k in range(OFFSET_BITS + 1)])
 SWITCHES = ["SH", "SL", "SS", "SR", "SP", "SD"]
 OUTPUTS = ([f"{name}{suffix}" for name in SWITCHES for suffix in ("E", "B")]
-           + [f"{stem}{k}" for stem in ("REN", "RENB", "OEN", "OENB") for k in range(5)])
+           + [f"{stem}{k}" for stem in ("REN", "RENB") for k in range(RATIO_BITS)]
+           + [f"{stem}{k}" for stem in ("OEN", "OENB") for k in range(OFFSET_BITS)])
 # ring to row: room for the psdm of the PMOS at the ends and for the n-well above
 ROW_END = 0.6
 TOP_GAP = 0.3
@@ -101,19 +104,20 @@ class Control(Primitive):
             add(f"{name}T", slow, f"{name}A", f"{name}F")
 
         # ratio trim, static
-        for k in range(5):
+        for k in range(RATIO_BITS):
             add(f"R{k}I", inv, f"RTRIM{k}", f"RENB{k}")
             add(f"R{k}J", inv, f"RENB{k}", f"REN{k}")
 
         # offset plates: bit k rests on the sign's plate and moves while HOLD if OTRIMk is set
-        add("OXA", nand, "OTRIM5", "HOLD", "OXA")
-        add("OXB", nand, "OTRIM5", "OXA", "OXB")
+        sign = f"OTRIM{OFFSET_BITS}"
+        add("OXA", nand, sign, "HOLD", "OXA")
+        add("OXB", nand, sign, "OXA", "OXB")
         add("OXC", nand, "HOLD", "OXA", "OXC")
         add("OXD", nand, "OXB", "OXC", "MOVE")
-        for k in range(5):
+        for k in range(OFFSET_BITS):
             add(f"O{k}I", inv, f"OTRIM{k}", f"OTRIMB{k}")
             add(f"O{k}A", nand, f"OTRIM{k}", "MOVE", f"OSET{k}")
-            add(f"O{k}B", nand, f"OTRIMB{k}", "OTRIM5", f"OKEEP{k}")
+            add(f"O{k}B", nand, f"OTRIMB{k}", sign, f"OKEEP{k}")
             add(f"O{k}C", nand, f"OSET{k}", f"OKEEP{k}", f"OEN{k}")
             add(f"O{k}D", inv, f"OEN{k}", f"OENB{k}")
         return found

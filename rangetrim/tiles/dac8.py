@@ -6,6 +6,7 @@ from ..draw import layer, ports, rect
 from ..primitives.base import Assembly
 from ..route import PITCH, Channel, End, cut, edge_terminals
 from ..tech import DBU, RuleError, nm
+from ..model import OFFSET_BITS, RATIO_BITS
 from .control import INPUTS
 
 # risers of the supplies beside the middle row, and the pins left of them
@@ -19,7 +20,7 @@ RISER_GAP = 1.6
 LEAD = 0.6
 SHIFTS = 40
 PORTS = ["VDD", "VSS", "VREFL", "VREFH", "IBIAS", "CLK", "DIN", "SYNC", "CONV"] + \
-        [f"RTRIM{k}" for k in range(5)] + [f"OTRIM{k}" for k in range(6)] + ["OUT"]
+        [f"RTRIM{k}" for k in range(RATIO_BITS)] + [f"OTRIM{k}" for k in range(OFFSET_BITS + 1)] + ["OUT"]
 ANALOG_PINS = ["VREFL", "VREFH", "IBIAS", "OUT", "VDD", "VSS"]
 
 

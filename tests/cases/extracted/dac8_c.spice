@@ -13,5 +13,6 @@ X10 c2 ob1 sky130_fd_pr__cap_mim_m3_1 l=1.245 w=1.245
 X11 c2 ob2 sky130_fd_pr__cap_mim_m3_1 l=1.245 w=1.245
 X12 c2 ob3 sky130_fd_pr__cap_mim_m3_1 l=1.245 w=1.245
 X13 c2 ob4 sky130_fd_pr__cap_mim_m3_1 l=1.245 w=1.245
+X14 c2 ob5 sky130_fd_pr__cap_mim_m3_1 l=1.245 w=1.245
 Cw0 c1 c2 1.2f
 .ends

@@ -13,6 +13,7 @@ X10 c2__a_5219_18838t44 ob1__a_44374_20169t19 sky130_fd_pr__cap_mim_m3_1 l=1.245
 X11 c2 ob2 sky130_fd_pr__cap_mim_m3_1 l=1.245 w=1.245
 X12 c2__a_5219_18838t45 ob3__a_44374_20169t3 sky130_fd_pr__cap_mim_m3_1 l=1.245 w=1.245
 X13 c2__a_5219_18838t46 ob4__a_44374_20169t4 sky130_fd_pr__cap_mim_m3_1 l=1.245 w=1.245
+X14 c2__a_5219_18838t47 ob5__a_47594_20169t5 sky130_fd_pr__cap_mim_m3_1 l=1.245 w=1.245
 Rw0 c1 c1__a_999_18838t0 12.5
 Rw1 c2 c2__a_5219_18838t33 239.01
 Cw0 c1__a_999_18838t0 c2__a_5219_18838t33 1.2f

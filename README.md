@@ -47,7 +47,9 @@ both runs to pass at one commit.
 | doc/ | the sizing tables, the buffer's input window, the capacitor budget, the conversion run, the linearity after trim, the Monte Carlo, the simulator study, the sign-off with wire resistance, the cells and the design review |
 
 After a change to a generator, `make refresh` copies the rebuilt netlists and abstracts into views/.
-`make tables` regenerates the gm/ID tables, `make sizing` the sizing documents and the capacitor budget,
+`make tables` regenerates the gm/ID tables, `make sizing` the sizing documents, the capacitor budget and
+the capacitance of each ratio bit on the extracted array at tt that the tester's program holds
+(rangetrim/sizing/tables/ratio_bits.json),
 `make window` the window document, `make convert` the conversion run of a few codes on the extracted
 tile, `make settle` the settling time of codes 1, 16, 85, 128 and 255 at every corner (doc/dac_settle.rst),
 `make linearity` the dac, carry and dac10 benches at every corner (doc/dac_linearity.rst) with the record
