@@ -342,6 +342,13 @@ it concerns is built, and says "not built yet" before that.
        to two cores, .ci/run took 4966 s of wall time and 162 core-minutes, 67 tile runs of 6.16
        million iterations in 154 core-minutes (1.50 ms an iteration). That is over both the 60
        minutes and the 110 core-minutes allowed, before the noise, ktc, FFT and injection benches.
+       With six offset bits and 466 transistors (R14, commit e68cdd6) a dac run takes 84,712 to
+       110,922 iterations, about 20,000 more where the tester converts words 127 and 128 again
+       (tt, ss_hot, ff_cold, ff_hot, sf_cold and 6 of the 40 samples). On a clean clone of that
+       commit with an empty HOME, pinned to two cores while the other six cores ran ``make mc``,
+       .ci/run took 5369 s of wall time and 168.9 core-minutes, 67 tile runs of 6.45 million
+       iterations in 157.6 core-minutes (1.47 ms an iteration), signoff now running one process a
+       core. It is still over both limits.
    * - R7
      - serious
      - A trnoise source sets a breakpoint at every sample and filters the noise by its linear
@@ -473,7 +480,10 @@ it concerns is built, and says "not built yet" before that.
      - ``tests/test_start.py``, which runs the first operating point of sample 68 on the extracted tile
        with the bench's start and without it (without it at the KLU solver, since with the SPARSE
        solver of the setting kept since B24 the direct iteration converges on this sample), and
-       ``tests/test_monte_carlo.py::test_a_sample_whose_bench_stopped_is_a_failure``.
+       ``tests/test_monte_carlo.py::test_a_sample_whose_bench_stopped_is_a_failure``. With the six-bit
+       offset array (commit e68cdd6) the direct start converges on samples 68 and 86 with KLU too,
+       so the test without the start is a listed miss (strict xfail): it no longer shows that the
+       start is needed, while the start itself is kept.
    * - B24
      - moderate
      - The kept simulator setting (KLU, 5 ns step cap) put the OUT carry of words 127 and 128 26.6 uV
@@ -484,6 +494,28 @@ it concerns is built, and says "not built yet" before that.
        116,785, and rejects every cheaper setting on the OUT carry. A dac run at tt takes 86,896
        iterations with it.
      - doc/simulation.rst (``make study`` at commit cf0f0ff) and ``tests/test_study.py``.
+   * - B25
+     - serious
+     - With binary ratio units each bit's switch and top-plate wiring add about 1.4 fF beside its
+       units of 3.0 fF, so the bits weigh 4.6, 7.8, 13.9, 25.9 and 50.0 fF on the extracted array at
+       tt and the trim is not monotonic: the step from code 15 to 16 is -1.3 fF, from 23 to 24
+       +0.04 fF and from 7 to 8 +0.25 fF. With the MIM units alone in the program the prediction
+       missed the verified carry by up to 0.098 LSB (tt). With the bits measured on the array and a
+       move of one code after the second reading, ss_hot kept code 23 with a carry of +0.242 LSB (DNL
+       0.236 LSB, and 0.969 LSB of 10 bits in the dac10 bench), since neither neighbour moved the
+       carry toward zero while code 25 lay near -0.05 LSB. Both were runs of ``signoff sim
+       signoff/dac8.toml dac carry dac10 --corner tt,ss_hot,ff_cold`` with C2 at 10.09 um, on working
+       trees between commits 04b6922 and e68cdd6.
+     - ``python -m rangetrim.sizing.trims`` (``make sizing``) measures each bit on the extracted
+       array by an AC probe of C2 at every code and writes rangetrim/sizing/tables/ratio_bits.json,
+       which the program holds, and the move after the second reading takes the code whose
+       corrected carry lies nearest zero over every code. The array stays non-monotonic; ratio
+       switches sized with their bits would give binary weights and are not built.
+     - ``tests/test_trim.py::test_ratio_steps_on_the_extracted_array`` is a listed miss (strict
+       xfail) on the negative step; ``test_ratio_bits_on_the_extracted_array`` holds the committed
+       bits to the drawn array within 1 % and the step from 15 to 16 to the unit and switch parts;
+       ``tests/test_calibrate.py::test_recheck_moves_past_a_code_that_barely_moves_the_carry`` in
+       both directions. doc/dac_linearity.rst (``make linearity`` at commit e68cdd6).
    * - R12
      - serious
      - The calibration chose both codes from C2 at every P2 and C1 before every share, which no
@@ -511,6 +543,23 @@ it concerns is built, and says "not built yet" before that.
        doc/monte_carlo.rst (``make mc SAMPLES=200`` at commit d56b614): the trimmed offset has a
        sigma of 0.153 LSB over 200 samples against the step's own 0.144 LSB, and 0.135 LSB over the
        40 of CI, with -0.242 LSB at worst there. Sample 26 reads -0.132 LSB at offset code -23.
+   * - R14
+     - serious
+     - Over 198 samples the untrimmed offset had a mean of +1.29 LSB and a sigma of 5.54 LSB, and
+       the offset trim of plus or minus 15.5 LSB covered -3.0 to +2.6 sigma, so about 0.4 % of parts
+       could not be trimmed into the offset row. One sample sat on the end code.
+     - A sixth magnitude bit: OTRIM[6:0], plus or minus 31.5 LSB in steps of 0.5 LSB, 5.92 sigma
+       below and 5.46 sigma above the mean of that spread. The other lever, an input pair and load
+       mirror with 2.42 times the gate area, is worked by hand in the sizing code and not drawn.
+       The units of one offset bit share their bottom plate and stand capm.2a apart and the bits
+       capm.11, so the six-bit array is 138.1 um long where one pitch made it 174.6 um. The tile
+       grows from 32,735 um2 (commit 04b6922) to 36,690 um2, against the 20,000 um2 of the area
+       stretch row, and has 466 transistors where it had 438. The buffer's headroom at the top of
+       the window plus the whole range falls to 38 mV at sf_cold (doc/buffer_sizing.rst).
+     - doc/dac_sizing.rst (``make sizing``) prints the coverage, and doc/monte_carlo.rst (``make mc
+       SAMPLES=200`` at commit e68cdd6) @@MC@@ ``tests/test_dac_sizing.py`` (the coverage by hand,
+       six bits reaching 4 sigma and five not, a garbled spread) and ``tests/test_calibrate.py``
+       (estimates beyond plus or minus 63 clamped with trim_at_end).
    * - R15
      - serious
      - signoff extracted rt_dac8 without wire resistance, and the kit's density rules never ran on
@@ -553,11 +602,17 @@ it concerns is built, and says "not built yet" before that.
        unit to the C2 node beside its MIM units, as these two misses put it for each switch that is
        on (B15 found the trim's span 10 % above the units').
        So where the chosen code is not 16 the tester converts words 127 and 128 again there and
-       moves one code when the measured carry and the predicted move say so. The binary ratio
-       units (1, 2, 4, 8 and 16) are not built yet.
-     - doc/dac_linearity.rst (``make linearity`` at commit d56b614): ss_hot moves from code 22 to
-       21 and ff_cold from 11 to 10, and the verified carry lies within 0.078 LSB of the tester's
-       at every corner, the largest DNL being 0.107 LSB (ff_cold). In 10-bit words the miss reaches
+       moves one code when the measured carry and the predicted move say so. The ratio units are
+       now binary (1, 2, 4, 8 and 16), and since each bit's switch adds about 1.4 fF beside its
+       units (B25) the program holds each bit as measured on the extracted array at tt, and the
+       move after the second reading is taken over every code.
+     - doc/dac_linearity.rst (``make linearity`` at commit e68cdd6): the verified carry lies within
+       0.072 LSB of the tester's at every corner (ss_cold), ss_hot moves from code 25 to 26 and tt
+       from 15 to 16, and the largest DNL is 0.108 LSB (ff_cold); in 10-bit words the miss reaches
+       +0.207 LSB of 10 bits (ss_cold). At commit d56b614, with the MIM units alone in the
+       program, ss_hot moved from code 22 to 21 and ff_cold from 11 to 10, and the verified carry
+       lay within 0.078 LSB of the tester's at every corner, the largest DNL being 0.107 LSB
+       (ff_cold). In 10-bit words the miss reaches
        +0.357 LSB of 10 bits at ff_cold, where the carry drifts between 27 C and -40 C. The misses
        before the second reading were measured with ``signoff sim signoff/dac8.toml dac --corner
        ss_hot,ff_cold --at temp=27 --samples 0`` on a working tree between commits 993cafb and
@@ -575,6 +630,22 @@ it concerns is built, and says "not built yet" before that.
      - doc/signoff_rc.rst: 30,806 core seconds (8.6 core-hours) and 4,325 s of wall time on eight
        cores with resistance, against 3,745 core seconds and 518 s with capacitance alone. No run
        timed out.
+   * - R19
+     - serious
+     - The ratio-trim section drew C2 about 8 % below C1. With six offset bits the array is 12.3 %
+       of C1, so C2 drawn that way would leave the node about 6 % high, a carry of about -7.6 LSB
+       at code 16, and every corner clamped to code 0.
+     - C2 is drawn at 10.08 um a unit (1.674 pF). The ratio bench converts words 0, 127 and 128 at
+       ratio codes 0 and 31 at 27 C, and the sizing code puts the code that cancels the carry
+       between them: 26.1 at ss_hot, 6.1 at ff_cold and 15.5 at tt, 4.9 codes or more from each
+       end at every corner. At 10.13 um the codes were 20.2 and 1.3, and each 0.01 um moves them by
+       about 1.3 codes. The carry moves by -1.24 LSB for each % of the node at every corner, as
+       -(2^9 - 16) / 4 by hand.
+     - doc/dac_sizing.rst (``make sizing``), ``tests/test_dac_sizing.py`` (the cancelling code by
+       hand, room just inside and just past three codes, the least room in both orders, a missing
+       or garbled carry, and the carry's slope against the node on the extracted tile at tt within
+       10 % of the hand value). doc/dac_linearity.rst (``make linearity`` at commit e68cdd6): the
+       tester keeps code 26 at ss_hot and 6 at ff_cold, 5 codes or more from each end.
    * - R20
      - moderate
      - A hand value that counts the dummies' share is near zero, while SH and SR leave -353 and

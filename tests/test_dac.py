@@ -225,7 +225,11 @@ def test_case_is_a_whole_run(case):
     assert len(reads) == (5 if case["chosen"]["code"] == 16 else 7)
     for name in dac.CHECK_WORDS.measures():
         assert math.isfinite(case["levels"][name])
-    assert case["figures"]["iterations"] <= 95000
+    # 95,000 iterations for the 99 clocks of a run whose tester keeps code 16, and as many a clock for the 123 of a
+    # run that converts words 127 and 128 again
+    from rangetrim.benches.dac_report import clocks
+
+    assert case["figures"]["iterations"] <= 95000 * clocks("dac", case["chosen"]["code"]) / clocks("dac")
 
 
 def test_refit_of_the_recorded_levels(case):

@@ -185,8 +185,10 @@ def report(dac, carry, dac10, command):
         "at the offset neighbour on the side of the residue. Of the rounded code and its neighbour the one whose "
         "OUT of word 0 lies nearer VREFL is kept, OUT at the rounded code being taken from the neighbour's read "
         "and the measured step. Where the chosen ratio code is not 16, words 127 and 128 are converted again "
-        "beside that word 0, and the carry error measured there, with the predicted move to either neighbour, "
-        "decides whether the code moves by one. The bits are measured at tt, and at other passives and "
+        "beside that word 0, and the carry error measured there, moved by the predicted difference to every other "
+        "code, decides the kept code, which is the one nearest zero. Each bit carries its switch beside its "
+        "binary units, so a code can lie nearer in carry to one two codes away than to its neighbours, and the "
+        "move is taken over every code. The bits are measured at tt, and at other passives and "
         "temperatures the switches' part of each bit does not follow the MIM units, so the prediction can miss "
         "more the further it reaches from code 16.",
         "",
@@ -212,8 +214,8 @@ def report(dac, carry, dac10, command):
     corner, miss = largest_miss(dac, names)
     lines += ["The carry at code 16 and the offset step are the tester's, in LSB of its line through OUT at 27 C. "
               "The first code is the one chosen from the prediction, with the carry error predicted and measured "
-              "there, and the expected carry is the tester's for the kept code, measured or moved by one code from "
-              "the measurement. The verified carry is the step from 127 to 128 on C2 at the corner's temperature, "
+              "there, and the expected carry is the tester's for the kept code: the measured one, moved by the "
+              "predicted difference where the recheck moved the code. The verified carry is the step from 127 to 128 on C2 at the corner's temperature, "
               f"less 1 LSB. The largest miss between the two is {miss:+.3f} LSB at {corner}"
               + (", within 0.1 LSB." if abs(miss) <= 0.1 else ", past 0.1 LSB.")
               + " trim at end is set when a kept code lies at the end of its range.", ""]

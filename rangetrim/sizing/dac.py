@@ -238,10 +238,10 @@ def report(tile, rows, estimates):
         "Do not edit by hand; rerun the generator.",
         "",
         "The C2 node carries the drawn C2, the offset array at every code and the ratio array at its code. "
-        "The drawn C2 is set so that the node lies below C1 at ratio code 0 and above it at code 31 at every "
-        "corner, and so that the ratio codes that cancel the carry at the two ends of the passives at 27 C, "
-        "ss_hot with low capacitance and ff_cold with high, lie about as far from the ends of the range, since the "
-        "small units of both arrays follow the passives more steeply than C1. The extracted columns come from the ratio bench on the extracted rt_dac8, one share of C1 at VREFH "
+        "The drawn C2 is set so that the ratio codes that cancel the carry at the two ends of the passives at "
+        "27 C, ss_hot with low capacitance and ff_cold with high, lie about as far from the ends of the range, "
+        "since the small units of both arrays follow the passives more steeply than C1 (next section). The "
+        "extracted columns come from the ratio bench on the extracted rt_dac8, one share of C1 at VREFH "
         "into C2 at VREFL. Both nodes are read after SH and SR have opened and before SS closes, and C2 again at "
         "the end of the share while SS is still closed, so the sharing ratio a = (C2 after - C2 before) / "
         "(C1 before - C2 before) is free of the pedestals that SH and SR leave, and the node against C1 is "
@@ -306,8 +306,8 @@ def report(tile, rows, estimates):
               f"{below5:.2f} sigma below the mean and {above5:.2f} above it. With {bits}, as drawn, it reaches plus "
               f"or minus {(2 ** bits - 1) * STEP_LSB:g} LSB, {below6:.2f} sigma below and {above6:.2f} above.",
               "",
-              f"The sixth bit costs area alone: the offset array grows from {area[bits - 1]:.0f} to "
-              f"{area[bits]:.0f} um2 as drawn, with two trim switches and five gates of the control more. Its drivers "
+              f"The sixth bit costs area alone: the offset array, with its two trim switches more, grows from "
+              f"{area[bits - 1]:.0f} to {area[bits]:.0f} um2 as drawn, and the control has five gates more. Its drivers "
               "switch only when HOLD changes, so it adds no current that the supply row sees, and the C2 node is "
               "redrawn smaller by the added units, so the share and the buffer's settling do not change.",
               "",
@@ -339,7 +339,11 @@ def main():
     table = corners()
     rows = {name: measure(name) for name in table}
     estimates = {name: hand(DAC8, corner) for name, corner in table.items()}
-    out.write_text(report(DAC8, rows, estimates))
+    try:
+        text = report(DAC8, rows, estimates)
+    except SizingError as error:
+        raise SystemExit(f"sizing: {error}")
+    out.write_text(text)
     print(f"wrote {out}")
 
 

@@ -39,7 +39,7 @@ both runs to pass at one commit.
 
 | path | contents |
 |---|---|
-| rangetrim/ | the package: tech.py (layers and rules), draw.py, lef.py, route.py (channel routing), rings.py (ring continuity), primitives/, tiles/, cells.py, sizing/ (with the gm/ID tables), benches/, spice.py, stimulus.py (the clock, serial inputs, references and trims that the benches and the sizing code apply to the tile), simulation.py (the transient settings of every deck of the tile and the control) |
+| rangetrim/ | the package: tech.py (layers and rules), draw.py, lef.py, route.py (channel routing), rings.py (ring continuity), primitives/, tiles/, cells.py, sizing/ (with the gm/ID tables and the measured ratio bits), benches/, spice.py, stimulus.py (the clock, serial inputs, references and trims that the benches and the sizing code apply to the tile), simulation.py (the transient settings of every deck of the tile and the control) |
 | benches/ | the ngspice decks of the signoff benches (loop, slew and window of rt_buffer, ratio, convert, frame and settle of rt_dac8; the settle and supply rows name the figures of the frame bench) |
 | views/ | the committed SPICE netlists and LEF abstracts, which signoff compares with the rebuilt ones |
 | signoff/ | dac8.toml, the locked specification dac8.limits.toml, and pending |
