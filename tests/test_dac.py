@@ -172,6 +172,18 @@ def test_a_piece_of_another_net_is_not_counted():
         dac.capacitors(text, corners()["tt"])
 
 
+def test_completed_loop_moves_by_the_measured_bits():
+    """With the bits that the program holds, switches included, the node at code 16 lies below that at code 15
+    (B25), so the loop moved from 15 to 16 shares a larger ratio; MIM units alone would move it the other way."""
+    from rangetrim.sizing import trims
+
+    caps = {"c1": 2e-12, "ratio": trims.load(), "unit": 3.9e-15}
+    loop = dac.completed(Loop(ratio=0.5), caps, 15)
+    assert loop.at(16).ratio > loop.ratio
+    units = {"c1": 2e-12, "ratio": [2.645e-15 * count for count in (1, 2, 4, 8, 16)], "unit": 3.9e-15}
+    assert dac.completed(Loop(ratio=0.5), units, 15).at(16).ratio < 0.5
+
+
 def test_completed_loop_moves_its_node():
     caps = {"c1": 2e-12, "ratio": [2.6e-15 * k for k in (1, 2, 4, 9, 18)], "unit": 3.9e-15}
     loop = dac.completed(Loop(ratio=0.5), caps, 16)

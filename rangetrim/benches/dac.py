@@ -211,7 +211,8 @@ def capacitors(text, corner):
 
 
 def completed(loop, caps, ratio_code):
-    """The fitted loop with the trims and the offset step of the extracted capacitors, against its C2 node."""
+    """The fitted loop with the ratio bits and the offset step of caps ({c1, ratio, unit} in F), against its C2
+    node."""
     node = caps["c1"] * (1 / loop.ratio - 1)
     return dataclasses.replace(loop, trims=tuple(value / node for value in caps["ratio"]), ratio_code=ratio_code,
                                step=caps["unit"] * SPAN / node)
@@ -307,7 +308,10 @@ def run(kind, folder, header, netlist, corner, temp, vdd):
         statistics = rusage(session.send(["rusage all"]), RUSAGE, BenchError)
         if session.close() != 0:
             raise BenchError(f"ngspice exited with an error in {folder}")
-    refit = completed(fit.fit(checking.shares(checked), checking.charge(checked), width), caps, ratio.code)
+    # the loop moves between ratio codes by the bits as the program holds them, switches included, since binary MIM
+    # units alone would move it the wrong way from code 15 to 16
+    refit = completed(fit.fit(checking.shares(checked), checking.charge(checked), width), caps | {"ratio": bits},
+                      ratio.code)
     if checking.hold:
         refit = fit.with_offset(refit, checked["out"] - VREFL, offset_code=offset.code, width=width)
     if kind == "carry":
