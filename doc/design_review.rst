@@ -515,7 +515,7 @@ it concerns is built, and says "not built yet" before that.
        xfail) on the negative step; ``test_ratio_bits_on_the_extracted_array`` holds the committed
        bits to the drawn array within 1 % and the step from 15 to 16 to the unit and switch parts;
        ``tests/test_calibrate.py::test_recheck_moves_past_a_code_that_barely_moves_the_carry`` in
-       both directions. doc/dac_linearity.rst (``make linearity`` at commit e68cdd6).
+       both directions. doc/dac_linearity.rst (``make linearity`` at commit 76326bf).
    * - R12
      - serious
      - The calibration chose both codes from C2 at every P2 and C1 before every share, which no
@@ -557,7 +557,11 @@ it concerns is built, and says "not built yet" before that.
        stretch row, and has 466 transistors where it had 438. The buffer's headroom at the top of
        the window plus the whole range falls to 38 mV at sf_cold (doc/buffer_sizing.rst).
      - doc/dac_sizing.rst (``make sizing``) prints the coverage, and doc/monte_carlo.rst (``make mc
-       SAMPLES=200`` at commit e68cdd6) @@MC@@ ``tests/test_dac_sizing.py`` (the coverage by hand,
+       SAMPLES=200`` at commit 76326bf): no sample sets trim_at_end, the largest offset code used is
+       33 (16.5 LSB) against the range of 31.5 LSB, the untrimmed offset has a mean of +2.175 LSB and
+       a sigma of 4.992 LSB, so the trim covers 6.75 sigma below the mean and 5.87 sigma above, and
+       the trimmed offset has a sigma of 0.150 LSB against 0.144 LSB from the step alone.
+       ``tests/test_dac_sizing.py`` (the coverage by hand,
        six bits reaching 4 sigma and five not, a garbled spread) and ``tests/test_calibrate.py``
        (estimates beyond plus or minus 63 clamped with trim_at_end).
    * - R15
@@ -606,7 +610,7 @@ it concerns is built, and says "not built yet" before that.
        now binary (1, 2, 4, 8 and 16), and since each bit's switch adds about 1.4 fF beside its
        units (B25) the program holds each bit as measured on the extracted array at tt, and the
        move after the second reading is taken over every code.
-     - doc/dac_linearity.rst (``make linearity`` at commit e68cdd6): the verified carry lies within
+     - doc/dac_linearity.rst (``make linearity`` at commit 76326bf): the verified carry lies within
        0.072 LSB of the tester's at every corner (ss_cold), ss_hot moves from code 25 to 26 and tt
        from 15 to 16, and the largest DNL is 0.108 LSB (ff_cold); in 10-bit words the miss reaches
        +0.207 LSB of 10 bits (ss_cold). At commit d56b614, with the MIM units alone in the
@@ -644,7 +648,7 @@ it concerns is built, and says "not built yet" before that.
      - doc/dac_sizing.rst (``make sizing``), ``tests/test_dac_sizing.py`` (the cancelling code by
        hand, room just inside and just past three codes, the least room in both orders, a missing
        or garbled carry, and the carry's slope against the node on the extracted tile at tt within
-       10 % of the hand value). doc/dac_linearity.rst (``make linearity`` at commit e68cdd6): the
+       10 % of the hand value). doc/dac_linearity.rst (``make linearity`` at commit 76326bf): the
        tester keeps code 26 at ss_hot and 6 at ff_cold, 5 codes or more from each end.
    * - R20
      - moderate

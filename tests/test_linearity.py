@@ -218,8 +218,8 @@ def late_sum(tmp_path_factory):
     return module
 
 
-def recorded_loop():
-    fields = json.loads((ROOT / "tests" / "cases" / "dac_tt.json").read_text())["refit"]
+def recorded_loop(case="dac_tt.json"):
+    fields = json.loads((ROOT / "tests" / "cases" / case).read_text())["refit"]
     return Loop(**{**fields, "charge": tuple(fields["charge"]), "trims": tuple(fields["trims"])})
 
 
@@ -232,9 +232,15 @@ def test_a_late_running_sum_parts_the_methods(late_sum, ratio_code):
     assert late_sum.figures(levels)["inl_methods_lsb"] > 0.01
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: a running sum one code late parts from the endpoint INL by "
-                                       "the largest DNL, 0.007 LSB on the trimmed levels at tt, under the 0.01 LSB "
-                                       "of the inl_methods row, so that row sees the lag only on a part whose DNL "
-                                       "is over 0.01 LSB")
 def test_a_late_running_sum_on_the_trimmed_levels_at_tt(late_sum):
+    """A running sum one code late parts from the endpoint INL by the largest DNL, 0.038 LSB on the trimmed levels
+    of the tt record (make linearity at commit 76326bf), over the 0.01 LSB of the inl_methods row."""
     assert late_sum.figures(recorded_loop().levels())["inl_methods_lsb"] > 0.01
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: a running sum one code late parts from the endpoint INL by "
+                                       "the largest DNL, 0.007 LSB on the trimmed levels of the tt record made at "
+                                       "commit d56b614, under the 0.01 LSB of the inl_methods row, so that row sees "
+                                       "the lag only on a part whose DNL is over 0.01 LSB")
+def test_a_late_running_sum_on_a_part_with_a_small_dnl(late_sum):
+    assert late_sum.figures(recorded_loop("dac_tt_d56b614.json").levels())["inl_methods_lsb"] > 0.01
