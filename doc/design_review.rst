@@ -516,6 +516,12 @@ it concerns is built, and says "not built yet" before that.
        bits to the drawn array within 1 % and the step from 15 to 16 to the unit and switch parts;
        ``tests/test_calibrate.py::test_recheck_moves_past_a_code_that_barely_moves_the_carry`` in
        both directions. doc/dac_linearity.rst (``make linearity`` at commit 76326bf).
+   * - B26
+     - moderate
+     - Frames of 12 clocks of alternating bits fail the supply row at ff_hot, and a level held
+       microseconds at 125 C drifts past 0.5 LSB.
+     - None. The Cells document states both limits.
+     - None. The frame bench runs 16-clock frames.
    * - R12
      - serious
      - The calibration chose both codes from C2 at every P2 and C1 before every share, which no
